@@ -1,0 +1,113 @@
+# Block interfaces
+
+The six leaf cells are xschem schematics in `xschem/`, netlisted by `make netlists` into `build/xschem/CELL.spice`. The pin order below is the order of the pins in each schematic, and the hand SPICE in `spice/` relies on it.
+
+All analog blocks run from VDDA (3.0 to 3.6 V) on sg13_hv devices and share VSSA, which is also the substrate. Every digital control below marked "VDDA level" swings from VSSA to VDDA and comes from `switch_drivers`. A name ending in `_b` is the complement.
+
+## Conventions
+
+- Loop sign: a ΔVBE cycle (vbe low) moves charge that raises `y1p - y1n`, a VBE cycle (vbe high) lowers it. Integrator2 integrates `y1p - y1n` with a positive sign, and `comp` is high when `sump > sumn`. A high `comp` makes the next cycle a VBE cycle, which closes the loop with negative feedback.
+- Loop coefficients: with integrator1 gain b, integrator2 gain c (sampling over integrating capacitance) and summing weights k1 on y1 and k2 on y2, the noise transfer is (1 - z^-1)^2 when k1 = 2·k2·c. The real-number model uses the same k1, k2 and c.
+- Bias: `ptat_bias` sinks a PTAT current of 1 µA at 27 °C from each of `ibc`, `ibi1`, `ibi2` and `ibcmp` through a cascoded NMOS sink. The receiving block provides a diode-connected PMOS from VDDA into that pin and mirrors it.
+- Power-down: with `pwr` low every block draws no static current, every internal bias node is pulled to a rail, every npn13G2 collector is pulled low, and `comp` is low.
+
+## Clock phases
+
+One sample takes one 4 µs clock cycle. The clock high half is φ1 and the low half is φ2, with a gap of about 100 ns between them. Times are from the rising edge of `clk` at the start of a cycle.
+
+| Event | Time |
+|---|---|
+| `p2` falls, then `p2d` about 15 ns later | 0 to 20 ns |
+| `strb` high (comparator evaluates the sum held at the fall of `p2`) | 20 to 60 ns |
+| select latches transparent (`vbe`, unit and chop update) | 60 to 90 ns |
+| `p1` and `p1d` rise | about 100 ns |
+| `p1` falls (sampling instant), then `p1d` about 15 ns later | 2000 to 2020 ns |
+| `p2` and `p2d` rise | about 2100 ns |
+
+`p1` and `p2` drive the switches that define the sampling instant (the OTA1 unity-gain switch, the top plates), and `p1d` and `p2d` drive the bottom-plate and input switches, which open later.
+
+## ptat_bias
+
+| Pin | Dir | Function |
+|---|---|---|
+| VDDA, VSSA | supply | |
+| pwr, pwr_b | in, VDDA level | enable, with start-up gated by it |
+| chp, chp_b | in, VDDA level | chopping phase, toggles every 2 cycles |
+| ibc | out | 1 µA PTAT sink to bjt_core |
+| ibi1 | out | 1 µA PTAT sink to integrator1 |
+| ibi2 | out | 1 µA PTAT sink to integrator2 |
+| ibcmp | out | 1 µA PTAT sink to the comparator |
+| vcm | out | common-mode reference for both integrators, 1.0 to 1.4 V |
+
+## bjt_core
+
+| Pin | Dir | Function |
+|---|---|---|
+| VDDA, VSSA | supply | |
+| pwr, pwr_b | in, VDDA level | enable |
+| ibc | in | bias current from ptat_bias |
+| sl0 … sl5, sl0_b … sl5_b | in, VDDA level | unit source k is steered to QL when slk is high, else to QR |
+| tr0 … tr5, tr0_b … tr5_b | in, VDDA level | static trim code, tr5 the most significant bit |
+| vl, vr | out | collector and base of QL and QR |
+
+The unit current is Iu·(0.55 + 0.98·code/63), so code 29 gives about 1.0 Iu. `switch_drivers` decodes the steering so that a ΔVBE cycle gives 1:5 in φ1 and 5:1 in φ2 with the DEM unit on QL in φ1, and a VBE cycle keeps the DEM unit on QL in both phases.
+
+## integrator1
+
+| Pin | Dir | Function |
+|---|---|---|
+| VDDA, VSSA | supply | |
+| pwr, pwr_b | in, VDDA level | enable |
+| rst, rst_b | in, VDDA level | holds the integrator in reset and precharges the CMFB capacitors |
+| p1, p1_b, p1d, p1d_b, p2, p2_b, p2d, p2d_b | in, VDDA level | clock phases |
+| vbe, vbe_b | in, VDDA level | VBE cycle when high |
+| vl, vr | in | from bjt_core |
+| vcm | in | common-mode reference |
+| ibi1 | in | bias current |
+| y1p, y1n | out | integrator outputs, valid in φ2 |
+
+The OTA is in unity gain during φ1, so its offset is sampled on the input capacitors and cancelled. The 21-unit ΔVBE groups take `vl` and `vr` in ΔVBE cycles. The 2-unit VBE groups take `vl` in φ1 and VSSA in φ2 on the positive side, and the reverse on the negative side, in VBE cycles. An unselected group stays on VSSA.
+
+## integrator2
+
+| Pin | Dir | Function |
+|---|---|---|
+| VDDA, VSSA | supply | |
+| pwr, pwr_b, rst, rst_b | in, VDDA level | as for integrator1 |
+| p1 … p2d_b | in, VDDA level | clock phases |
+| y1p, y1n | in | from integrator1 |
+| vcm, ibi2 | in | |
+| y2p, y2n | out | integrator outputs |
+| sump, sumn | out | feed-forward sum for the comparator, held from the fall of `p2` until the strobe ends |
+
+The sampling capacitors track `y1` in φ2 and transfer in φ1, so they are part of OTA1's φ2 load.
+
+## comparator
+
+| Pin | Dir | Function |
+|---|---|---|
+| VDDA, VSSA, VDDD, VSSD | supply | |
+| pwr, pwr_b | in, VDDA level | enable, and reset of the output latch |
+| strb | in, VDDA level | evaluate while high |
+| sump, sumn | in | from integrator2 |
+| ibcmp | in | bias current |
+| comp | out, VDDD level | decision, held until the next strobe |
+
+## switch_drivers
+
+| Pin | Dir | Function |
+|---|---|---|
+| VDDA, VSSA, VDDD, VSSD | supply | |
+| clk | in, VDDD | 250 kHz sample clock |
+| run | in, VDDD | gates the clock into the non-overlap generator while `clk` is low |
+| pwr_on, int_rst | in, VDDD | from the controller |
+| sel_vbe, unit0 … unit5, chop | in, VDDD | selects, latched in the gap after φ2 |
+| trim0 … trim5 | in, VDDD | static trim code |
+| pwr, pwr_b, rst, rst_b | out, VDDA level | |
+| p1, p1_b, p1d, p1d_b, p2, p2_b, p2d, p2d_b | out, VDDA level | clock phases |
+| strb | out, VDDA level | comparator strobe |
+| vbe, vbe_b, chp, chp_b | out, VDDA level | latched selects |
+| sl0 … sl5, sl0_b … sl5_b | out, VDDA level | core steering, slk = unitk XOR (φ2 AND NOT sel_vbe) |
+| tr0 … tr5, tr0_b … tr5_b | out, VDDA level | static trim code |
+
+With `run` low, `p1`, `p1d`, `p2`, `p2d` and `strb` stay low and every latched select keeps its state.
