@@ -7,9 +7,10 @@ CELLS := ptat_bias bjt_core integrator1 integrator2 comparator switch_drivers
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists cosim lint clean
 
-all: netlists
+all: netlists cosim
+
 
 netlists: $(NETLISTS)
 
@@ -18,6 +19,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
+
+# controller for ngspice d_cosim
+RTL := rtl/thermo_controller.sv
+COSIM := $(BUILD)/cosim/thermo_cosim.so
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) rtl/thermo_cosim.v
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- -Wall $(abspath $^) --top-module thermo_cosim > vlnggen.log 2>&1 || (tail -30 vlnggen.log; false)
+	@test -s $@
+
+lint:
+	verilator --lint-only -Wall $(RTL) rtl/thermo_cosim.v --top-module thermo_cosim
 
 clean:
 	rm -rf $(BUILD)

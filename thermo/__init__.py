@@ -1,0 +1,1 @@
+"""Reading, trim and error tools of the ondie-thermo temperature sensor."""
