@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""Fast conversion of the whole sensor, with the controller co-simulated."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from thermo import core, error, events, probes, reading, spice, trim  # noqa: E402
+
+COSIM = ROOT / "build/cosim/thermo_cosim.so"
+TOP = ROOT / "spice/ondie_thermo.sp"
+CLOCK_START = 2e-6
+PERIOD = 4e-6
+RESET_RELEASE = 1e-6
+ENABLE = 10e-6
+STOP = ENABLE + 100 * PERIOD
+
+CONTROLLER_OUT = ["pwr_on", "run", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(5, -1, -1)), "chop"]
+RESULT = [f"result{k}" for k in range(16, -1, -1)]
+TOP_PINS = ["VDDA", "VSSA", "VDDD", "VSSD", "clk", "run", "pwr_on", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(6)),
+            "chop", *(f"trim{k}" for k in range(6)), "comp"]
+
+
+def corner():
+    names = ("CORNER", "PROCESS", "TEMP", "VDD", "VDDD", "DIR", "HEADER", "NETLIST")
+    missing = [name for name in names if f"SIGNOFF_{name}" not in os.environ]
+    if missing:
+        raise SystemExit(f"conversion: run under signoff, which sets SIGNOFF_{', SIGNOFF_'.join(missing)}")
+    return {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+
+
+def trim_code(where, coefficients):
+    """Nominal code at typical; elsewhere the code that the trim tool finds from the
+    ideal density of this process's bias and core at 27 C."""
+    if where["corner"] == "tt":
+        return trim.NOMINAL_CODE, None
+    deck = core.deck([where["netlist"]], trim.NOMINAL_CODE, (27, 27, 1), where["vdd"], f".include {where['header']}")
+    spice.run(deck, Path(where["dir"]) / "trim", "core_27c")
+    density = core.points(Path(where["dir"]) / "trim")[0].mu(coefficients.alpha)
+    return trim.code_for(density, 27.0, trim.NOMINAL_CODE, coefficients), density
+
+
+def deck(where, code, npn):
+    vddd = where["vddd"]
+    lines = [
+        "* fast conversion of ondie_thermo",
+        f".include {where['header']}",
+        f".include {where['netlist']}",
+        f".include {TOP}",
+        "vdda VDDA 0 {vdd}",
+        "vddd VDDD 0 {vddd}",
+        "",
+        "* bench pins, through 1 kOhm with 5 ns edges",
+        f"vclk clk_source 0 pulse(0 {vddd} {CLOCK_START} 5n 5n {PERIOD / 2 - 5e-9} {PERIOD})",
+        f"ven en_source 0 pwl(0 0 {ENABLE} 0 {ENABLE + 5e-9} {vddd})",
+        f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 5e-9} {vddd})",
+        "vmode mode_source 0 0",
+        "rclk clk_source clk 1k",
+        "ren en_source en 1k",
+        "rrst rst_source rst_n 1k",
+        "rmode mode_source mode 1k",
+    ]
+    for k in range(6):
+        lines += [f"vtrim{k} trim_source{k} 0 {vddd if code >> k & 1 else 0}", f"rtrim{k} trim_source{k} trim{k} 1k"]
+    lines += [
+        "",
+        "* controller",
+        "abridge_in [clk rst_n en mode comp] [d_clk d_rst_n d_en d_mode d_comp] bridge_in",
+        f".model bridge_in adc_bridge(in_low={float(vddd) * 0.3} in_high={float(vddd) * 0.7} rise_delay=100p fall_delay=100p)",
+        f"acontroller [d_clk d_rst_n d_en d_mode d_comp] [{' '.join('d_' + name for name in CONTROLLER_OUT + RESULT)} d_drdy] controller",
+        f".model controller d_cosim simulation=\"{COSIM}\"",
+        f"abridge_out [{' '.join('d_' + name for name in CONTROLLER_OUT)} d_drdy] [{' '.join('q_' + name for name in CONTROLLER_OUT)} drdy] bridge_out",
+        f".model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=150p t_fall=150p)",
+        "",
+        "* kit buffers drive the controller outputs into the switch drivers",
+    ]
+    lines += [f"xbuf_{name} {name} q_{name} VDDD 0 sg13g2_buf_1" for name in CONTROLLER_OUT]
+    lines += [f"xdut {' '.join('0' if pin in ('VSSA', 'VSSD') else pin for pin in TOP_PINS)} ondie_thermo", ""]
+
+    front = "xdut.xfrontend"
+    cm1 = f"(v({front}.y1p)+v({front}.y1n))/2"
+    cm2 = f"(v({front}.y2p)+v({front}.y2n))/2"
+    vce = [f"v({c})" if e == "0" else f"v({c})-v({e})" for c, e in npn]
+    lines += [
+        ".tran 2n {stop} uic".format(stop=STOP),
+        ".control",
+        "set wr_singlescale",
+        "run",
+        f"eprint {' '.join('d_' + name for name in RESULT)} d_drdy d_int_rst d_pwr_on > digital.txt",
+        "meas tran t_enable when v(en)={half} rise=1".format(half=float(vddd) / 2),
+        "meas tran t_ready when v(drdy)={half} rise=1".format(half=float(vddd) / 2),
+        "meas tran t_open when v(q_int_rst)={half} fall=1".format(half=float(vddd) / 2),
+        "let ready_us = (t_ready - t_enable) * 1e6",
+        "echo \"ready_us = $&ready_us\"",
+        "meas tran idd_avg avg i(vdda) from=t_open to=t_ready",
+        "let idd_ua = -idd_avg * 1e6",
+        "echo \"idd_ua = $&idd_ua\"",
+        f"let t_cm = t_open + {PERIOD - 0.2e-6}",
+        f"meas tran cm1 find {cm1} at=t_cm",
+        f"meas tran cm2 find {cm2} at=t_cm",
+        "echo \"cm1_v = $&cm1\"",
+        "echo \"cm2_v = $&cm2\"",
+    ]
+    for index, expression in enumerate(vce):
+        lines.append(f"meas tran vce{index} max {expression}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def largest(log, count):
+    values = []
+    for index in range(count):
+        found = [line.split("=")[1].split()[0] for line in log.splitlines() if line.strip().lower().startswith(f"vce{index} ")]
+        if not found:
+            raise RuntimeError(f"the measure vce{index} gave nothing")
+        values.append(float(found[-1]))
+    return max(values)
+
+
+def main():
+    where = corner()
+    coefficients = reading.load()
+    code, density = trim_code(where, coefficients)
+    print(f"trim_code = {code}")
+    if density is not None:
+        print(f"ideal_mu_27c = {density:.6f}")
+
+    connections = {pin: ("0" if pin in ("VSSA", "VSSD") else pin) for pin in TOP_PINS}
+    netlist = Path(where["netlist"]).read_text() + TOP.read_text() + (TOP.parent / "sensor_frontend.sp").read_text()
+    npn = probes.npn_terminals(netlist, "ondie_thermo", "xdut", connections)
+    if not npn:
+        raise SystemExit("conversion: found no npn13G2 to watch")
+
+    folder = Path(where["dir"]) / "conversion"
+    log = spice.run(deck(where, code, npn), folder, "conversion", minutes=25)
+    print("\n".join(line for line in log.splitlines() if line.split("=")[0].strip() in ("ready_us", "idd_ua", "cm1_v", "cm2_v")))
+    print(f"vce_max_v = {largest(log, len(npn)):.4f}")
+
+    found = events.parse((folder / "digital.txt").read_text())
+    ready = events.first_rise(found["d_drdy"])
+    result = events.bus_at(found, ["d_" + name for name in RESULT], ready + 1e-9)
+    temperature = reading.reading(result, "fast", coefficients)
+    print(f"result = {result}")
+    print(f"reading_c = {temperature:.4f}")
+    print(f"error_c = {error.error(temperature, float(where['temp'])):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
