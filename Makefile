@@ -7,7 +7,7 @@ CELLS := ptat_bias bjt_core integrator1 integrator2 comparator switch_drivers
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim lint clean
+.PHONY: all netlists cosim lint logic-bench logic-flow clean
 
 all: netlists cosim
 
@@ -30,6 +30,15 @@ $(COSIM): $(RTL) rtl/thermo_cosim.v
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && ngspice vlnggen -- -Wall $(abspath $^) --top-module thermo_cosim > vlnggen.log 2>&1 || (tail -30 vlnggen.log; false)
 	@test -s $@
+
+# self-checking controller testbench in Icarus; prints checks and failures
+logic-bench: $(BUILD)/tb/thermo_controller_tb.vvp
+	vvp -n $< | tee $(BUILD)/tb/logic_bench.log
+	@grep -q '^failures = ' $(BUILD)/tb/logic_bench.log
+
+$(BUILD)/tb/thermo_controller_tb.vvp: tb/thermo_controller_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
 
 lint:
 	verilator --lint-only -Wall $(RTL) rtl/thermo_cosim.v --top-module thermo_cosim

@@ -6,6 +6,8 @@
 // pointer and the chop phase move on the falling clock edge, so that the
 // switch drivers can latch every select in the gap after phi2.
 
+`timescale 1ns / 1ps
+
 module thermo_controller #(
     parameter int WAKE_CYCLES = 20
 ) (
