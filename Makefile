@@ -7,7 +7,7 @@ CELLS := ptat_bias bjt_core integrator1 integrator2 comparator switch_drivers
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim lint logic-bench logic-flow clean
+.PHONY: all netlists cosim lint logic-bench coefficients conversion test clean
 
 all: netlists cosim
 
@@ -42,6 +42,22 @@ $(BUILD)/tb/thermo_controller_tb.vvp: tb/thermo_controller_tb.sv $(RTL)
 
 lint:
 	verilator --lint-only -Wall $(RTL) rtl/thermo_cosim.v --top-module thermo_cosim
+
+# T = a*mu + b from the bias and core at typical (writes thermo/coefficients.toml)
+coefficients: netlists
+	python3 -m thermo.fit
+
+# one fast conversion at typical, printing the reading
+conversion: netlists cosim
+	signoff sim signoff/ondie_thermo.toml conversion --corner tt
+
+# pytest, then every signoff configuration; only SIGNOFF PASS is signed off
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: netlists cosim
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)
