@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from thermo import core, error, events, probes, reading, spice, trim  # noqa: E402
+from thermo import core, error, events, measures, probes, reading, spice, trim  # noqa: E402
 
 COSIM = ROOT / "build/cosim/thermo_cosim.so"
 TOP = ROOT / "spice/ondie_thermo.sp"
@@ -110,16 +110,6 @@ def deck(where, code, npn):
     return "\n".join(lines)
 
 
-def largest(log, count):
-    values = []
-    for index in range(count):
-        found = [line.split("=")[1].split()[0] for line in log.splitlines() if line.strip().lower().startswith(f"vce{index} ")]
-        if not found:
-            raise RuntimeError(f"the measure vce{index} gave nothing")
-        values.append(float(found[-1]))
-    return max(values)
-
-
 def main():
     where = corner()
     coefficients = reading.load()
@@ -136,8 +126,10 @@ def main():
 
     folder = Path(where["dir"]) / "conversion"
     log = spice.run(deck(where, code, npn), folder, "conversion", minutes=25)
-    print("\n".join(line for line in log.splitlines() if line.split("=")[0].strip() in ("ready_us", "idd_ua", "cm1_v", "cm2_v")))
-    print(f"vce_max_v = {largest(log, len(npn)):.4f}")
+    figures = ("ready_us", "idd_ua", "cm1_v", "cm2_v")
+    for name, value in zip(figures, measures.require(log, figures)):
+        print(f"{name} = {value:.6g}")
+    print(f"vce_max_v = {measures.largest(log, [f'vce{index}' for index in range(len(npn))]):.4f}")
 
     found = events.parse((folder / "digital.txt").read_text())
     ready = events.first_rise(found["d_drdy"])
