@@ -1,0 +1,47 @@
+bias_startup: ptat_bias wake-up with the chop clock running
+
+* supplies and controls
+vdda vdda 0 {vdd}
+vpwr pwr_src 0 pwl(0 0 4u 0 4.005u {vdd})
+vpwrb pwr_b_src 0 pwl(0 {vdd} 4u {vdd} 4.005u 0)
+vchp chp_src 0 pulse(0 {vdd} 8u 5n 5n 7.995u 16u)
+vchpb chp_b_src 0 pulse({vdd} 0 8u 5n 5n 7.995u 16u)
+rpwr pwr_src pwr 1k
+rpwrb pwr_b_src pwr_b 1k
+rchp chp_src chp 1k
+rchpb chp_b_src chp_b 1k
+
+xbias vdda 0 pwr pwr_b chp chp_b ibc ibi1 ibi2 ibcmp vcm ptat_bias
+
+* loads: the bjt_core input diode on ibc, unit diodes elsewhere
+vmeas vdda ibc_src 0
+xdcore ibc ibc ibc_src vdda sg13_hv_pmos w=1u l=4u ng=1 m=256
+xdi1 ibi1 ibi1 vdda vdda sg13_hv_pmos w=2u l=10u ng=1 m=2
+xdi2 ibi2 ibi2 vdda vdda sg13_hv_pmos w=2u l=10u ng=1 m=2
+xdcmp ibcmp ibcmp vdda vdda sg13_hv_pmos w=2u l=10u ng=1 m=2
+cvcm vcm 0 200f
+
+.control
+save i(vmeas)
+tran 10n 100u 0 10n
+
+* mean over one chop period ending at each time
+linearize i(vmeas)
+let icore = i(vmeas)
+let npts = length(icore)
+let index = vector(npts)
+let total = avg(icore)*(index+1)
+let width = 1600
+let last = npts-1
+let first = last-width
+let window = (total[$&width,$&last] - total[0,$&first])/width
+let tend = time[$&width,$&last]
+let final = window[$&first]
+let outside = abs(window-final) gt 0.01*abs(final)
+let tlast = vecmax(outside*tend)
+let startup = (tlast + 10n - 4u)*1e6
+let final_ua = final*1e6
+echo "startup_us = $&startup"
+echo "ibc_ua = $&final_ua"
+.endc
+.end
