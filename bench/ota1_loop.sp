@@ -17,9 +17,9 @@ Xc1 ibi1 cas s1 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 Ib2 s2 0 1u
 Xc2 ibi2 cas s2 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 
-* phase 2 of a dVBE cycle. p2d is held low so that the Cint1 output switch is open
+* phase 2 of a dVBE cycle. p2 is held low so that the Cint1 output switch is open
 * and its replica below carries the loop through the probe.
-Xi1 VDDA 0 hi 0 0 hi 0 hi 0 hi hi 0 0 hi 0 hi vl vr vcm ibi1 y1p y1n integrator1
+Xi1 VDDA 0 hi 0 0 hi 0 hi 0 hi 0 hi hi 0 0 hi vl vr vcm ibi1 y1p y1n integrator1
 Xi2 VDDA 0 hi 0 0 hi 0 hi 0 hi hi 0 hi 0 y1p y1n vcm ibi2 y2p y2n sump sumn integrator2
 
 * comparator input

@@ -203,23 +203,23 @@ C {lab_pin.sym} 2120 750 0 1 {name=l123 lab=qb2}
 C {lab_pin.sym} 2120 720 0 1 {name=l124 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 900 0 0 {name=M30 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 1 {name=l125 lab=vcm}
-C {lab_pin.sym} 1780 900 0 0 {name=l126 lab=p2}
+C {lab_pin.sym} 1780 900 0 0 {name=l126 lab=p2d}
 C {lab_pin.sym} 1820 930 0 1 {name=l127 lab=qa1}
 C {lab_pin.sym} 1820 900 0 1 {name=l128 lab=VSSA}
 T {refresh in phase 2} 1910 860 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 900 0 0 {name=M31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 1 {name=l129 lab=vcm}
-C {lab_pin.sym} 2080 900 0 0 {name=l130 lab=p2}
+C {lab_pin.sym} 2080 900 0 0 {name=l130 lab=p2d}
 C {lab_pin.sym} 2120 930 0 1 {name=l131 lab=qa2}
 C {lab_pin.sym} 2120 900 0 1 {name=l132 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1080 0 0 {name=M32 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1050 0 1 {name=l133 lab=vbn}
-C {lab_pin.sym} 1780 1080 0 0 {name=l134 lab=p2}
+C {lab_pin.sym} 1780 1080 0 0 {name=l134 lab=p2d}
 C {lab_pin.sym} 1820 1110 0 1 {name=l135 lab=qb1}
 C {lab_pin.sym} 1820 1080 0 1 {name=l136 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1080 0 0 {name=M33 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1050 0 1 {name=l137 lab=vbn}
-C {lab_pin.sym} 2080 1080 0 0 {name=l138 lab=p2}
+C {lab_pin.sym} 2080 1080 0 0 {name=l138 lab=p2d}
 C {lab_pin.sym} 2120 1110 0 1 {name=l139 lab=qb2}
 C {lab_pin.sym} 2120 1080 0 1 {name=l140 lab=VSSA}
 T {Integrator} 2640 -160 0 0 0.35 0.35 {}
@@ -243,23 +243,23 @@ C {lab_pin.sym} 3020 210 0 1 {name=l151 lab=sb}
 C {lab_pin.sym} 3020 180 0 1 {name=l152 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 360 0 0 {name=M36 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 330 0 1 {name=l153 lab=y1p}
-C {lab_pin.sym} 2680 360 0 0 {name=l154 lab=p2d}
+C {lab_pin.sym} 2680 360 0 0 {name=l154 lab=p2}
 C {lab_pin.sym} 2720 390 0 1 {name=l155 lab=fa}
 C {lab_pin.sym} 2720 360 0 1 {name=l156 lab=VSSA}
-T {Cint1 to the output, held closed until p2d so y1 stays driven while it is sampled} 2810 320 0 0 0.20 0.20 {}
+T {Cint1 to the output in phase 2, opens with p2 before the core swaps back} 2810 320 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 360 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 330 0 1 {name=l157 lab=y1n}
-C {lab_pin.sym} 2980 360 0 0 {name=l158 lab=p2d}
+C {lab_pin.sym} 2980 360 0 0 {name=l158 lab=p2}
 C {lab_pin.sym} 3020 390 0 1 {name=l159 lab=fb}
 C {lab_pin.sym} 3020 360 0 1 {name=l160 lab=VSSA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 540 0 0 {name=M38 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 510 0 1 {name=l161 lab=y1p}
-C {lab_pin.sym} 2680 540 0 0 {name=l162 lab=p2d_b}
+C {lab_pin.sym} 2680 540 0 0 {name=l162 lab=p2_b}
 C {lab_pin.sym} 2720 570 0 1 {name=l163 lab=fa}
 C {lab_pin.sym} 2720 540 0 1 {name=l164 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 540 0 0 {name=M39 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 510 0 1 {name=l165 lab=y1n}
-C {lab_pin.sym} 2980 540 0 0 {name=l166 lab=p2d_b}
+C {lab_pin.sym} 2980 540 0 0 {name=l166 lab=p2_b}
 C {lab_pin.sym} 3020 570 0 1 {name=l167 lab=fb}
 C {lab_pin.sym} 3020 540 0 1 {name=l168 lab=VDDA}
 T {Reset} 3340 -160 0 0 0.35 0.35 {}
@@ -310,251 +310,224 @@ C {lab_pin.sym} 3380 720 0 0 {name=l202 lab=rst}
 C {lab_pin.sym} 3420 750 0 1 {name=l203 lab=ctl}
 C {lab_pin.sym} 3420 720 0 1 {name=l204 lab=VSSA}
 T {Input switches} 4240 -160 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 0 0 0 {name=M49 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 0 0 0 {name=M49 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4320 -30 0 1 {name=l205 lab=vl}
-C {lab_pin.sym} 4280 0 0 0 {name=l206 lab=vbe_b}
-C {lab_pin.sym} 4320 30 0 1 {name=l207 lab=bdp}
+C {lab_pin.sym} 4280 0 0 0 {name=l206 lab=vbe}
+C {lab_pin.sym} 4320 30 0 1 {name=l207 lab=xvp}
 C {lab_pin.sym} 4320 0 0 1 {name=l208 lab=VSSA}
-T {2u: 3.2 pF group settles in a few ns} 4410 -40 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4600 0 0 0 {name=M50 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 -30 0 1 {name=l209 lab=bdp}
-C {lab_pin.sym} 4580 0 0 0 {name=l210 lab=vbe}
-C {lab_pin.sym} 4620 30 0 1 {name=l211 lab=VSSA}
+T {VBE groups} 4410 -40 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4600 0 0 0 {name=M50 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 -30 0 1 {name=l209 lab=xvp}
+C {lab_pin.sym} 4580 0 0 0 {name=l210 lab=p1d}
+C {lab_pin.sym} 4620 30 0 1 {name=l211 lab=bvp}
 C {lab_pin.sym} 4620 0 0 1 {name=l212 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 180 0 0 {name=M51 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4320 150 0 1 {name=l213 lab=vr}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 180 0 0 {name=M51 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4320 150 0 1 {name=l213 lab=bvp}
 C {lab_pin.sym} 4280 180 0 0 {name=l214 lab=vbe_b}
-C {lab_pin.sym} 4320 210 0 1 {name=l215 lab=bdn}
+C {lab_pin.sym} 4320 210 0 1 {name=l215 lab=VSSA}
 C {lab_pin.sym} 4320 180 0 1 {name=l216 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4600 180 0 0 {name=M52 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 150 0 1 {name=l217 lab=bdn}
-C {lab_pin.sym} 4580 180 0 0 {name=l218 lab=vbe}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4600 180 0 0 {name=M52 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 150 0 1 {name=l217 lab=bvp}
+C {lab_pin.sym} 4580 180 0 0 {name=l218 lab=p2d}
 C {lab_pin.sym} 4620 210 0 1 {name=l219 lab=VSSA}
 C {lab_pin.sym} 4620 180 0 1 {name=l220 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4300 360 0 0 {name=M53 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4320 330 0 1 {name=l221 lab=vl}
 C {lab_pin.sym} 4280 360 0 0 {name=l222 lab=vbe}
-C {lab_pin.sym} 4320 390 0 1 {name=l223 lab=xvp}
+C {lab_pin.sym} 4320 390 0 1 {name=l223 lab=xvn}
 C {lab_pin.sym} 4320 360 0 1 {name=l224 lab=VSSA}
-T {VBE groups} 4410 320 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4600 360 0 0 {name=M54 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 330 0 1 {name=l225 lab=xvp}
-C {lab_pin.sym} 4580 360 0 0 {name=l226 lab=p1d}
-C {lab_pin.sym} 4620 390 0 1 {name=l227 lab=bvp}
+C {lab_pin.sym} 4620 330 0 1 {name=l225 lab=xvn}
+C {lab_pin.sym} 4580 360 0 0 {name=l226 lab=p2d}
+C {lab_pin.sym} 4620 390 0 1 {name=l227 lab=bvn}
 C {lab_pin.sym} 4620 360 0 1 {name=l228 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4300 540 0 0 {name=M55 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4320 510 0 1 {name=l229 lab=bvp}
+C {lab_pin.sym} 4320 510 0 1 {name=l229 lab=bvn}
 C {lab_pin.sym} 4280 540 0 0 {name=l230 lab=vbe_b}
 C {lab_pin.sym} 4320 570 0 1 {name=l231 lab=VSSA}
 C {lab_pin.sym} 4320 540 0 1 {name=l232 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4600 540 0 0 {name=M56 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 510 0 1 {name=l233 lab=bvp}
-C {lab_pin.sym} 4580 540 0 0 {name=l234 lab=p2d}
+C {lab_pin.sym} 4620 510 0 1 {name=l233 lab=bvn}
+C {lab_pin.sym} 4580 540 0 0 {name=l234 lab=p1d}
 C {lab_pin.sym} 4620 570 0 1 {name=l235 lab=VSSA}
 C {lab_pin.sym} 4620 540 0 1 {name=l236 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 720 0 0 {name=M57 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4320 690 0 1 {name=l237 lab=vl}
-C {lab_pin.sym} 4280 720 0 0 {name=l238 lab=vbe}
-C {lab_pin.sym} 4320 750 0 1 {name=l239 lab=xvn}
-C {lab_pin.sym} 4320 720 0 1 {name=l240 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4600 720 0 0 {name=M58 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 690 0 1 {name=l241 lab=xvn}
-C {lab_pin.sym} 4580 720 0 0 {name=l242 lab=p2d}
-C {lab_pin.sym} 4620 750 0 1 {name=l243 lab=bvn}
-C {lab_pin.sym} 4620 720 0 1 {name=l244 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 900 0 0 {name=M59 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4320 870 0 1 {name=l245 lab=bvn}
-C {lab_pin.sym} 4280 900 0 0 {name=l246 lab=vbe_b}
-C {lab_pin.sym} 4320 930 0 1 {name=l247 lab=VSSA}
-C {lab_pin.sym} 4320 900 0 1 {name=l248 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4600 900 0 0 {name=M60 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 870 0 1 {name=l249 lab=bvn}
-C {lab_pin.sym} 4580 900 0 0 {name=l250 lab=p1d}
-C {lab_pin.sym} 4620 930 0 1 {name=l251 lab=VSSA}
-C {lab_pin.sym} 4620 900 0 1 {name=l252 lab=VSSA}
 T {Input capacitors, 150 fF units} 5140 -160 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 5200 0 0 0 {name=C7 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5200 -30 0 1 {name=l253 lab=sb}
-C {lab_pin.sym} 5200 30 0 1 {name=l254 lab=bdp}
-T {dVBE group on vl} 5290 -10 0 0 0.20 0.20 {}
+C {lab_pin.sym} 5200 -30 0 1 {name=l237 lab=sb}
+C {lab_pin.sym} 5200 30 0 1 {name=l238 lab=vl}
+T {dVBE group, always on vl} 5290 -10 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 5340 0 0 0 {name=C8 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5340 -30 0 1 {name=l255 lab=sb}
-C {lab_pin.sym} 5340 30 0 1 {name=l256 lab=bdp}
+C {lab_pin.sym} 5340 -30 0 1 {name=l239 lab=sb}
+C {lab_pin.sym} 5340 30 0 1 {name=l240 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 5480 0 0 0 {name=C9 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5480 -30 0 1 {name=l257 lab=sb}
-C {lab_pin.sym} 5480 30 0 1 {name=l258 lab=bdp}
+C {lab_pin.sym} 5480 -30 0 1 {name=l241 lab=sb}
+C {lab_pin.sym} 5480 30 0 1 {name=l242 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 5620 0 0 0 {name=C10 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5620 -30 0 1 {name=l259 lab=sb}
-C {lab_pin.sym} 5620 30 0 1 {name=l260 lab=bdp}
+C {lab_pin.sym} 5620 -30 0 1 {name=l243 lab=sb}
+C {lab_pin.sym} 5620 30 0 1 {name=l244 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 5760 0 0 0 {name=C11 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5760 -30 0 1 {name=l261 lab=sb}
-C {lab_pin.sym} 5760 30 0 1 {name=l262 lab=bdp}
+C {lab_pin.sym} 5760 -30 0 1 {name=l245 lab=sb}
+C {lab_pin.sym} 5760 30 0 1 {name=l246 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 5900 0 0 0 {name=C12 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5900 -30 0 1 {name=l263 lab=sb}
-C {lab_pin.sym} 5900 30 0 1 {name=l264 lab=bdp}
+C {lab_pin.sym} 5900 -30 0 1 {name=l247 lab=sb}
+C {lab_pin.sym} 5900 30 0 1 {name=l248 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 6040 0 0 0 {name=C13 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6040 -30 0 1 {name=l265 lab=sb}
-C {lab_pin.sym} 6040 30 0 1 {name=l266 lab=bdp}
+C {lab_pin.sym} 6040 -30 0 1 {name=l249 lab=sb}
+C {lab_pin.sym} 6040 30 0 1 {name=l250 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 6180 0 0 0 {name=C14 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6180 -30 0 1 {name=l267 lab=sb}
-C {lab_pin.sym} 6180 30 0 1 {name=l268 lab=bdp}
+C {lab_pin.sym} 6180 -30 0 1 {name=l251 lab=sb}
+C {lab_pin.sym} 6180 30 0 1 {name=l252 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 6320 0 0 0 {name=C15 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6320 -30 0 1 {name=l269 lab=sb}
-C {lab_pin.sym} 6320 30 0 1 {name=l270 lab=bdp}
+C {lab_pin.sym} 6320 -30 0 1 {name=l253 lab=sb}
+C {lab_pin.sym} 6320 30 0 1 {name=l254 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 6460 0 0 0 {name=C16 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6460 -30 0 1 {name=l271 lab=sb}
-C {lab_pin.sym} 6460 30 0 1 {name=l272 lab=bdp}
+C {lab_pin.sym} 6460 -30 0 1 {name=l255 lab=sb}
+C {lab_pin.sym} 6460 30 0 1 {name=l256 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 6600 0 0 0 {name=C17 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6600 -30 0 1 {name=l273 lab=sb}
-C {lab_pin.sym} 6600 30 0 1 {name=l274 lab=bdp}
+C {lab_pin.sym} 6600 -30 0 1 {name=l257 lab=sb}
+C {lab_pin.sym} 6600 30 0 1 {name=l258 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 6740 0 0 0 {name=C18 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6740 -30 0 1 {name=l275 lab=sb}
-C {lab_pin.sym} 6740 30 0 1 {name=l276 lab=bdp}
+C {lab_pin.sym} 6740 -30 0 1 {name=l259 lab=sb}
+C {lab_pin.sym} 6740 30 0 1 {name=l260 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 6880 0 0 0 {name=C19 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6880 -30 0 1 {name=l277 lab=sb}
-C {lab_pin.sym} 6880 30 0 1 {name=l278 lab=bdp}
+C {lab_pin.sym} 6880 -30 0 1 {name=l261 lab=sb}
+C {lab_pin.sym} 6880 30 0 1 {name=l262 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 7020 0 0 0 {name=C20 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7020 -30 0 1 {name=l279 lab=sb}
-C {lab_pin.sym} 7020 30 0 1 {name=l280 lab=bdp}
+C {lab_pin.sym} 7020 -30 0 1 {name=l263 lab=sb}
+C {lab_pin.sym} 7020 30 0 1 {name=l264 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 7160 0 0 0 {name=C21 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7160 -30 0 1 {name=l281 lab=sb}
-C {lab_pin.sym} 7160 30 0 1 {name=l282 lab=bdp}
+C {lab_pin.sym} 7160 -30 0 1 {name=l265 lab=sb}
+C {lab_pin.sym} 7160 30 0 1 {name=l266 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 7300 0 0 0 {name=C22 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7300 -30 0 1 {name=l283 lab=sb}
-C {lab_pin.sym} 7300 30 0 1 {name=l284 lab=bdp}
+C {lab_pin.sym} 7300 -30 0 1 {name=l267 lab=sb}
+C {lab_pin.sym} 7300 30 0 1 {name=l268 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 7440 0 0 0 {name=C23 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7440 -30 0 1 {name=l285 lab=sb}
-C {lab_pin.sym} 7440 30 0 1 {name=l286 lab=bdp}
+C {lab_pin.sym} 7440 -30 0 1 {name=l269 lab=sb}
+C {lab_pin.sym} 7440 30 0 1 {name=l270 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 7580 0 0 0 {name=C24 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7580 -30 0 1 {name=l287 lab=sb}
-C {lab_pin.sym} 7580 30 0 1 {name=l288 lab=bdp}
+C {lab_pin.sym} 7580 -30 0 1 {name=l271 lab=sb}
+C {lab_pin.sym} 7580 30 0 1 {name=l272 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 7720 0 0 0 {name=C25 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7720 -30 0 1 {name=l289 lab=sb}
-C {lab_pin.sym} 7720 30 0 1 {name=l290 lab=bdp}
+C {lab_pin.sym} 7720 -30 0 1 {name=l273 lab=sb}
+C {lab_pin.sym} 7720 30 0 1 {name=l274 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 7860 0 0 0 {name=C26 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7860 -30 0 1 {name=l291 lab=sb}
-C {lab_pin.sym} 7860 30 0 1 {name=l292 lab=bdp}
+C {lab_pin.sym} 7860 -30 0 1 {name=l275 lab=sb}
+C {lab_pin.sym} 7860 30 0 1 {name=l276 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 8000 0 0 0 {name=C27 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 8000 -30 0 1 {name=l293 lab=sb}
-C {lab_pin.sym} 8000 30 0 1 {name=l294 lab=bdp}
+C {lab_pin.sym} 8000 -30 0 1 {name=l277 lab=sb}
+C {lab_pin.sym} 8000 30 0 1 {name=l278 lab=vl}
 C {sg13g2_pr/cap_cmim.sym} 5200 200 0 0 {name=C28 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5200 170 0 1 {name=l295 lab=sa}
-C {lab_pin.sym} 5200 230 0 1 {name=l296 lab=bdn}
-T {dVBE group on vr} 5290 190 0 0 0.20 0.20 {}
+C {lab_pin.sym} 5200 170 0 1 {name=l279 lab=sa}
+C {lab_pin.sym} 5200 230 0 1 {name=l280 lab=vr}
+T {dVBE group, always on vr} 5290 190 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 5340 200 0 0 {name=C29 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5340 170 0 1 {name=l297 lab=sa}
-C {lab_pin.sym} 5340 230 0 1 {name=l298 lab=bdn}
+C {lab_pin.sym} 5340 170 0 1 {name=l281 lab=sa}
+C {lab_pin.sym} 5340 230 0 1 {name=l282 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 5480 200 0 0 {name=C30 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5480 170 0 1 {name=l299 lab=sa}
-C {lab_pin.sym} 5480 230 0 1 {name=l300 lab=bdn}
+C {lab_pin.sym} 5480 170 0 1 {name=l283 lab=sa}
+C {lab_pin.sym} 5480 230 0 1 {name=l284 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 5620 200 0 0 {name=C31 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5620 170 0 1 {name=l301 lab=sa}
-C {lab_pin.sym} 5620 230 0 1 {name=l302 lab=bdn}
+C {lab_pin.sym} 5620 170 0 1 {name=l285 lab=sa}
+C {lab_pin.sym} 5620 230 0 1 {name=l286 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 5760 200 0 0 {name=C32 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5760 170 0 1 {name=l303 lab=sa}
-C {lab_pin.sym} 5760 230 0 1 {name=l304 lab=bdn}
+C {lab_pin.sym} 5760 170 0 1 {name=l287 lab=sa}
+C {lab_pin.sym} 5760 230 0 1 {name=l288 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 5900 200 0 0 {name=C33 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5900 170 0 1 {name=l305 lab=sa}
-C {lab_pin.sym} 5900 230 0 1 {name=l306 lab=bdn}
+C {lab_pin.sym} 5900 170 0 1 {name=l289 lab=sa}
+C {lab_pin.sym} 5900 230 0 1 {name=l290 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 6040 200 0 0 {name=C34 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6040 170 0 1 {name=l307 lab=sa}
-C {lab_pin.sym} 6040 230 0 1 {name=l308 lab=bdn}
+C {lab_pin.sym} 6040 170 0 1 {name=l291 lab=sa}
+C {lab_pin.sym} 6040 230 0 1 {name=l292 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 6180 200 0 0 {name=C35 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6180 170 0 1 {name=l309 lab=sa}
-C {lab_pin.sym} 6180 230 0 1 {name=l310 lab=bdn}
+C {lab_pin.sym} 6180 170 0 1 {name=l293 lab=sa}
+C {lab_pin.sym} 6180 230 0 1 {name=l294 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 6320 200 0 0 {name=C36 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6320 170 0 1 {name=l311 lab=sa}
-C {lab_pin.sym} 6320 230 0 1 {name=l312 lab=bdn}
+C {lab_pin.sym} 6320 170 0 1 {name=l295 lab=sa}
+C {lab_pin.sym} 6320 230 0 1 {name=l296 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 6460 200 0 0 {name=C37 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6460 170 0 1 {name=l313 lab=sa}
-C {lab_pin.sym} 6460 230 0 1 {name=l314 lab=bdn}
+C {lab_pin.sym} 6460 170 0 1 {name=l297 lab=sa}
+C {lab_pin.sym} 6460 230 0 1 {name=l298 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 6600 200 0 0 {name=C38 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6600 170 0 1 {name=l315 lab=sa}
-C {lab_pin.sym} 6600 230 0 1 {name=l316 lab=bdn}
+C {lab_pin.sym} 6600 170 0 1 {name=l299 lab=sa}
+C {lab_pin.sym} 6600 230 0 1 {name=l300 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 6740 200 0 0 {name=C39 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6740 170 0 1 {name=l317 lab=sa}
-C {lab_pin.sym} 6740 230 0 1 {name=l318 lab=bdn}
+C {lab_pin.sym} 6740 170 0 1 {name=l301 lab=sa}
+C {lab_pin.sym} 6740 230 0 1 {name=l302 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 6880 200 0 0 {name=C40 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6880 170 0 1 {name=l319 lab=sa}
-C {lab_pin.sym} 6880 230 0 1 {name=l320 lab=bdn}
+C {lab_pin.sym} 6880 170 0 1 {name=l303 lab=sa}
+C {lab_pin.sym} 6880 230 0 1 {name=l304 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 7020 200 0 0 {name=C41 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7020 170 0 1 {name=l321 lab=sa}
-C {lab_pin.sym} 7020 230 0 1 {name=l322 lab=bdn}
+C {lab_pin.sym} 7020 170 0 1 {name=l305 lab=sa}
+C {lab_pin.sym} 7020 230 0 1 {name=l306 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 7160 200 0 0 {name=C42 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7160 170 0 1 {name=l323 lab=sa}
-C {lab_pin.sym} 7160 230 0 1 {name=l324 lab=bdn}
+C {lab_pin.sym} 7160 170 0 1 {name=l307 lab=sa}
+C {lab_pin.sym} 7160 230 0 1 {name=l308 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 7300 200 0 0 {name=C43 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7300 170 0 1 {name=l325 lab=sa}
-C {lab_pin.sym} 7300 230 0 1 {name=l326 lab=bdn}
+C {lab_pin.sym} 7300 170 0 1 {name=l309 lab=sa}
+C {lab_pin.sym} 7300 230 0 1 {name=l310 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 7440 200 0 0 {name=C44 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7440 170 0 1 {name=l327 lab=sa}
-C {lab_pin.sym} 7440 230 0 1 {name=l328 lab=bdn}
+C {lab_pin.sym} 7440 170 0 1 {name=l311 lab=sa}
+C {lab_pin.sym} 7440 230 0 1 {name=l312 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 7580 200 0 0 {name=C45 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7580 170 0 1 {name=l329 lab=sa}
-C {lab_pin.sym} 7580 230 0 1 {name=l330 lab=bdn}
+C {lab_pin.sym} 7580 170 0 1 {name=l313 lab=sa}
+C {lab_pin.sym} 7580 230 0 1 {name=l314 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 7720 200 0 0 {name=C46 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7720 170 0 1 {name=l331 lab=sa}
-C {lab_pin.sym} 7720 230 0 1 {name=l332 lab=bdn}
+C {lab_pin.sym} 7720 170 0 1 {name=l315 lab=sa}
+C {lab_pin.sym} 7720 230 0 1 {name=l316 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 7860 200 0 0 {name=C47 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7860 170 0 1 {name=l333 lab=sa}
-C {lab_pin.sym} 7860 230 0 1 {name=l334 lab=bdn}
+C {lab_pin.sym} 7860 170 0 1 {name=l317 lab=sa}
+C {lab_pin.sym} 7860 230 0 1 {name=l318 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 8000 200 0 0 {name=C48 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 8000 170 0 1 {name=l335 lab=sa}
-C {lab_pin.sym} 8000 230 0 1 {name=l336 lab=bdn}
+C {lab_pin.sym} 8000 170 0 1 {name=l319 lab=sa}
+C {lab_pin.sym} 8000 230 0 1 {name=l320 lab=vr}
 C {sg13g2_pr/cap_cmim.sym} 5200 400 0 0 {name=C49 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5200 370 0 1 {name=l337 lab=sb}
-C {lab_pin.sym} 5200 430 0 1 {name=l338 lab=bvp}
+C {lab_pin.sym} 5200 370 0 1 {name=l321 lab=sb}
+C {lab_pin.sym} 5200 430 0 1 {name=l322 lab=bvp}
 T {VBE group, vl then VSSA} 5290 390 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 5340 400 0 0 {name=C50 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5340 370 0 1 {name=l339 lab=sb}
-C {lab_pin.sym} 5340 430 0 1 {name=l340 lab=bvp}
+C {lab_pin.sym} 5340 370 0 1 {name=l323 lab=sb}
+C {lab_pin.sym} 5340 430 0 1 {name=l324 lab=bvp}
 C {sg13g2_pr/cap_cmim.sym} 5200 600 0 0 {name=C51 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5200 570 0 1 {name=l341 lab=sa}
-C {lab_pin.sym} 5200 630 0 1 {name=l342 lab=bvn}
+C {lab_pin.sym} 5200 570 0 1 {name=l325 lab=sa}
+C {lab_pin.sym} 5200 630 0 1 {name=l326 lab=bvn}
 T {VBE group, VSSA then vl} 5290 590 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 5340 600 0 0 {name=C52 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5340 570 0 1 {name=l343 lab=sa}
-C {lab_pin.sym} 5340 630 0 1 {name=l344 lab=bvn}
+C {lab_pin.sym} 5340 570 0 1 {name=l327 lab=sa}
+C {lab_pin.sym} 5340 630 0 1 {name=l328 lab=bvn}
 T {Estimated wire loads} 5140 840 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cpara.sym} 5200 1000 0 0 {name=C53 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 5200 970 0 1 {name=l345 lab=sa}
-C {lab_pin.sym} 5200 1030 0 1 {name=l346 lab=VSSA}
+C {lab_pin.sym} 5200 970 0 1 {name=l329 lab=sa}
+C {lab_pin.sym} 5200 1030 0 1 {name=l330 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 5340 1000 0 0 {name=C54 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 5340 970 0 1 {name=l347 lab=sb}
-C {lab_pin.sym} 5340 1030 0 1 {name=l348 lab=VSSA}
+C {lab_pin.sym} 5340 970 0 1 {name=l331 lab=sb}
+C {lab_pin.sym} 5340 1030 0 1 {name=l332 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 5480 1000 0 0 {name=C55 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5480 970 0 1 {name=l349 lab=fa}
-C {lab_pin.sym} 5480 1030 0 1 {name=l350 lab=VSSA}
+C {lab_pin.sym} 5480 970 0 1 {name=l333 lab=fa}
+C {lab_pin.sym} 5480 1030 0 1 {name=l334 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 5620 1000 0 0 {name=C56 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5620 970 0 1 {name=l351 lab=fb}
-C {lab_pin.sym} 5620 1030 0 1 {name=l352 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5760 1000 0 0 {name=C57 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 5760 970 0 1 {name=l353 lab=bdp}
-C {lab_pin.sym} 5760 1030 0 1 {name=l354 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5900 1000 0 0 {name=C58 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 5900 970 0 1 {name=l355 lab=bdn}
-C {lab_pin.sym} 5900 1030 0 1 {name=l356 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 6040 1000 0 0 {name=C59 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 6040 970 0 1 {name=l357 lab=bvp}
-C {lab_pin.sym} 6040 1030 0 1 {name=l358 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 6180 1000 0 0 {name=C60 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 6180 970 0 1 {name=l359 lab=bvn}
-C {lab_pin.sym} 6180 1030 0 1 {name=l360 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 6320 1000 0 0 {name=C61 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 6320 970 0 1 {name=l361 lab=y1p}
-C {lab_pin.sym} 6320 1030 0 1 {name=l362 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 6460 1000 0 0 {name=C62 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 6460 970 0 1 {name=l363 lab=y1n}
-C {lab_pin.sym} 6460 1030 0 1 {name=l364 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 6600 1000 0 0 {name=C63 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 6600 970 0 1 {name=l365 lab=ctl}
-C {lab_pin.sym} 6600 1030 0 1 {name=l366 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 6740 1000 0 0 {name=C64 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 6740 970 0 1 {name=l367 lab=vl}
-C {lab_pin.sym} 6740 1030 0 1 {name=l368 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 6880 1000 0 0 {name=C65 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 6880 970 0 1 {name=l369 lab=vr}
-C {lab_pin.sym} 6880 1030 0 1 {name=l370 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 7020 1000 0 0 {name=C66 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 7020 970 0 1 {name=l371 lab=tail}
-C {lab_pin.sym} 7020 1030 0 1 {name=l372 lab=VSSA}
+C {lab_pin.sym} 5620 970 0 1 {name=l335 lab=fb}
+C {lab_pin.sym} 5620 1030 0 1 {name=l336 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 5760 1000 0 0 {name=C57 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 5760 970 0 1 {name=l337 lab=bvp}
+C {lab_pin.sym} 5760 1030 0 1 {name=l338 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 5900 1000 0 0 {name=C58 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 5900 970 0 1 {name=l339 lab=bvn}
+C {lab_pin.sym} 5900 1030 0 1 {name=l340 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 6040 1000 0 0 {name=C59 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 6040 970 0 1 {name=l341 lab=y1p}
+C {lab_pin.sym} 6040 1030 0 1 {name=l342 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 6180 1000 0 0 {name=C60 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 6180 970 0 1 {name=l343 lab=y1n}
+C {lab_pin.sym} 6180 1030 0 1 {name=l344 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 6320 1000 0 0 {name=C61 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 6320 970 0 1 {name=l345 lab=ctl}
+C {lab_pin.sym} 6320 1030 0 1 {name=l346 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 6460 1000 0 0 {name=C62 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 6460 970 0 1 {name=l347 lab=vl}
+C {lab_pin.sym} 6460 1030 0 1 {name=l348 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 6600 1000 0 0 {name=C63 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 6600 970 0 1 {name=l349 lab=vr}
+C {lab_pin.sym} 6600 1030 0 1 {name=l350 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 6740 1000 0 0 {name=C64 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 6740 970 0 1 {name=l351 lab=tail}
+C {lab_pin.sym} 6740 1030 0 1 {name=l352 lab=VSSA}
