@@ -78,7 +78,10 @@ let loop_deg = 180/pi*cph(loop)
 meas ac ugf when loop_db=0
 meas ac phase find loop_deg when loop_db=0
 
-let pm_deg = 180 + phase
+* The unwrapped phase can start a turn off, so it is referred to the 100 kHz value,
+* where the loop is well inside its single-pole region.
+meas ac phase_ref find loop_deg at=100k
+let pm_deg = 180 + phase - 360*floor((phase_ref + 180)/360)
 let ugf_mhz = ugf/1e6
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"

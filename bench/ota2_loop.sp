@@ -113,6 +113,7 @@ let loop2_db = db(loop2)
 let loop2_deg = 180/pi*cph(loop2)
 meas ac ugf2 when loop2_db=0
 meas ac phase2 find loop2_deg when loop2_db=0
+meas ac phase2_ref find loop2_deg at=100k
 
 * phase 1 loop
 let vr1 = ac1.xb2.e2a
@@ -123,9 +124,12 @@ let loop1_db = db(loop1)
 let loop1_deg = 180/pi*cph(loop1)
 meas ac ugf1 when loop1_db=0
 meas ac phase1 find loop1_deg when loop1_db=0
+meas ac phase1_ref find loop1_deg at=100k
 
-let pm1_deg = 180 + phase1
-let pm2_deg = 180 + phase2
+* The unwrapped phase can start a turn off, so it is referred to the 100 kHz value,
+* where both loops are well inside their single-pole region.
+let pm1_deg = 180 + phase1 - 360*floor((phase1_ref + 180)/360)
+let pm2_deg = 180 + phase2 - 360*floor((phase2_ref + 180)/360)
 let pm_deg = min(pm1_deg, pm2_deg)
 echo "pm_deg = $&pm_deg"
 echo "pm1_deg = $&pm1_deg"

@@ -1,0 +1,91 @@
+# integrator2
+
+## Design
+
+The second integrator is a parasitic-insensitive, non-inverting switched-capacitor integrator around a plain folded-cascode OTA, followed by a passive capacitive sum for the comparator. Its sampling capacitors track y1 during φ2, while integrator1 holds its offset-free result, and open with it. In φ1 they move that charge onto Cint2. So y2 takes one step of c·(y1p − y1n) in every φ1 and holds in φ2.
+
+| Capacitor | Size per side | Nodes |
+|---|---|---|
+| Sampling, Cs2 | 2 units, 303 fF | ta (top), ba (bottom) |
+| Integrating, Cint2 | 2 units, 303 fF | s2a (top), e2a (bottom) |
+| Sum branch k1 | 2 units, 303 fF | sump (top), ka (bottom) |
+| Sum branch k2 | 1 unit, 152 fF | sump (top), kb (bottom) |
+| CMFB sense, refresh | 152 fF, 38 fF | as in integrator1 |
+
+A unit is a 10 µm × 10 µm cap_cmim. The n side mirrors the p side.
+
+### Sampling
+
+In φ2 the bottom plate ba follows y1p through a p2d switch and the top plate ta sits on vcm through a p2 switch. p2 opens first, so the charge is fixed at the fall of p2 and nothing that y1 does afterwards reaches it. In φ1, ba goes to vcm (p1d) and ta to the summing node s2a (p1). Cint2 runs from s2a to y2p, so y2p rises with y1p and integrator2 integrates y1p − y1n with a positive sign.
+
+Cint2 reaches y2p through an NMOS switch gated by rst_b. It is closed whenever the integrator runs, and in reset it opens while Cint2 is shorted and the outputs are held at vcm. The switch also gives the ac bench a place to break the loop.
+
+### Feed-forward sum
+
+The sum is passive. In φ1, sump is held at vcm (p1) and the bottom plates ka and kb at vcm (p1d). In φ2, ka follows y1p and kb follows y2p through p2 switches, so sump − sumn follows k1·(y1p − y1n) + k2·(y2p − y2n). When p2 falls the bottom plates float and the sum holds through the strobe until p1 rises about 100 ns later.
+
+With integrator1 gain b, the noise transfer is (1 − z⁻¹)² when k1 = 2·k2·c. We take c = 1 and make the k1 branch twice the k2 branch. The scale of the sum is set by the total capacitance on sump, which includes the comparator input, and only the ratio matters for the loop.
+
+| Coefficient | Design | integ.sp, tt, schematic |
+|---|---|---|
+| c | 1 | 0.999 |
+| k1 | 2·k2 | 0.625 |
+| k2 | 152 fF over the total on sump | 0.312 |
+| Sum scale | sump − sumn = k2·(2·y1 + y2) | with 20 fF of comparator input per side |
+
+The real-number model should take b = 2.09 for dVBE cycles and 0.199 for VBE cycles (from integrator1), c = 1, k1 = 0.625 and k2 = 0.312.
+
+The sum jumps by up to 9 mV when the p2 switches open (integ.sp, sum_kick_mv). That error enters where the quantization error does, so the loop shapes it like comparator offset.
+
+### Swing
+
+A behavioural run of the loop in Python (100 000 cycles at each μ from 0.30 to 0.55 in steps of 0.01, with the step sizes of −40, 27 and 125 °C and the coefficients above) gave these largest differential values. Both integrators stay far inside their output range of about ±1.2 V per side.
+
+| Temperature | y1p − y1n | y2p − y2n | sump − sumn |
+|---|---|---|---|
+| −40 °C | 0.17 V | 0.26 V | 0.10 V |
+| 27 °C | 0.22 V | 0.34 V | 0.13 V |
+| 125 °C | 0.29 V | 0.45 V | 0.18 V |
+
+### OTA, CMFB and bias
+
+The OTA is integrator1's at lower current: a 4 µA tail, 20/0.6 µm input devices with two fingers, and 1 µA output branches. The bias branches run at 0.5 µA. The SC CMFB is the same as in integrator1, except that the refresh capacitors share with the sense capacitors in φ2, when y2 holds, and refresh in φ1. Reset and power-down follow integrator1.
+
+| Branch | Current at tt, 27 °C |
+|---|---|
+| ibi2 diode | 1 µA |
+| Tail | 4 µA |
+| Output branches | 2 × 1 µA |
+| Bias branches | 3 × 0.5 µA |
+| Total from VDDA (integ.sp, tt) | 8.6 µA, budget 10 µA |
+
+## Testbench
+
+ota2_loop.sp holds rst and rst_b low, which opens Cint2 and the CMFB sense switches, closes replicas of them in the bench, and puts a Tian probe between the Cint2 replica and Cint2. It runs two copies at once, one in φ2 (OTA2 holding, feedback factor near 1, sum capacitors on y2) and one in φ1 (transferring from Cs2, feedback factor about 0.45), each with integrator1 attached in the same phase. It prints the phase margin of each and their minimum as pm_deg.
+
+## Results
+
+All figures are from the schematic.
+
+| Figure | Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pm_deg, limit 45 | ota2_loop | 86.5 | 86.8 | 86.5 |
+| pm1_deg (φ1) | ota2_loop | 89.7 | 90.1 | 89.4 |
+| pm2_deg (φ2) | ota2_loop | 86.5 | 86.8 | 86.5 |
+| c_gain | integ | 0.999 | not run | 1.000 |
+| cm2_v | integ | 1.262 | not run | 1.289 |
+| i2_ua | integ | 8.6 | not run | 8.6 |
+| pd2_na | integ | −0.1 | not run | 0.2 |
+
+The loop UGF is 12.6 MHz in φ2 and 7.2 MHz in φ1 at tt. The ff_hot integ figures come from a hand run of the deck with the ff, bcs model sections at 125 °C and 3.6 V. ota2_loop takes 41 s of CPU at tt.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| k1 and k2 fitted from the held sum came out at 0.59 and 0.35 | the charge injection when p2 opens the sum switches differs from cycle to cycle and spoilt the fit | k1 and k2 are fitted from the sum while it still tracks, and the jump is printed on its own |
+
+## Open points
+
+- The comparator input capacitance is taken as 20 fF per side. The sum scale follows it, and k1/k2 does not.
+- No mismatch or noise run was made.
