@@ -107,7 +107,7 @@ A loop UGF of 2.74 MHz with β of about 0.45 is a GBW of about 6 MHz, and its ti
 
 ## Open points
 
-- The output common mode leaves reset within 5 mV of vcm, then walks up to about 80 mV above it over the next eight cycles (integ.sp, tt). Most of the shift is charge injection onto ctl when the CMFB switches open, which the sense capacitors turn into a common-mode step. It does not touch the differential result, but less injection on ctl (smaller ctl-side switches, or larger sense capacitors) would bring it down.
+- The output common mode is within 2 mV of vcm in reset. It sits about 35 mV higher in φ2 than in φ1 and walks up to 82 mV above vcm at the end of φ2 over the first eight cycles (integ.sp, tt). Most of the shift is charge injection onto ctl when the CMFB switches open, which the sense capacitors turn into a common-mode step. It does not touch the differential result, but less injection on ctl (smaller ctl-side switches, or larger sense capacitors) would bring it down.
 - No mismatch run was made. The offset cancellation was checked by one hand run of integ.sp at tt with M14 widened to 48 µm in a copy of the netlist, which gave 10 mV of input offset and left dy_dvbe_mv and dy_vbe_mv unchanged to within 0.02 mV.
 - No noise estimate was made.
 - The loop benches and integ.sp were run at tt, and the loop benches at ss_cold and ff_hot as well. Supply and temperature sweeps were not run.
