@@ -50,7 +50,7 @@ One sample takes one 4 µs clock cycle. The clock high half is φ1 and the low h
 | tr0 … tr5, tr0_b … tr5_b | in, VDDA level | static trim code, tr5 the most significant bit |
 | vl, vr | out | collector and base of QL and QR |
 
-The unit current is Iu·(0.55 + 0.98·code/63), so code 29 gives about 1.0 Iu. `switch_drivers` decodes the steering so that a ΔVBE cycle gives 1:5 in φ1 and 5:1 in φ2 with the DEM unit on QL in φ1, and a VBE cycle keeps the DEM unit on QL in both phases.
+The unit current is Iu·(0.55 + 0.98·code/63), so code 29 gives about 1.0 Iu. The split must swap with `p2d`, after `p2` has opened Cint1, because a swap at the fall of `p2` loses part of the ΔVBE charge (11.5 mV of y1 a cycle in a first trial). `switch_drivers` decodes the steering so that a ΔVBE cycle gives 1:5 in φ1 and 5:1 in φ2 with the DEM unit on QL in φ1, and a VBE cycle keeps the DEM unit on QL in both phases.
 
 ## integrator1
 
@@ -66,7 +66,7 @@ The unit current is Iu·(0.55 + 0.98·code/63), so code 29 gives about 1.0 Iu. `
 | ibi1 | in | bias current |
 | y1p, y1n | out | integrator outputs, valid in φ2 |
 
-The OTA is in unity gain during φ1, so its offset is sampled on the input capacitors and cancelled. The 21-unit ΔVBE groups take `vl` and `vr` in ΔVBE cycles. The 2-unit VBE groups take `vl` in φ1 and VSSA in φ2 on the positive side, and the reverse on the negative side, in VBE cycles. An unselected group stays on VSSA.
+The OTA is in unity gain during φ1, so its offset is sampled on the input capacitors and cancelled. The 21-unit ΔVBE groups stay on `vl` and `vr` in every cycle. They move no charge in a VBE cycle, because `vl` and `vr` are constant then, and parking them on VSSA would make `vl` sag, since 1 µA can't recharge 3.2 pF within a phase. The 2-unit VBE groups take `vl` in φ1 and VSSA in φ2 on the positive side, and the reverse on the negative side, in VBE cycles, and stay on VSSA otherwise.
 
 ## integrator2
 
@@ -107,7 +107,7 @@ The sampling capacitors track `y1` in φ2 and transfer in φ1, so they are part 
 | p1, p1_b, p1d, p1d_b, p2, p2_b, p2d, p2d_b | out, VDDA level | clock phases |
 | strb | out, VDDA level | comparator strobe |
 | vbe, vbe_b, chp, chp_b | out, VDDA level | latched selects |
-| sl0 … sl5, sl0_b … sl5_b | out, VDDA level | core steering, slk = unitk XOR (φ2 AND NOT sel_vbe) |
+| sl0 … sl5, sl0_b … sl5_b | out, VDDA level | core steering, slk = unitk XOR (φ2d AND NOT sel_vbe) |
 | tr0 … tr5, tr0_b … tr5_b | out, VDDA level | static trim code |
 
 With `run` low, `p1`, `p1d`, `p2`, `p2d` and `strb` stay low and every latched select keeps its state.
