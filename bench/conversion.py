@@ -37,9 +37,11 @@ def trim_code(where, coefficients):
     ideal density of this process's bias and core at 27 C."""
     if where["corner"] == "tt":
         return trim.NOMINAL_CODE, None
-    deck = core.deck([where["netlist"]], trim.NOMINAL_CODE, (27, 27, 1), where["vdd"], f".include {where['header']}")
-    spice.run(deck, Path(where["dir"]) / "trim", "core_27c")
-    density = core.points(Path(where["dir"]) / "trim")[0].mu(coefficients.alpha)
+    deck = core.deck([where["netlist"]], trim.NOMINAL_CODE, 27, float(where["vdd"]), f".include {where['header']}")
+    log = spice.run(deck, Path(where["dir"]) / "trim", "core_27c")
+    if "Doing analysis at TEMP = 27.000000" not in log:
+        raise SystemExit("conversion: the trim run did not run at 27 C")
+    density = core.point(log, 27.0).mu(coefficients.alpha)
     return trim.code_for(density, 27.0, trim.NOMINAL_CODE, coefficients), density
 
 

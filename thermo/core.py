@@ -2,6 +2,7 @@
 
 import dataclasses
 
+from . import measures
 from .reading import ideal_mu
 
 BIAS_PINS = "VDDA VSSA pwr pwr_b chp chp_b ibc ibi1 ibi2 ibcmp vcm"
@@ -19,53 +20,56 @@ class Point:
         return ideal_mu(self.vbe, self.dvbe, alpha)
 
 
-def deck(includes, code, temps, vdd, header=""):
-    """One DC temperature sweep for each chop phase and each 1:5 split.
+# Settled windows of the transient, in us: (name, chop, split, start, stop).
+# Split A puts unit 0 alone on QL (QL at 1 Iu, QR at 5 Iu), split B the other five.
+WINDOWS = (("a0", 0, "a", 22, 24), ("a1", 1, "a", 30, 32), ("b1", 1, "b", 38, 40), ("b0", 0, "b", 46, 48))
+STOP_US = 48
 
-    Split A puts unit 0 alone on QL (QL at 1 Iu, QR at 5 Iu), split B the other
-    five, so QL gives VBE at 1 and 5 Iu and QR the same in reverse.
-    """
-    start, stop, step = temps
-    units = range(6)
-    lines = ["* bias and core temperature sweep", header.rstrip()]
+
+def _steps(levels, vdd):
+    """PWL of a control that takes the given level (0 or 1) in each 8 us slot after the first 24 us."""
+    points, level = [f"0 {levels[0] * vdd}"], levels[0]
+    for slot, wanted in enumerate(levels[1:], start=1):
+        if wanted != level:
+            edge = (16 + 8 * slot) * 1e-6
+            points += [f"{edge:.6g} {level * vdd}", f"{edge + 5e-9:.6g} {wanted * vdd}"]
+            level = wanted
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(includes, code, temp, vdd, header=""):
+    """One transient at one temperature: start-up, then each chop phase with each 1:5 split."""
+    chops = [window[1] for window in WINDOWS]
+    alone = [1 if window[2] == "a" else 0 for window in WINDOWS]
+    lines = ["* bias and core at one temperature", header.rstrip()]
     lines += [f".include {path}" for path in includes]
-    lines += [f"vdda VDDA 0 {vdd}", f"vpwr pwr 0 {vdd}", "vpwrb pwr_b 0 0", "vchp chp 0 0", f"vchpb chp_b 0 {vdd}",
-              f"xbias {BIAS_PINS} ptat_bias", "vibi1 ibi1 VDDA 0", "vibi2 ibi2 VDDA 0", "vibcmp ibcmp VDDA 0",
-              f"xcore {CORE_PINS} bjt_core"]
-    for k in units:
+    lines += [f".temp {temp}", "vdda VDDA 0 {vdd}", "vssa VSSA 0 0",
+              f"vpwr pwr 0 pwl(0 0 1u 0 1.005u {vdd})", f"vpwrb pwr_b 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)",
+              f"vchp chp 0 {_steps(chops, vdd)}", f"vchpb chp_b 0 {_steps([1 - c for c in chops], vdd)}",
+              f"xbias {BIAS_PINS} ptat_bias",
+              "xload1 ibi1 ibi1 VDDA VDDA sg13_hv_pmos w=2u l=10u ng=1 m=2",
+              "xload2 ibi2 ibi2 VDDA VDDA sg13_hv_pmos w=2u l=10u ng=1 m=2",
+              "xload3 ibcmp ibcmp VDDA VDDA sg13_hv_pmos w=2u l=10u ng=1 m=2",
+              "cvcm vcm 0 2p",
+              f"xcore {CORE_PINS} bjt_core",
+              "cvl vl 0 3.45p", "cvr vr 0 3.45p"]
+    for k in range(6):
         bit = (code >> k) & 1
-        lines += [f"vsl{k} sl{k} 0 0", f"vslb{k} sl{k}_b 0 {vdd}", f"vtr{k} tr{k} 0 {vdd if bit else 0}", f"vtrb{k} tr{k}_b 0 {0 if bit else vdd}"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    for chop in (0, 1):
-        for split in "ab":
-            lines += [f"alter vchp dc = {vdd if chop else 0}", f"alter vchpb dc = {0 if chop else vdd}"]
-            for k in units:
-                on = (k == 0) == (split == "a")
-                lines += [f"alter vsl{k} dc = {vdd if on else 0}", f"alter vslb{k} dc = {0 if on else vdd}"]
-            lines += [f"dc temp {start} {stop} {step}", f"wrdata sweep_{chop}{split}.txt v(vl) v(vr)"]
+        steering = alone if k == 0 else [1 - a for a in alone]
+        lines += [f"vsl{k} sl{k} 0 {_steps(steering, vdd)}", f"vslb{k} sl{k}_b 0 {_steps([1 - a for a in steering], vdd)}",
+                  f"vtr{k} tr{k} 0 {vdd if bit else 0}", f"vtrb{k} tr{k}_b 0 {0 if bit else vdd}"]
+    lines += [f".tran 20n {STOP_US}u", ".control", "run"]
+    for name, _, _, begin, end in WINDOWS:
+        lines += [f"meas tran vl_{name} avg v(vl) from={begin}u to={end}u", f"meas tran vr_{name} avg v(vr) from={begin}u to={end}u"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_sweep(path):
-    rows = [line.split() for line in path.read_text().splitlines()]
-    head, body = rows[0], rows[1:]
-    if not body or len(head) != 3:
-        raise ValueError(f"{path}: no sweep in it")
-    return [tuple(map(float, row)) for row in body]
-
-
-def points(folder):
+def point(log, temp):
     """Average the two chop phases; dVBE is the mean of QL's and QR's."""
-    sweeps = {key: read_sweep(folder / f"sweep_{key}.txt") for key in ("0a", "0b", "1a", "1b")}
-    lengths = {len(rows) for rows in sweeps.values()}
-    if len(lengths) != 1:
-        raise ValueError(f"{folder}: the sweeps differ in length")
-    found = []
-    for index in range(lengths.pop()):
-        temp = sweeps["0a"][index][0]
-        vbe = sum(sweeps[f"{chop}a"][index][1] for chop in "01") / 2
-        dvbe_left = sum(sweeps[f"{chop}b"][index][1] - sweeps[f"{chop}a"][index][1] for chop in "01") / 2
-        dvbe_right = sum(sweeps[f"{chop}a"][index][2] - sweeps[f"{chop}b"][index][2] for chop in "01") / 2
-        found.append(Point(temp, vbe, (dvbe_left + dvbe_right) / 2))
-    return found
+    names = [f"{side}_{window[0]}" for window in WINDOWS for side in ("vl", "vr")]
+    found = dict(zip(names, measures.require(log, names)))
+    vbe = (found["vl_a0"] + found["vl_a1"]) / 2
+    left = (found["vl_b0"] + found["vl_b1"] - found["vl_a0"] - found["vl_a1"]) / 2
+    right = (found["vr_a0"] + found["vr_a1"] - found["vr_b0"] - found["vr_b1"]) / 2
+    return Point(temp, vbe, (left + right) / 2)
