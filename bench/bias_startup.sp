@@ -23,7 +23,7 @@ cvcm vcm 0 200f
 
 .control
 save i(vmeas)
-tran 10n 100u 0 10n
+tran 10n 100u 0 5n
 
 * mean over one chop period ending at each time
 linearize i(vmeas)

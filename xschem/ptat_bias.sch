@@ -180,13 +180,13 @@ C {lab_pin.sym} 1720 990 0 1 {name=l113 lab=o2}
 C {lab_pin.sym} 1680 1020 0 0 {name=l114 lab=nbc}
 C {lab_pin.sym} 1720 1050 0 1 {name=l115 lab=f2}
 C {lab_pin.sym} 1720 1020 0 1 {name=l116 lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 0 0 0 {name=M21 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 0 0 0 {name=M21 l=9.3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 1 {name=l117 lab=VDDA}
 C {lab_pin.sym} 2280 0 0 0 {name=l118 lab=pg}
 C {lab_pin.sym} 2320 30 0 1 {name=l119 lab=e1}
 C {lab_pin.sym} 2320 0 0 1 {name=l120 lab=VDDA}
-T {half unit at half current, so pg sits near vp} 2410 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 140 0 0 {name=M22 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {half unit at half current, L trimmed so pg sits within 4 mV of vp} 2410 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 140 0 0 {name=M22 l=9.3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 110 0 1 {name=l121 lab=VDDA}
 C {lab_pin.sym} 2280 140 0 0 {name=l122 lab=pg}
 C {lab_pin.sym} 2320 170 0 1 {name=l123 lab=e2}
@@ -424,7 +424,7 @@ T {Estimated wire loads} 5240 1000 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cpara.sym} 5320 1160 0 0 {name=C3 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 5320 1130 0 1 {name=l287 lab=vp}
 C {lab_pin.sym} 5320 1190 0 1 {name=l288 lab=VSSA}
-T {vp bus over 19 source units} 5410 1150 0 0 0.2 0.2 {}
+T {vp bus over 16 source units} 5410 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 5320 1300 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 5320 1270 0 1 {name=l289 lab=xa}
 C {lab_pin.sym} 5320 1330 0 1 {name=l290 lab=VSSA}
