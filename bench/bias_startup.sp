@@ -23,6 +23,9 @@ cvcm vcm 0 200f
 
 .control
 save i(vmeas)
+
+* The 5 ns step limit keeps the npn13G2 self-heating model from stalling
+* while the kick drives the pair from zero current.
 tran 10n 100u 0 5n
 
 * mean over one chop period ending at each time

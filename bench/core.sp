@@ -79,8 +79,8 @@ xcore vddc 0 pwr pwr_b ibc sl0 sl1 sl2 sl3 sl4 sl5 sl0_b sl1_b sl2_b sl3_b sl4_b
 cvl vl 0 3.45p
 cvr vr 0 3.45p
 
-* With force low, vl sits at 0.3 V, QL stays off and the units on QL flow
-* out through vforce.
+* rforce is switched to 1 Ohm for the unit currents. vl then sits at 0.3 V,
+* QL stays off and the units on QL flow out through vforce.
 vforce force_node 0 0.3
 rforce force_node vl 1e12
 
