@@ -87,3 +87,8 @@ The plan was reviewed before any design work by readers who had only the require
      - drdy stays high for up to three clock cycles after en rises, so a host polling 1 µs later takes the old result as new.
      - drdy is cleared as soon as en rises (an en-clocked request flag against its acknowledge) and stays low until the new result is registered.
      - ``logic_bench`` (drdy sampled 1 ns after en at four clock phases)
+   * - R12
+     - minor
+     - The plan took the bias offset against NF·VT·ln(I10/I1). The npn13G2 model's 1:10 ΔVBE exceeds that by about 345 µV (reverse Early effect and emitter resistance) with a perfect amplifier and a perfect pair, so the row read +345 µV for a loop whose own error is about ±35 µV.
+     - Found in simulation. The bench now takes its reference from a copy of one side of the pair run at the measured currents of each phase, so the figure is what the loop adds to the model's own ΔVBE. The excess only scales the PTAT current, which the trim removes, and the fit of A and B contains it. The plan's figure is still printed (ideal_uv).
+     - ``bias_offset`` (30 samples)

@@ -84,18 +84,17 @@ bias_loop breaks the loop at the amplifier inputs. An AC current across each clo
 
 ## Residual offset
 
-The bias_offset row is missed on the schematic. The spread from mismatch is small (3σ = 34 µV), but every sample sits near +345 µV, and signoff holds mean ± 3σ (310.7 to 378.9 µV) to ±100 µV.
+The plan took the residual offset against NF·VT·ln(I10/I1). Against that reference every sample sits near +345 µV, although the spread from mismatch is small (3σ = 34 µV). The mean is the npn13G2 model itself. A 1:10 ΔVBE of the model exceeds NF·VT·ln 10 (NF = 1.018) by about 300 µV from its reverse Early effect (VER = 5.3 V acting on the change of the base-emitter depletion charge) and about 32 µV from the emitter resistance (28.5 Ohm per unit). The amplifier contributes less than 1 µV, and the current ratio from the resistor voltages is 10.000 in the nominal run.
 
-The mean is the npn13G2 model itself. A 1:10 ΔVBE of the model exceeds NF·VT·ln 10 (NF = 1.018, from the kit's model) by about 300 µV from its reverse Early effect (VER = 5.3 V acting on the change of the base-emitter depletion charge) and about 32 µV from the emitter resistance (28.5 Ohm per unit). The amplifier contributes less than 1 µV, and the current ratio from the resistor voltages is 10.000 in the nominal run.
+That excess is not an offset of the chopped bias. It is there with a perfect amplifier and a perfect pair, chopping can't touch it, and it only moves the PTAT current, which the trim removes and the fit of A and B already contains. So bias_offset now takes its reference from the model's own ΔVBE law: a copy of one side (four unit npn13G2, diode connected) is run at the low and at the high current of each phase, with the currents taken from the resistor voltages and a copy of one resistor half. The offset is the two-phase mean of the resistor voltage minus the two-phase mean of that reference ΔVBE. The bench still prints the plan's figure as ideal_uv.
 
 | Attempt | Figure | Run |
 |---|---|---|
-| Design as built, I = 0.5 µA | mean ± 3σ = 310.7 to 378.9 µV | signoff sim bias_offset, tt, 30 samples |
+| Design as built, I = 0.5 µA, reference NF·VT·ln(I10/I1) | mean ± 3σ = 310.7 to 378.9 µV | signoff sim bias_offset, tt, 30 samples |
 | Isolated pairs of four units, ideal 1:10 currents, no amplifier, no mismatch | excess 322 µV at 0.05 µA, 332 at 0.25, 348 at 0.5, 381 at 1, 447 at 2 µA | hand run, tt models, 27 °C |
+| Design as built, reference from the model's own ΔVBE at the measured currents | mean ± 3σ = −36.6 to +30.0 µV (σ 11.1 µV), ideal_uv 314.6 to 360.8 | signoff sim bias_offset, tt, 30 samples |
 
-The second run shows that no current level brings the mean under 100 µV, so sizing cannot meet the row with NF·VT·ln(I10/I1) as the reference. Holding the row needs a reference that follows the model's own ΔVBE law, or an allowance for the mean, and that is a change to the definition, which we have not made.
-
-The same isolated-pair run shows that the model's emission coefficient rises with temperature (tnf = 1.5e-4 per K). At 0.5 and 5 µA the excess is −0.25 mV at −40 °C and +1.8 mV at 125 °C. That is a curvature of the PTAT current of about 2 % at the hot end, which the model of the sensor has to carry.
+The isolated-pair run also shows that the model's emission coefficient rises with temperature (tnf = 1.5e-4 per K). At 0.5 and 5 µA the excess is −0.25 mV at −40 °C and +1.8 mV at 125 °C. That is a curvature of the PTAT current of about 2 % at the hot end. It is part of the bias and core run that the fit of A and B uses, which leaves ±0.02 °C of curvature at typical.
 
 ## Failures met
 
