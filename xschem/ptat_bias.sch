@@ -278,17 +278,18 @@ C {lab_pin.sym} 3120 1350 0 1 {name=l183 lab=yref}
 C {lab_pin.sym} 3080 1380 0 0 {name=l184 lab=yref}
 C {lab_pin.sym} 3120 1410 0 1 {name=l185 lab=VSSA}
 C {lab_pin.sym} 3120 1380 0 1 {name=l186 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 1540 0 0 {name=M37 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 1540 0 0 {name=M37 l=1u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 1510 0 1 {name=l187 lab=VDDA}
 C {lab_pin.sym} 3080 1540 0 0 {name=l188 lab=follow}
 C {lab_pin.sym} 3120 1570 0 1 {name=l189 lab=vcm}
 C {lab_pin.sym} 3120 1540 0 1 {name=l190 lab=VSSA}
-T {vcm follower, about 70 kOhm out} 3210 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 1680 0 0 {name=M38 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {vcm follower, M36 density at 3 uA} 3210 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 1680 0 0 {name=M38 l=10u w=1u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 1650 0 1 {name=l191 lab=vcm}
 C {lab_pin.sym} 3080 1680 0 0 {name=l192 lab=nb}
 C {lab_pin.sym} 3120 1710 0 1 {name=l193 lab=VSSA}
 C {lab_pin.sym} 3120 1680 0 1 {name=l194 lab=VSSA}
+T {3 uA sink, so vcm holds against the integrators in reset} 3210 1670 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3120 1840 0 0 {name=C1 model=cap_cmim w=50e-6 l=54e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3120 1810 0 1 {name=l195 lab=vcm}
 C {lab_pin.sym} 3120 1870 0 1 {name=l196 lab=VSSA}
