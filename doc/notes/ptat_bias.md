@@ -25,7 +25,7 @@ The mirror transistors M21 and M22 are half units at half the unit current, with
 
 All currents come from vp. The nb diode (M30, M31) is fed by an uncascoded unit (M29) and has its cascode inside the diode loop, so the fold sinks and the output sinks see the same drain voltage. The PMOS cascode bias vpc comes from a weak diode (M32, W/L a quarter of a unit) sunk by an nb mirror.
 
-A 1 µA reference branch (M35) runs through an NMOS diode (M36), R3 and one npn. The top of R3 sits at VBE plus a PTAT drop, about 1.2 V with almost no temperature slope, and serves as nbc. The follower M37 copies it to vcm with M36 as its matched level shift, and C1 (4 pF MIM) absorbs the switched-capacitor CMFB kickback. The follower output resistance is about 70 kOhm.
+A 1 µA reference branch (M35) runs through an NMOS diode (M36), R3 and one npn. The top of R3 sits at VBE plus a PTAT drop, about 1.2 V with almost no temperature slope, and serves as nbc. The follower M37 copies it to vcm with M36 as its matched level shift (M37 runs at M36's current density), and C1 (4 pF MIM) absorbs the switched-capacitor CMFB kickback. The follower sinks 3 µA (M38), because in reset both integrators push a few tenths of a µA into vcm, with spikes of several µA at every phase edge.
 
 ### Start-up
 
@@ -47,6 +47,7 @@ With pwr low, vp, vpc and pg are pulled to VDDA, nb, follow, vcm and tail to VSS
 | R3 | rppd 0.5u × 103.5u, 9 bends | 535 kOhm, puts nbc and vcm near 1.2 V |
 | M32 | 0.5u/10u | smallest saturation margins over the corners are 0.33 V (unit, ss, −40 °C, 3.0 V) and 0.40 V (M23, ff, 125 °C, 3.6 V) |
 | M53 | 0.5u/20u | limits the kick to about 7 µA at the output |
+| M37, M38 | 24u/1u, 1u/10u m = 6 | 3 µA follower, at the level shift's current density |
 
 ## Operating point
 
@@ -60,7 +61,7 @@ From the schematic, operating point, outputs loaded by PMOS diodes.
 | ss, 125 °C, 3.0 V | 1.231 | 1.277 | |
 | ff, −40 °C, 3.6 V | 0.886 | 1.179 | |
 
-At tt the block draws 9.8 µA of its own and 4.1 µA through the four output diodes, against a budget of 14 µA. The unit current is 0.5 µA and not the 1 µA of a 60 kOhm resistor, because 1 + 10 units at 1 µA alone would take 11 µA. With pwr low the block and its loads draw 1.0 nA at ff, 125 °C, 3.6 V.
+The table was taken before the vcm follower's sink went from 0.5 to 3 µA, which adds 2.5 µA. At tt the block then draws 12.3 µA of its own and 4.1 µA through the four output diodes, against a budget of 14 µA. The whole sensor stays well inside its 80 µA. The unit current is 0.5 µA and not the 1 µA of a 60 kOhm resistor, because 1 + 10 units at 1 µA alone would take 11 µA. With pwr low the block and its loads draw 1.0 nA at ff, 125 °C, 3.6 V.
 
 Over one chop period the mean of ibc is 1.022 µA at tt against 1.026 µA static. At each toggle the new low-current X node starts from the old high-side level, 0.6 V higher, and settles in about 30 ns. During that time the amplifier steers its whole tail to one side, the mirror gate pg steps by about 0.1 V and vp rises by 13 mV. The current dips by 1.5 % and recovers in about 1 µs, with the same sign at both toggles, so it only scales the mean current and is removed by the trim. It is within 0.1 % of its final value 2 µs after a toggle, where the first sample of the cycle is taken. vcm dips by 10 mV at each toggle for the same reason.
 
@@ -100,6 +101,7 @@ The isolated-pair run also shows that the model's emission coefficient rises wit
 
 | Failure | Cause | Fix |
 |---|---|---|
+| vcm climbed from 1.22 V to 2.35 V during wake-up in the first run of the whole front end, and the integrators' reset switches stopped passing it | both integrators push about 0.6 µA into vcm in reset, plus charge at every phase edge, and the follower could sink only 0.5 µA | the follower sinks 3 µA (M38 m = 6, M37 24u), which costs 2.5 µA |
 | No current after the kick, vp stuck at 0.6 V | the nb feed was cascoded by vpc, and vpc is made from nb | M29 has no cascode |
 | X and Y nodes down to −0.64 V at start-up, then "timestep too small" in an npn at ss, −40 °C | the amplifier tail floated at VDDA in power-down and its fall coupled into the inputs | M60 holds tail low in power-down, M53 lengthened from 2u to 20u (start-up peak at the output from 17 µA to 7 µA) |
 | M23 in triode (74 mV) at ff, 125 °C | vpc diode of 0.5u/20u too weak, its Vsg rises too fast with temperature | M32 at 0.5u/10u |
