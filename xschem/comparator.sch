@@ -59,14 +59,14 @@ C {lab_pin.sym} 920 150 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 880 180 0 0 {name=l26 lab=sumn}
 C {lab_pin.sym} 920 210 0 1 {name=l27 lab=dn}
 C {lab_pin.sym} 920 180 0 1 {name=l28 lab=tail}
-T {weak inversion, gm near 30 uS, about 10 fF of gate} 1010 140 0 0 0.20 0.20 {}
+T {wide and short for weak inversion, gm/I near 19 per V} 1010 140 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=R1 w=0.5e-6 l=950e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 1 {name=l29 lab=dp}
 C {lab_pin.sym} 600 430 0 1 {name=l30 lab=VSSA}
 C {sg13g2_pr/rppd.sym} 900 400 0 0 {name=R2 w=0.5e-6 l=950e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 370 0 1 {name=l31 lab=dn}
 C {lab_pin.sym} 900 430 0 1 {name=l32 lab=VSSA}
-T {345 kOhm, gain about 10, outputs near 0.35 V for the PMOS latch} 1010 380 0 0 0.20 0.20 {}
+T {about 500 kOhm, gain 9, outputs near 0.5 V for the PMOS latch} 1010 380 0 0 0.20 0.20 {}
 
 T {Strobe gate} 1340 -160 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
