@@ -17,6 +17,7 @@ PERIOD = 4e-6
 RESET_RELEASE = 1e-6
 ENABLE = 10e-6
 STOP = ENABLE + 100 * PERIOD
+MAX_STEP = 50e-9
 
 CONTROLLER_OUT = ["pwr_on", "run", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(5, -1, -1)), "chop"]
 RESULT = [f"result{k}" for k in range(16, -1, -1)]
@@ -52,8 +53,11 @@ def deck(where, code, npn):
         f".include {where['header']}",
         f".include {where['netlist']}",
         f".include {TOP}",
-        "vdda VDDA 0 {vdd}",
-        "vddd VDDD 0 {vddd}",
+        "",
+        "* Supplies ramp up from zero, because the run starts from uic: with every",
+        "* node at zero no operating point is needed, and the sensor powers up as on a die.",
+        "vdda VDDA 0 pwl(0 0 3u {vdd})",
+        "vddd VDDD 0 pwl(0 0 1u {vddd})",
         "",
         "* bench pins, through 1 kOhm with 5 ns edges",
         f"vclk clk_source 0 pulse(0 {vddd} {CLOCK_START} 5n 5n {PERIOD / 2 - 5e-9} {PERIOD})",
@@ -66,7 +70,8 @@ def deck(where, code, npn):
         "rmode mode_source mode 1k",
     ]
     for k in range(6):
-        lines += [f"vtrim{k} trim_source{k} 0 {vddd if code >> k & 1 else 0}", f"rtrim{k} trim_source{k} trim{k} 1k"]
+        level = vddd if code >> k & 1 else 0
+        lines += [f"vtrim{k} trim_source{k} 0 pwl(0 0 1u {level})", f"rtrim{k} trim_source{k} trim{k} 1k"]
     lines += [
         "",
         "* controller",
@@ -87,7 +92,7 @@ def deck(where, code, npn):
     cm2 = f"(v({front}.y2p)+v({front}.y2n))/2"
     vce = [f"v({c})" if e == "0" else f"v({c})-v({e})" for c, e in npn]
     lines += [
-        ".tran 2n {stop} uic".format(stop=STOP),
+        f".tran 20n {STOP} 0 {MAX_STEP} uic",
         ".control",
         "set wr_singlescale",
         "run",

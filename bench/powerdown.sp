@@ -2,9 +2,11 @@
 
 .include ../spice/ondie_thermo.sp
 
-vdda VDDA 0 {vdd}
-vddd_ip VDDD 0 {vddd}
-vddd_logic VDDD_LOGIC 0 {vddd}
+* Supplies ramp up from zero and the run starts from uic, so that every latch
+* powers up as on a die instead of from a failed operating point.
+vdda VDDA 0 pwl(0 0 3u {vdd})
+vddd_ip VDDD 0 pwl(0 0 1u {vddd})
+vddd_logic VDDD_LOGIC 0 pwl(0 0 1u {vddd})
 
 * bench pins, through 1 kOhm with 5 ns edges
 vclk clk_source 0 pulse(0 {vddd} 2u 5n 5n 1.995u 4u)
@@ -46,11 +48,11 @@ xbuf_chop chop q_chop VDDD_LOGIC 0 sg13g2_buf_1
 xdut VDDA 0 VDDD 0 clk run pwr_on int_rst sel_vbe unit0 unit1 unit2 unit3 unit4 unit5 chop
 + trim0 trim1 trim2 trim3 trim4 trim5 comp ondie_thermo
 
-.tran 5n 60u
+.tran 20n 80u 0 100n uic
 .control
 run
-meas tran ia avg i(vdda) from=20u to=60u
-meas tran id avg i(vddd_ip) from=20u to=60u
+meas tran ia avg i(vdda) from=40u to=80u
+meas tran id avg i(vddd_ip) from=40u to=80u
 let idd_na = -(ia + id) * 1e9
 let idda_na = -ia * 1e9
 let iddd_na = -id * 1e9

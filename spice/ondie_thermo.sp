@@ -16,10 +16,10 @@ xfrontend VDDA VSSA VDDD VSSD pwr pwr_b rst rst_b p1 p1_b p1d p1d_b p2 p2_b p2d 
 + tr0 tr1 tr2 tr3 tr4 tr5 tr0_b tr1_b tr2_b tr3_b tr4_b tr5_b comp sensor_frontend
 
 * phase and select lines run across the front end
-cw_p1 p1 VSSA cparasitic C=40f
-cw_p1d p1d VSSA cparasitic C=40f
-cw_p2 p2 VSSA cparasitic C=40f
-cw_p2d p2d VSSA cparasitic C=40f
-cw_comp comp VSSD cparasitic C=10f
+xw_p1 p1 VSSA cparasitic C=40f
+xw_p1d p1d VSSA cparasitic C=40f
+xw_p2 p2 VSSA cparasitic C=40f
+xw_p2d p2d VSSA cparasitic C=40f
+xw_comp comp VSSD cparasitic C=10f
 
 .ends ondie_thermo

@@ -16,16 +16,16 @@ xint2 VDDA VSSA pwr pwr_b rst rst_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b y1p y1n 
 xcmp VDDA VSSA VDDD VSSD pwr pwr_b strb sump sumn ibcmp comp comparator
 
 * wire loads between the blocks
-cw_vl vl VSSA cparasitic C=20f
-cw_vr vr VSSA cparasitic C=20f
-cw_y1p y1p VSSA cparasitic C=15f
-cw_y1n y1n VSSA cparasitic C=15f
-cw_sump sump VSSA cparasitic C=10f
-cw_sumn sumn VSSA cparasitic C=10f
-cw_vcm vcm VSSA cparasitic C=30f
-cw_ibc ibc VSSA cparasitic C=15f
-cw_ibi1 ibi1 VSSA cparasitic C=15f
-cw_ibi2 ibi2 VSSA cparasitic C=15f
-cw_ibcmp ibcmp VSSA cparasitic C=15f
+xw_vl vl VSSA cparasitic C=20f
+xw_vr vr VSSA cparasitic C=20f
+xw_y1p y1p VSSA cparasitic C=15f
+xw_y1n y1n VSSA cparasitic C=15f
+xw_sump sump VSSA cparasitic C=10f
+xw_sumn sumn VSSA cparasitic C=10f
+xw_vcm vcm VSSA cparasitic C=30f
+xw_ibc ibc VSSA cparasitic C=15f
+xw_ibi1 ibi1 VSSA cparasitic C=15f
+xw_ibi2 ibi2 VSSA cparasitic C=15f
+xw_ibcmp ibcmp VSSA cparasitic C=15f
 
 .ends sensor_frontend

@@ -1,0 +1,22 @@
+# Integration notes
+
+The whole sensor is `spice/ondie_thermo.sp`: switch_drivers and `sensor_frontend` (bias, core, both integrators and the comparator), with estimated wire loads on the lines between the blocks. The controller is not part of the SPICE netlist. The conversion and power-down benches run it from the RTL through ngspice's d_cosim model and Verilator, and a kit buffer (sg13g2_buf_1) drives each of its outputs into switch_drivers.
+
+## Starting a run
+
+Both whole-sensor benches start from `uic` with the supplies ramping up from zero (VDDD over 1 µs, VDDA over 3 µs). With every phase low, several capacitor nodes of the integrators have no dc path, so an operating point of the whole circuit fails, and ngspice's transient fallback alternated with the digital event loop for minutes without converging. Starting from zero with real supply ramps also powers every latch up as it would on a die. A step from zero to the full VDDA at t = 0 stopped the bias at 20 ps ("timestep too small" on its amplifier output), which the ramp avoids.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| vcm climbed from 1.22 V to 2.35 V during wake-up, and the integrators' reset switches stopped passing it | both integrators push about 0.6 µA into vcm in reset, plus charge at every phase edge, and the vcm follower could sink only 0.5 µA | the follower sinks 3 µA (ptat_bias, M38) |
+| The controller stayed in reset in the first d_cosim run | d_cosim lists a vector's most significant bit first, so the deck's first node was bit 4 | the wrapper numbers its bits in the order of the deck's nodes |
+| Our own runs found no `.subckt` for the leaf cells | xschem comments out the top cell's `.subckt` line by default | the netlist rule sets `top_is_subckt` |
+| "unknown parameter (cparasitic)" in the top-level netlist | an instance of the kit's cparasitic subcircuit was named with a leading c, so ngspice read it as a capacitor | wire loads are `x` instances |
+| A temperature sweep of the bias and core stopped at −35 °C ("timestep too small" in an npn13G2) | a dc sweep of temperature drives the self-heating model through a cold point with no settled state | the fit runs one transient for each temperature, from power-up |
+| KLU made the front end three times slower (7 min 22 s against 2 min 20 s for 60 µs) | | the default sparse solver is kept |
+
+## Front end with ideal drivers
+
+Before switch_drivers and the comparator existed, the four analog blocks of the front end were run with ideal phases, an ideal comparator and the co-simulated controller (a hand run at tt, 27 °C, 3.3 V, not committed). The fast conversion gave D = 412, a reading of 27.09 °C, with data-ready 348 µs after en and 50.4 µA from VDDA. That run took 15 min 54 s of CPU for 370 µs with a 50 ns step limit.
