@@ -1,8 +1,10 @@
-* switch_drivers: phases, strobe, select window and level shifters
+* switch_drivers testbench at independent supplies
 
-* Go straight to gmin stepping. At reltol=1e-4 the plain Newton start wanders for
-* thousands of iterations before it gives up on this many latches.
-.option noopiter
+* Go straight to gmin stepping, because at reltol=1e-4 the plain Newton start wanders for
+* thousands of iterations on this many latches. The 10 TOhm from every node to ground
+* keeps stacked nodes between two off devices from stalling the transient, and adds
+* about 0.3 nA to the supply currents.
+.option noopiter rshunt=1e13
 
 * supplies, the kit buffers on their own VDDD
 vdda VDDA 0 {vdd}
@@ -22,6 +24,7 @@ vunit_odd unit_odd_src 0 pwl(0 0 0.802u 0 0.804u {vddd} 4.002u {vddd} 4.004u 0)
 vtrim_fall trim_fall_src 0 pwl(0 {vddd} 4.002u {vddd} 4.004u 0)
 vtrim_rise trim_rise_src 0 pwl(0 0 4.002u 0 4.004u {vddd})
 vchop chop_src 0 pwl(0 0 0.802u 0 0.804u {vddd} 4.002u {vddd} 4.004u 0)
+
 xb_clk clk clk_src vbuf 0 sg13g2_buf_1
 xb_pwr_on pwr_on pwr_on_src vbuf 0 sg13g2_buf_1
 xb_run run run_src vbuf 0 sg13g2_buf_1
@@ -98,7 +101,7 @@ let bottom = 0.1*v(VDDA)[0]
 foreach node pwr pwr_b rst rst_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strb vbe vbe_b chp chp_b sl0 sl1 sl2 sl3 sl4 sl5 sl0_b sl1_b sl2_b sl3_b sl4_b sl5_b tr0 tr1 tr2 tr3 tr4 tr5 tr0_b tr1_b tr2_b tr3_b tr4_b tr5_b
   let high = vecmax(v($node))
   let low = vecmin(v($node))
-  if (high < top) | (low > bottom)
+  if (high lt top) | (low gt bottom)
     echo "stuck output $node"
     let stuck = stuck + 1
   end
@@ -106,9 +109,9 @@ end
 
 * phases and strobe that move after run went low
 let idle_moves = 0
+let late = time gt 10.3u
 foreach node p1 p1d p2 p2d strb
-  meas tran peak max v($node) from=10.3u to=16u
-  if peak > bottom
+  if vecmax(v($node)*late) gt bottom
     let idle_moves = idle_moves + 1
   end
 end
@@ -119,7 +122,7 @@ echo "ipd_na = $&ipd_na"
 echo "stuck = $&stuck"
 echo "idle_moves = $&idle_moves"
 
-* non-overlap: a phase is active when its switch is not fully open
+* non-overlap gap, with a phase active while its switch is not fully open
 linearize VDDA p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b
 let top = 0.9*v(VDDA)[0]
 let bottom = 0.1*v(VDDA)[0]
@@ -129,10 +132,10 @@ let active1 = (v(p1) gt bottom) | (v(p1d) gt bottom) | (v(p1_b) lt top) | (v(p1d
 let active2 = (v(p2) gt bottom) | (v(p2d) gt bottom) | (v(p2_b) lt top) | (v(p2d_b) lt top)
 let shift = 0
 let gap_ns = 200
-while shift*step < 200n
+while shift*step lt 200n
   let lead1 = vecmax(active1[0,n-1-shift] * active2[shift,n-1])
   let lead2 = vecmax(active2[0,n-1-shift] * active1[shift,n-1])
-  if (lead1 > 0) | (lead2 > 0)
+  if (lead1 gt 0) | (lead2 gt 0)
     let gap_ns = shift*step*1e9
     break
   end
