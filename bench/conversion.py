@@ -17,7 +17,7 @@ PERIOD = 4e-6
 RESET_RELEASE = 1e-6
 ENABLE = 10e-6
 STOP = ENABLE + 100 * PERIOD
-MAX_STEP = 100e-9
+MAX_STEP = 50e-9
 
 CONTROLLER_OUT = ["pwr_on", "run", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(5, -1, -1)), "chop"]
 RESULT = [f"result{k}" for k in range(16, -1, -1)]
@@ -92,9 +92,6 @@ def deck(where, code, npn):
     cm2 = f"(v({front}.y2p)+v({front}.y2n))/2"
     vce = [f"v({c})" if e == "0" else f"v({c})-v({e})" for c, e in npn]
     lines += [
-        "* A relative tolerance of 1e-3 halves the run time. On the front end with ideal",
-        "* phases it gave the same result D as 1e-4 (412 at tt).",
-        ".option reltol=1e-3",
         f".tran 20n {STOP} 0 {MAX_STEP} uic",
         ".control",
         "set wr_singlescale",
@@ -135,7 +132,7 @@ def main():
         raise SystemExit("conversion: found no npn13G2 to watch")
 
     folder = Path(where["dir"]) / "conversion"
-    log = spice.run(deck(where, code, npn), folder, "conversion", minutes=55)
+    log = spice.run(deck(where, code, npn), folder, "conversion", minutes=25)
     figures = ("ready_us", "idd_ua", "cm1_v", "cm2_v")
     for name, value in zip(figures, measures.require(log, figures)):
         print(f"{name} = {value:.6g}")

@@ -231,19 +231,18 @@ C {lab_pin.sym} 3220 730 0 1 {name=l139 lab=vr}
 C {lab_pin.sym} 3220 700 0 1 {name=l140 lab=VSSA}
 
 T {Bipolar pair} 3740 -200 0 0 0.35 0.35 {}
-C {sg13g2_pr/npn13G2.sym} 3800 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 3800 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3820 -30 0 1 {name=l141 lab=vl}
 C {lab_pin.sym} 3780 0 0 0 {name=l142 lab=vl}
 C {lab_pin.sym} 3820 30 0 1 {name=l143 lab=VSSA}
 C {lab_pin.sym} 3820 0 0 1 {name=l144 lab=VSSA}
 T {QL, one unit npn, VBE 0.665 V at 1 uA, VCE = VBE} 3910 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3800 140 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 3800 140 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3820 110 0 1 {name=l145 lab=vr}
 C {lab_pin.sym} 3780 140 0 0 {name=l146 lab=vr}
 C {lab_pin.sym} 3820 170 0 1 {name=l147 lab=VSSA}
 C {lab_pin.sym} 3820 140 0 1 {name=l148 lab=VSSA}
 T {QR} 3910 130 0 0 0.2 0.2 {}
-T {Self-heating is off (selft=0) in both: its thermal node stalls the whole-sensor run when a side briefly loses its current at a steering swap.} 3910 190 0 0 0.2 0.2 {}
 
 T {Power-down} 3740 340 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3800 520 0 0 {name=M36 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -72,44 +72,43 @@ C {sg13g2_pr/rppd.sym} 700 140 0 0 {name=R2 w=0.5e-6 l=235e-6 model=rppd body=VS
 C {lab_pin.sym} 700 110 0 1 {name=l35 lab=xb}
 C {lab_pin.sym} 700 170 0 1 {name=l36 lab=yb}
 T {equal halves, interdigitated in layout} 780 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 280 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 700 280 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 720 250 0 1 {name=l37 lab=ya}
 C {lab_pin.sym} 680 280 0 0 {name=l38 lab=ya}
 C {lab_pin.sym} 720 310 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 720 280 0 1 {name=l40 lab=VSSA}
 T {four separate units a side, each its own mismatch draw} 1080 270 0 0 0.2 0.2 {}
-T {self-heating off (selft=0), as in bjt_core, to keep the whole-sensor run going} 1080 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 700 400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 720 370 0 1 {name=l41 lab=ya}
 C {lab_pin.sym} 680 400 0 0 {name=l42 lab=ya}
 C {lab_pin.sym} 720 430 0 1 {name=l43 lab=VSSA}
 C {lab_pin.sym} 720 400 0 1 {name=l44 lab=VSSA}
-C {sg13g2_pr/npn13G2.sym} 700 520 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 700 520 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 720 490 0 1 {name=l45 lab=ya}
 C {lab_pin.sym} 680 520 0 0 {name=l46 lab=ya}
 C {lab_pin.sym} 720 550 0 1 {name=l47 lab=VSSA}
 C {lab_pin.sym} 720 520 0 1 {name=l48 lab=VSSA}
-C {sg13g2_pr/npn13G2.sym} 700 640 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 700 640 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 720 610 0 1 {name=l49 lab=ya}
 C {lab_pin.sym} 680 640 0 0 {name=l50 lab=ya}
 C {lab_pin.sym} 720 670 0 1 {name=l51 lab=VSSA}
 C {lab_pin.sym} 720 640 0 1 {name=l52 lab=VSSA}
-C {sg13g2_pr/npn13G2.sym} 1000 280 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 1000 280 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 250 0 1 {name=l53 lab=yb}
 C {lab_pin.sym} 980 280 0 0 {name=l54 lab=yb}
 C {lab_pin.sym} 1020 310 0 1 {name=l55 lab=VSSA}
 C {lab_pin.sym} 1020 280 0 1 {name=l56 lab=VSSA}
-C {sg13g2_pr/npn13G2.sym} 1000 400 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 1000 400 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 370 0 1 {name=l57 lab=yb}
 C {lab_pin.sym} 980 400 0 0 {name=l58 lab=yb}
 C {lab_pin.sym} 1020 430 0 1 {name=l59 lab=VSSA}
 C {lab_pin.sym} 1020 400 0 1 {name=l60 lab=VSSA}
-C {sg13g2_pr/npn13G2.sym} 1000 520 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 1000 520 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 490 0 1 {name=l61 lab=yb}
 C {lab_pin.sym} 980 520 0 0 {name=l62 lab=yb}
 C {lab_pin.sym} 1020 550 0 1 {name=l63 lab=VSSA}
 C {lab_pin.sym} 1020 520 0 1 {name=l64 lab=VSSA}
-C {sg13g2_pr/npn13G2.sym} 1000 640 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 1000 640 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1020 610 0 1 {name=l65 lab=yb}
 C {lab_pin.sym} 980 640 0 0 {name=l66 lab=yb}
 C {lab_pin.sym} 1020 670 0 1 {name=l67 lab=VSSA}
@@ -274,7 +273,7 @@ C {sg13g2_pr/rppd.sym} 3120 1220 0 0 {name=R3 w=0.5e-6 l=103.5e-6 model=rppd bod
 C {lab_pin.sym} 3120 1190 0 1 {name=l181 lab=nbc}
 C {lab_pin.sym} 3120 1250 0 1 {name=l182 lab=yref}
 T {VBE plus PTAT near 1.2 V, flat over temperature} 3210 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3100 1380 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 3100 1380 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 3120 1350 0 1 {name=l183 lab=yref}
 C {lab_pin.sym} 3080 1380 0 0 {name=l184 lab=yref}
 C {lab_pin.sym} 3120 1410 0 1 {name=l185 lab=VSSA}

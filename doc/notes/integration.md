@@ -6,10 +6,6 @@ The whole sensor is `spice/ondie_thermo.sp`: switch_drivers and `sensor_frontend
 
 Both whole-sensor benches start from `uic` with the supplies ramping up from zero (VDDD over 1 µs, VDDA over 3 µs). With every phase low, several capacitor nodes of the integrators have no dc path, so an operating point of the whole circuit fails, and ngspice's transient fallback alternated with the digital event loop for minutes without converging. Starting from zero with real supply ramps also powers every latch up as it would on a die. A step from zero to the full VDDA at t = 0 stopped the bias at 20 ps ("timestep too small" on its amplifier output), which the ramp avoids.
 
-## Self-heating of the npn13G2
-
-Every npn13G2 instance (ptat_bias and bjt_core) runs with the model's self-heating off (`selft=0`, set through the instance's format line). With it on, the whole-sensor run stopped with "timestep too small" in QR at a steering swap as soon as the tolerance was relaxed to make the run affordable, because a side that loses its current for a few ns drives the thermal node of the model through zero current. At 1 and 5 µA the model heats a unit device by about 8 and 40 mK, so a ΔVBE cycle reads about 55 µV low (about −0.2 °C before trim, mostly a scale error that the trim removes). Switching it off moved the fit's offset B by 0.22 °C. The real-number model has to carry this effect, which is on the list of open items.
-
 ## Failures met
 
 | Failure | Cause | Fix |
