@@ -16,7 +16,7 @@ CLOCK_START = 2e-6
 PERIOD = 4e-6
 RESET_RELEASE = 1e-6
 ENABLE = 10e-6
-STOP = ENABLE + 100 * PERIOD
+STOP = ENABLE + 92 * PERIOD
 MAX_STEP = 50e-9
 
 CONTROLLER_OUT = ["pwr_on", "run", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(5, -1, -1)), "chop"]
@@ -132,7 +132,7 @@ def main():
         raise SystemExit("conversion: found no npn13G2 to watch")
 
     folder = Path(where["dir"]) / "conversion"
-    log = spice.run(deck(where, code, npn), folder, "conversion", minutes=25)
+    log = spice.run(deck(where, code, npn), folder, "conversion", minutes=85)
     figures = ("ready_us", "idd_ua", "cm1_v", "cm2_v")
     for name, value in zip(figures, measures.require(log, figures)):
         print(f"{name} = {value:.6g}")

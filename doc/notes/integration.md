@@ -6,6 +6,18 @@ The whole sensor is `spice/ondie_thermo.sp`: switch_drivers and `sensor_frontend
 
 Both whole-sensor benches start from `uic` with the supplies ramping up from zero (VDDD over 1 µs, VDDA over 3 µs). With every phase low, several capacitor nodes of the integrators have no dc path, so an operating point of the whole circuit fails, and ngspice's transient fallback alternated with the digital event loop for minutes without converging. Starting from zero with real supply ramps also powers every latch up as it would on a die. A step from zero to the full VDDA at t = 0 stopped the bias at 20 ps ("timestep too small" on its amplifier output), which the ramp avoids.
 
+## Run time of the conversion
+
+The conversion bench misses its budget of 15 minutes of CPU a corner. switch_drivers alone needs about 900 time points a clock cycle at 25 ms each (its bench, 16 µs in 92 s), because each of its seven RC delay stages ramps slowly through an inverter threshold on every edge, and the front end adds about 170 points a cycle. Three attempts at a shorter run are recorded here.
+
+| Attempt | Result | Run |
+|---|---|---|
+| Relative tolerance 1e-3 (1e-4 is the project's setting) | the front end alone gave the same D (412) in 11 min 35 s instead of 15 min 54 s, but the whole sensor stopped at 22 µs with "timestep too small" in QR of bjt_core | hand runs of the conversion deck at tt |
+| Tolerance 1e-3 and the npn13G2 self-heating switched off (selft=0) | stopped at 24 µs with "timestep too small" in the bias pair, so self-heating was not the cause; both changes were taken back | hand run of the conversion deck at tt |
+| KLU solver | three times slower on the front end | hand run, 60 µs |
+
+The deck therefore keeps the project's tolerance, and the bench is allowed 90 minutes.
+
 ## Failures met
 
 | Failure | Cause | Fix |
