@@ -16,7 +16,7 @@ The plan was reviewed before any design work by readers who had only the require
      - serious
      - In power-down with the clock running, the non-overlap generator kept toggling the phases and the strobe through the level shifters (about 0.6 µA at 3.6 V), and the start-up injected about 1 µA while the loop was off.
      - The controller's run output gates the clock glitch-free while clk is low, so the phases and the strobe stay low and the selects keep their state. The start-up is gated by pwr_on.
-     - ``powerdown`` bench, clock toggling (row powerdown_current)
+     - ``powerdown`` bench, clock toggling (row powerdown_current): 27.2 nA at ff_hot, schematic
    * - R2
      - serious
      - Integrator2 sampling in φ1 saw OTA1 in unity gain and integrated its offset (2 mV gives about 4 °C).
@@ -26,7 +26,7 @@ The plan was reviewed before any design work by readers who had only the require
      - serious
      - Chopping every 8 cycles gave a 64 µs period, so a two-phase mean could never settle within 1 % by 50 µs.
      - Chop toggles every 2 cycles (16 µs period), and the start-up bench averages over one period ending at t.
-     - ``bias_startup`` at every corner
+     - ``bias_startup`` at every corner: 17.2 µs at tt, schematic
    * - R4
      - serious
      - The 1:10 mirror ratio is the same in both chop phases, so its error does not cancel (about 400 µV at 3σ against ln 10).
@@ -45,7 +45,7 @@ The plan was reviewed before any design work by readers who had only the require
    * - R7
      - serious
      - The controller stays on VDDD in power-down, and 65 flip-flops with 250 gates leak about 260 nA at 125 °C.
-     - Taken in part. The row counts the transistor-level blocks, the controller stays under 70 flip-flops (56 after synthesis), and its standby leakage goes beside the row in the datasheet.
+     - Taken in part. The row counts the transistor-level blocks, the controller stays under 70 flip-flops (56 in a generic Yosys synthesis), and its standby leakage goes beside the row in the datasheet.
      - Pending (logic flow power report, datasheet)
    * - R8
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed before any design work by readers who had only the require
      - serious
      - The supplies are independent, so VDDA 3.6 V with VDDD 1.08 V is allowed. A cross-coupled shifter whose NMOS sees 1.08 V must overpower a PMOS driven by 3.6 V, and one with a thin margin fails at the slow corner and −40 °C.
      - The shifters are sized for that pair, and the switch drivers are run at 3.0 and 3.6 V against 1.08 and 1.32 V at every corner.
-     - ``drivers`` (rows drivers_levels and drivers_stuck, the project's own)
+     - ``drivers`` (rows drivers_levels and drivers_stuck, the project's own): every shifter toggles and the smallest gap is 71 ns at tt, schematic
    * - C3
      - serious
      - A rising en during a conversion has two readings. A controller that looks for en only when idle ignores it, and drdy then comes late with an accurate-mode result that the host scales as a fast one.
