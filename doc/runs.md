@@ -17,6 +17,6 @@ CPU time of one run on one core (ngspice with one thread), from the schematic. T
 | powerdown | ff_hot | 60 s | 2 min | `signoff sim ... powerdown --corner ff_hot` |
 | logic_bench | none | 1.5 s | 5 min | `signoff sim ... logic_bench` |
 | fit of A and B | tt, 12 temperatures | 11 s each, 36 s on 4 cores | | `make coefficients` |
-| conversion | tt | more than 25 min | 15 min | `signoff sim ... conversion --corner tt`, stopped by its time-out at 25 min |
+| conversion | tt, ff_hot | about 50 min to 126 µs, where the run stopped | 15 min | `.ci/run` on a clean clone at commit 845f6b4 |
 
 The conversion misses its budget. The reasons and three attempts at a shorter run are in `doc/notes/integration.md`.
