@@ -21,7 +21,7 @@ The plan was reviewed before any design work by readers who had only the require
      - serious
      - Integrator2 sampling in φ1 saw OTA1 in unity gain and integrated its offset (2 mV gives about 4 °C).
      - Integrator2 tracks OTA1 in φ2, opens with it and transfers in φ1. Its sampling capacitors are part of OTA1's φ2 load.
-     - ``conversion`` at tt (row reading_typical), ``ota1_loop`` with integrator2's capacitors attached
+     - ``ota1_loop`` with integrator2's capacitors attached (90.5° worst, schematic); ``conversion`` at tt (row reading_typical), which does not finish yet
    * - R3
      - serious
      - Chopping every 8 cycles gave a 64 µs period, so a two-phase mean could never settle within 1 % by 50 µs.
@@ -36,12 +36,12 @@ The plan was reviewed before any design work by readers who had only the require
      - serious
      - The DEM pointer changed at the falling edge, at the end of the φ1 sample, so a lead of 1 ns moved QL by 0.23 mV (about 0.8 °C).
      - Every front-end select changes only in the gap after φ2, latched there by switch_drivers. The controller computes the pointer and chop for the next cycle at the falling edge.
-     - ``logic_bench`` (unit and chop move only at the falling edge), ``drivers`` (latch window), ``conversion``
+     - ``logic_bench`` (unit and chop move only at the falling edge), ``drivers`` (latch window 52 to 81 ns after the rising clock edge at tt); ``conversion`` does not finish yet
    * - R6
      - serious
      - Fast-mode sinc² quantization (A of about 758 K) reaches 1.93 °C at the cold end, which broke the first draft's fast-reading rows.
      - sinc² is kept, α is retuned to 10.5, and the fast-reading rows are ±3.5 °C at every corner and ±2.5 °C at 27 °C.
-     - ``conversion`` (rows reading_typical, reading_corners)
+     - ``conversion`` (rows reading_typical, reading_corners), which does not finish yet
    * - R7
      - serious
      - The controller stays on VDDD in power-down, and 65 flip-flops with 250 gates leak about 260 nA at 125 °C.
@@ -61,12 +61,12 @@ The plan was reviewed before any design work by readers who had only the require
      - minor
      - After reset the comparator sees exactly 0 V in a noiseless simulation and can stay balanced.
      - The first decision after reset release is forced to 0, and the comparator's SR latch is reset by pwr_on.
-     - ``logic_bench`` (the bench resolves the first strobe high and checks that sel_vbe stays 0), ``conversion``
+     - ``logic_bench`` (the bench resolves the first strobe high and checks that sel_vbe stays 0); ``conversion`` does not finish yet
    * - R11
      - minor
      - An SC CMFB with Cs = Cc/4 leaves 21 % of its start error after 7 cycles.
      - The CMFB capacitors are precharged while int_rst is high.
-     - ``conversion`` prints both integrators' common mode at window open (cm1_v, cm2_v)
+     - ``conversion`` prints both integrators' common mode at window open (cm1_v, cm2_v), once it finishes
    * - C1
      - serious
      - The model bench fits only the bias and core, so OTA1's finite gain, charge injection and switch leakage (budgeted at ±0.3 °C) never reach the accurate-mode figure. A net 1.2 fC a cycle at ff_hot moves μ by 0.0018 (1.4 °C) while every fast-mode row still passes.
