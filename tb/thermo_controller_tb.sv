@@ -162,6 +162,16 @@ module thermo_controller_tb;
         $finish;
     end
 
+    // a conversion that is started and left running for `runs` ns
+    task automatic start_only(input bit accurate, input real runs);
+        @(posedge clk);
+        mode = accurate;
+        en = 1'b1;
+        #(PERIOD * 3);
+        en = 1'b0;
+        #(runs);
+    endtask
+
     real took;
     real phases [4] = '{100.0, 1000.0, 2500.0, 3900.0};
 
@@ -187,23 +197,13 @@ module thermo_controller_tb;
 
         // a rising en aborts a conversion and restarts it in the new mode
         density = 0.45;
-        @(posedge clk);
-        mode = 1'b1;
-        en = 1'b1;
-        #(PERIOD * 3);
-        en = 1'b0;
-        #500_000;
+        start_only(1'b1, 500_000);
         check(!drdy, "drdy rose in the middle of an accurate conversion");
         convert(1'b0, 800.0, 0.45, took);
         check(took < 400.0, $sformatf("restarted fast conversion took %f us", took));
         check(result <= 1024, "the restarted conversion kept the accurate scale");
 
-        @(posedge clk);
-        mode = 1'b0;
-        en = 1'b1;
-        #(PERIOD * 3);
-        en = 1'b0;
-        #100_000;
+        start_only(1'b0, 100_000);
         convert(1'b1, 2200.0, 0.35, took);
         check(took > 2132.0 && took < 2150.0, $sformatf("restarted accurate conversion took %f us", took));
 
