@@ -27,7 +27,7 @@ The deck therefore keeps the project's tolerance, and the bench is allowed 90 mi
 | Our own runs found no `.subckt` for the leaf cells | xschem comments out the top cell's `.subckt` line by default | the netlist rule sets `top_is_subckt` |
 | "unknown parameter (cparasitic)" in the top-level netlist | an instance of the kit's cparasitic subcircuit was named with a leading c, so ngspice read it as a capacitor | wire loads are `x` instances |
 | A temperature sweep of the bias and core stopped at −35 °C ("timestep too small" in an npn13G2) | a dc sweep of temperature drives the self-heating model through a cold point with no settled state | the fit runs one transient for each temperature, from power-up |
-| The whole-sensor conversion stopped at 126 µs (cycle 26, in the conversion window) at tt and ff_hot with "timestep too small" in QR of bjt_core, after about 50 minutes of CPU | not yet found. The stop falls on a rising clock edge, where the steering swap is cleared, and the likely cause is a swap that leaves QR without current for a few ns. The front end with ideal 3 ns phases and the same core ran through | open; a make-before-break steering is the next step |
+| The whole-sensor conversion stopped at 126 µs (cycle 26, in the conversion window) at tt and ff_hot with "timestep too small" in QR of bjt_core, after about 50 minutes of CPU | not yet found. The stop comes only after the integrators leave reset (about 102 µs), and the front end with ideal 3 ns phases and the same core ran through. A hand run of switch_drivers with ptat_bias, bjt_core and 3.45 pF on vl and vr (tt, 3.6 V and 1.32 V, 40 µs) kept QR at 1.13 µA or more with one-hot 1:5 steering, so a swap that leaves QR without current is not the cause there | open; the coupling of integrator1 onto vl and vr in the gaps is the next suspect |
 | KLU made the front end three times slower (7 min 22 s against 2 min 20 s for 60 µs) | | the default sparse solver is kept |
 
 ## Front end with ideal drivers
