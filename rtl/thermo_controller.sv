@@ -2,14 +2,15 @@
 // state) powers the analog blocks up, holds the integrators in reset for the
 // wake-up count, then runs a sinc2 window of 2*OSR-1 modulator decisions and
 // registers the result with drdy. The bitstream feedback sel_vbe is the
-// comparator output passed combinationally, while the decision bit, the DEM
-// pointer and the chop phase move on the falling clock edge, so that the
-// switch drivers can latch every select in the gap after phi2.
+// comparator output passed combinationally. The decimator takes each decision
+// at the falling clock edge, and the DEM pointer and chop phase move at the
+// following rising edge, so they wait at the switch drivers' select latches,
+// which open only while p1 is high.
 
 `timescale 1ns / 1ps
 
 module thermo_controller #(
-    parameter int WAKE_CYCLES = 20
+    parameter int WAKE_CYCLES = 12
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -51,8 +52,13 @@ module thermo_controller #(
     // drdy falls as soon as en rises, before the clock domain has seen it
     assign drdy = ready & ~(request ^ acknowledge);
 
-    // sequence
+    // sequence, with the DEM pointer and chop moving at the rising edge one
+    // cycle after the decision. The wake-up count is a multiple of 4, so
+    // count[1:0] is the cycle's place in the chop period in either state, and
+    // chop is high for places 2 and 3.
     wire [9:0] last_sample = accurate ? 10'd511 : 10'd63;
+    wire [9:0] count_next  = count + 10'd1;
+    logic      decided_dvbe;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -62,6 +68,8 @@ module thermo_controller #(
             acknowledge <= 1'b0;
             ready       <= 1'b0;
             result      <= '0;
+            pointer     <= '0;
+            chop        <= 1'b0;
         end else if (start) begin
             state       <= WAKE;
             count       <= '0;
@@ -69,24 +77,36 @@ module thermo_controller #(
             acknowledge <= request_sync;
             ready       <= 1'b0;
             result      <= '0;
+            pointer     <= '0;
+            chop        <= 1'b0;
         end else begin
             case (state)
                 WAKE:
                     if (count == 10'(WAKE_CYCLES - 1)) begin
                         state <= CONVERT;
                         count <= '0;
+                        chop  <= 1'b0;
                     end else begin
-                        count <= count + 10'd1;
+                        count <= count_next;
+                        chop  <= count_next[1];
                     end
                 CONVERT:
                     if (count == last_sample) begin
-                        state  <= IDLE;
-                        result <= accumulator;
-                        ready  <= 1'b1;
+                        state   <= IDLE;
+                        result  <= accumulator;
+                        ready   <= 1'b1;
+                        pointer <= '0;
+                        chop    <= 1'b0;
                     end else begin
-                        count <= count + 10'd1;
+                        count <= count_next;
+                        chop  <= count_next[1];
+                        if (decided_dvbe)
+                            pointer <= pointer == 3'd5 ? 3'd0 : pointer + 3'd1;
                     end
-                default: ;
+                default: begin
+                    pointer <= '0;
+                    chop    <= 1'b0;
+                end
             endcase
         end
 
@@ -103,28 +123,18 @@ module thermo_controller #(
     wire [9:0] osr    = accurate ? 10'd256 : 10'd32;
     wire [9:0] weight = count <= osr ? count : (osr << 1) - count;
 
-    // Decision bit, decimator, DEM pointer and chop on the falling edge. The
-    // wake-up count is a multiple of 4, so count[1:0] is the cycle's place in
-    // the chop period whichever state it is in. Chop is high for places 2
-    // and 3, so the next cycle's chop is high when this one's place is 1 or 2.
-    wire next_chop = count[1] ^ count[0];
-
+    // decimator on the falling edge
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
-            accumulator <= '0;
-            pointer     <= '0;
-            chop        <= 1'b0;
+            accumulator  <= '0;
+            decided_dvbe <= 1'b0;
         end else if (state != CONVERT) begin
-            accumulator <= '0;
-            pointer     <= '0;
-            chop        <= state == WAKE && next_chop;
+            accumulator  <= '0;
+            decided_dvbe <= 1'b0;
         end else begin
-            chop <= next_chop;
-
+            decided_dvbe <= !sel_vbe;
             if (sel_vbe)
                 accumulator <= accumulator + 17'(weight);
-            else
-                pointer <= pointer == 3'd5 ? 3'd0 : pointer + 3'd1;
         end
 
     assign unit = 6'b000001 << pointer;

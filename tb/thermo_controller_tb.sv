@@ -91,21 +91,22 @@ module thermo_controller_tb;
         #1 if (!int_rst && cycles_since_release > 0 && pwr_on)
             check(sel_vbe == comp, "sel_vbe does not follow comp while converting");
 
-    // unit and chop move only just after a falling edge, never in the gap after phi2
-    real last_fall = 0.0;
-    always @(negedge clk) last_fall = $realtime;
+    // unit and chop move only just after a rising edge, while the select
+    // latches are still closed
+    real last_rise = 0.0;
+    always @(posedge clk) last_rise = $realtime;
     always @(unit or chop)
         if ($realtime > 0.0 && rst_n)
-            check($realtime - last_fall < 10.0, "unit or chop changed away from a falling edge");
+            check($realtime - last_rise < 10.0, "unit or chop changed away from a rising edge");
 
     always @(unit)
         check($countones(unit) == 1, "unit is not one-hot");
 
-    // DEM rotation after every dVBE cycle, chop every two cycles
+    // DEM rotation one cycle after every dVBE decision, chop every two cycles
     logic [5:0] unit_before;
     logic       chop_history [$];
     int         last;
-    always @(negedge clk) begin
+    always @(posedge clk) begin
         unit_before = unit;
         #20;
         if (pwr_on && !int_rst && cycles_since_release > 0) begin
@@ -184,9 +185,9 @@ module thermo_controller_tb;
         // fast and accurate conversions
         force_first_high = 1'b1;
         convert(1'b0, 300.0, 0.40, took);
-        check(took > 340.0 && took < 400.0, $sformatf("fast conversion took %f us", took));
+        check(took > 308.0 && took < 330.0, $sformatf("fast conversion took %f us", took));
         convert(1'b1, 1700.0, 0.31, took);
-        check(took > 2132.0 && took < 2150.0, $sformatf("accurate conversion took %f us", took));
+        check(took > 2100.0 && took < 2120.0, $sformatf("accurate conversion took %f us", took));
         check(drdy, "drdy fell before the next en");
 
         // drdy falls at once when en rises, whatever the clock phase
@@ -205,7 +206,7 @@ module thermo_controller_tb;
 
         start_only(1'b0, 100_000);
         convert(1'b1, 2200.0, 0.35, took);
-        check(took > 2132.0 && took < 2150.0, $sformatf("restarted accurate conversion took %f us", took));
+        check(took > 2100.0 && took < 2120.0, $sformatf("restarted accurate conversion took %f us", took));
 
         // asynchronous reset in the middle of a conversion
         @(posedge clk);
