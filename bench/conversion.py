@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Fast conversion of the whole sensor, with the controller co-simulated."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -16,8 +17,9 @@ CLOCK_START = 2e-6
 PERIOD = 4e-6
 RESET_RELEASE = 1e-6
 ENABLE = 10e-6
-STOP = ENABLE + 92 * PERIOD
-MAX_STEP = 50e-9
+# 77 cycles from en to data-ready, two more for the synchroniser and two spare
+CYCLES = 81
+MAX_STEP = 100e-9
 
 CONTROLLER_OUT = ["pwr_on", "run", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(5, -1, -1)), "chop"]
 RESULT = [f"result{k}" for k in range(16, -1, -1)]
@@ -46,7 +48,7 @@ def trim_code(where, coefficients):
     return trim.code_for(density, 27.0, trim.NOMINAL_CODE, coefficients), density
 
 
-def deck(where, code, npn):
+def deck(where, code, npn, cycles=CYCLES):
     vddd = where["vddd"]
     lines = [
         "* fast conversion of ondie_thermo",
@@ -91,11 +93,14 @@ def deck(where, code, npn):
     cm1 = f"(v({front}.y1p)+v({front}.y1n))/2"
     cm2 = f"(v({front}.y2p)+v({front}.y2n))/2"
     vce = [f"v({c})" if e == "0" else f"v({c})-v({e})" for c, e in npn]
+    saved = sorted({"en", "drdy", "q_int_rst", "comp", f"{front}.y1p", f"{front}.y1n", f"{front}.y2p", f"{front}.y2n",
+                    *(node for pair in npn for node in pair if node != "0")})
     lines += [
-        f".tran 20n {STOP} 0 {MAX_STEP} uic",
+        f".tran 20n {ENABLE + cycles * PERIOD} 0 {MAX_STEP} uic",
         ".control",
-        "set wr_singlescale",
+        f"save i(vdda) {' '.join(saved)}",
         "run",
+        "rusage all",
         f"eprint {' '.join('d_' + name for name in RESULT)} d_drdy d_int_rst d_pwr_on > digital.txt",
         "meas tran t_enable when v(en)={half} rise=1".format(half=float(vddd) / 2),
         "meas tran t_ready when v(drdy)={half} rise=1".format(half=float(vddd) / 2),
@@ -110,6 +115,8 @@ def deck(where, code, npn):
         f"meas tran cm2 find {cm2} at=t_cm",
         "echo \"cm1_v = $&cm1\"",
         "echo \"cm2_v = $&cm2\"",
+        "meas tran comp_open find v(comp) at=t_cm",
+        "echo \"comp_open_v = $&comp_open\"",
     ]
     for index, expression in enumerate(vce):
         lines.append(f"meas tran vce{index} max {expression}")
@@ -137,6 +144,10 @@ def main():
     for name, value in zip(figures, measures.require(log, figures)):
         print(f"{name} = {value:.6g}")
     print(f"vce_max_v = {measures.largest(log, [f'vce{index}' for index in range(len(npn))]):.4f}")
+    accepted, rejected, seconds = measures.run_statistics(log)
+    print(f"points_per_cycle = {accepted / (CYCLES + ENABLE / PERIOD):.0f}")
+    print(f"rejected_per_cycle = {rejected / (CYCLES + ENABLE / PERIOD):.0f}")
+    print(f"ms_per_point = {1e3 * seconds / accepted:.1f}")
 
     found = events.parse((folder / "digital.txt").read_text())
     ready = events.first_rise(found["d_drdy"])

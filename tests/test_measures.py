@@ -31,3 +31,22 @@ def test_garbled_value_fails():
         measures.require("ready_us = failed\n", ["ready_us"])
     with pytest.raises(ValueError):
         measures.require("ready_us = nan\n", ["ready_us"])
+
+
+STATISTICS = """
+Total iterations = 2213
+Accepted timepoints = 1106
+Rejected timepoints = 41
+Total analysis time (seconds) = 0.25
+"""
+
+
+def test_run_statistics_known_answer():
+    assert measures.run_statistics(STATISTICS) == (1106.0, 41.0, 0.25)
+
+
+def test_run_statistics_missing_or_garbled_fail():
+    with pytest.raises(ValueError):
+        measures.run_statistics(STATISTICS.replace("Rejected timepoints = 41\n", ""))
+    with pytest.raises(ValueError):
+        measures.run_statistics(STATISTICS.replace("= 1106", "= many"))

@@ -30,3 +30,18 @@ def require(log, names):
 
 def largest(log, names):
     return max(require(log, names))
+
+
+STATISTIC = re.compile(r"^\s*(Accepted timepoints|Rejected timepoints|Total analysis time \(seconds\))\s*=\s*(\S+)\s*$")
+
+
+def run_statistics(log):
+    """Accepted and rejected time points and analysis seconds from `rusage all`."""
+    found = {}
+    for line in log.splitlines():
+        match = STATISTIC.match(line)
+        if match:
+            found[match[1].split()[0].lower()] = float(match[2])
+    if set(found) != {"accepted", "rejected", "total"} or not all(map(math.isfinite, found.values())):
+        raise ValueError("ngspice printed no complete `rusage all` statistics")
+    return found["accepted"], found["rejected"], found["total"]
