@@ -150,10 +150,10 @@ C {lab_pin.sym} 2280 900 0 0 {name=l90 lab=strb_b}
 C {lab_pin.sym} 2320 930 0 1 {name=l91 lab=VSSA}
 C {lab_pin.sym} 2320 900 0 1 {name=l92 lab=VSSA}
 
-T {SR latch, set by lp, reset by ln or power-down} 2740 -160 0 0 0.35 0.35 {}
+T {SR latch, set by lp_buf, reset by ln_buf or power-down} 2740 -160 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=M23 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l93 lab=VDDA}
-C {lab_pin.sym} 2780 0 0 0 {name=l94 lab=ln}
+C {lab_pin.sym} 2780 0 0 0 {name=l94 lab=ln_buf}
 C {lab_pin.sym} 2820 30 0 1 {name=l95 lab=n1}
 C {lab_pin.sym} 2820 0 0 1 {name=l96 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 180 0 0 {name=M24 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 2820 390 0 1 {name=l103 lab=q}
 C {lab_pin.sym} 2820 360 0 1 {name=l104 lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 540 0 0 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 510 0 1 {name=l105 lab=q}
-C {lab_pin.sym} 2780 540 0 0 {name=l106 lab=ln}
+C {lab_pin.sym} 2780 540 0 0 {name=l106 lab=ln_buf}
 C {lab_pin.sym} 2820 570 0 1 {name=l107 lab=VSSA}
 C {lab_pin.sym} 2820 540 0 1 {name=l108 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 720 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 2820 930 0 1 {name=l115 lab=VSSA}
 C {lab_pin.sym} 2820 900 0 1 {name=l116 lab=VSSA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 0 0 0 {name=M29 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=l117 lab=VDDA}
-C {lab_pin.sym} 3180 0 0 0 {name=l118 lab=lp}
+C {lab_pin.sym} 3180 0 0 0 {name=l118 lab=lp_buf}
 C {lab_pin.sym} 3220 30 0 1 {name=l119 lab=n3}
 C {lab_pin.sym} 3220 0 0 1 {name=l120 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 180 0 0 {name=M30 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 3220 210 0 1 {name=l123 lab=qb}
 C {lab_pin.sym} 3220 180 0 1 {name=l124 lab=VDDA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 360 0 0 {name=M31 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 330 0 1 {name=l125 lab=qb}
-C {lab_pin.sym} 3180 360 0 0 {name=l126 lab=lp}
+C {lab_pin.sym} 3180 360 0 0 {name=l126 lab=lp_buf}
 C {lab_pin.sym} 3220 390 0 1 {name=l127 lab=VSSA}
 C {lab_pin.sym} 3220 360 0 1 {name=l128 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 540 0 0 {name=M32 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -237,3 +237,53 @@ C {lab_pin.sym} 4200 730 0 1 {name=l152 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 4200 840 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 4200 810 0 1 {name=l153 lab=tail}
 C {lab_pin.sym} 4200 870 0 1 {name=l154 lab=VSSA}
+
+T {Buffers between the StrongARM and the SR latch} 1940 1060 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1220 0 0 {name=M35 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1190 0 1 {name=l155 lab=VDDA}
+C {lab_pin.sym} 1980 1220 0 0 {name=l156 lab=lp}
+C {lab_pin.sym} 2020 1250 0 1 {name=l157 lab=lp_b}
+C {lab_pin.sym} 2020 1220 0 1 {name=l158 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1400 0 0 {name=M36 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 1 {name=l159 lab=lp_b}
+C {lab_pin.sym} 1980 1400 0 0 {name=l160 lab=lp}
+C {lab_pin.sym} 2020 1430 0 1 {name=l161 lab=VSSA}
+C {lab_pin.sym} 2020 1400 0 1 {name=l162 lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1580 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1550 0 1 {name=l163 lab=VDDA}
+C {lab_pin.sym} 1980 1580 0 0 {name=l164 lab=lp_b}
+C {lab_pin.sym} 2020 1610 0 1 {name=l165 lab=lp_buf}
+C {lab_pin.sym} 2020 1580 0 1 {name=l166 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1760 0 0 {name=M38 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1730 0 1 {name=l167 lab=lp_buf}
+C {lab_pin.sym} 1980 1760 0 0 {name=l168 lab=lp_b}
+C {lab_pin.sym} 2020 1790 0 1 {name=l169 lab=VSSA}
+C {lab_pin.sym} 2020 1760 0 1 {name=l170 lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 1220 0 0 {name=M39 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 1190 0 1 {name=l171 lab=VDDA}
+C {lab_pin.sym} 2280 1220 0 0 {name=l172 lab=ln}
+C {lab_pin.sym} 2320 1250 0 1 {name=l173 lab=ln_b}
+C {lab_pin.sym} 2320 1220 0 1 {name=l174 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1400 0 0 {name=M40 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1370 0 1 {name=l175 lab=ln_b}
+C {lab_pin.sym} 2280 1400 0 0 {name=l176 lab=ln}
+C {lab_pin.sym} 2320 1430 0 1 {name=l177 lab=VSSA}
+C {lab_pin.sym} 2320 1400 0 1 {name=l178 lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 1580 0 0 {name=M41 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 1550 0 1 {name=l179 lab=VDDA}
+C {lab_pin.sym} 2280 1580 0 0 {name=l180 lab=ln_b}
+C {lab_pin.sym} 2320 1610 0 1 {name=l181 lab=ln_buf}
+C {lab_pin.sym} 2320 1580 0 1 {name=l182 lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1760 0 0 {name=M42 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1730 0 1 {name=l183 lab=ln_buf}
+C {lab_pin.sym} 2280 1760 0 0 {name=l184 lab=ln_b}
+C {lab_pin.sym} 2320 1790 0 1 {name=l185 lab=VSSA}
+C {lab_pin.sym} 2320 1760 0 1 {name=l186 lab=VSSA}
+T {two inverters, so the load on lp and ln is the same whatever state the SR latch holds} 2410 1180 0 0 0.20 0.20 {}
+T {minimum size, they only drive the SR latch} 2410 1540 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 4200 980 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 4200 950 0 1 {name=l187 lab=lp_buf}
+C {lab_pin.sym} 4200 1010 0 1 {name=l188 lab=VSSA}
+C {sg13g2_pr/cap_cpara.sym} 4200 1120 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 4200 1090 0 1 {name=l189 lab=ln_buf}
+C {lab_pin.sym} 4200 1150 0 1 {name=l190 lab=VSSA}
