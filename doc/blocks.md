@@ -13,18 +13,19 @@ All analog blocks run from VDDA (3.0 to 3.6 V) on sg13_hv devices and share VSSA
 
 ## Clock phases
 
-One sample takes one 4 µs clock cycle. The clock high half is φ1 and the low half is φ2, with a gap of about 100 ns between them. Times are from the rising edge of `clk` at the start of a cycle.
+One sample takes one 4 µs clock cycle. The clock high half is φ1 and the low half is φ2. The phases come from a non-overlap generator of gate delays, so the gaps between them are a few nanoseconds.
 
-| Event | Time |
+| Event | Order |
 |---|---|
-| `p2` falls, then `p2d` about 15 ns later | 0 to 20 ns |
-| `strb` high (comparator evaluates the sum held at the fall of `p2`) | 20 to 60 ns |
-| select latches transparent (`vbe`, unit and chop update) | 60 to 90 ns |
-| `p1` and `p1d` rise | about 100 ns |
-| `p1` falls (sampling instant), then `p1d` about 15 ns later | 2000 to 2020 ns |
-| `p2` and `p2d` rise | about 2100 ns |
+| `p2` falls, then `p2d` | a few ns after the rising clock edge |
+| `strb` rises (comparator evaluates the sum held since the fall of `p2`) | once `p2` has fallen |
+| `p1` rises (select latches open), then `p1d` (summing node reset) | after `p2d` has fallen |
+| unit and chop already waiting at the latches, `sel_vbe` passes a few ns after the strobe | while `p1` is high |
+| `strb` falls | at the falling clock edge |
+| `p1` falls (sampling instant), then `p1d` | a few ns after the falling clock edge |
+| `p2` rises, then `p2d` (core split swapped in a ΔVBE cycle) | after `p1d` has fallen |
 
-`p1` and `p2` drive the switches that define the sampling instant (the OTA1 unity-gain switch, the top plates), and `p1d` and `p2d` drive the bottom-plate and input switches, which open later.
+`p1` and `p2` drive the switches that define the sampling instant (the OTA1 unity-gain switch, the top plates), and `p1d` and `p2d` drive the bottom-plate and input switches, which open later. No select, steering change or bottom plate may move while `p1` and `p2` are both low, because OTA1's inputs float then.
 
 ## ptat_bias
 
@@ -66,7 +67,7 @@ The unit current is Iu·(0.55 + 0.98·code/63), so code 29 gives about 1.0 Iu. T
 | ibi1 | in | bias current |
 | y1p, y1n | out | integrator outputs, valid in φ2 |
 
-The OTA is in unity gain during φ1, so its offset is sampled on the input capacitors and cancelled. The 21-unit ΔVBE groups stay on `vl` and `vr` in every cycle. They move no charge in a VBE cycle, because `vl` and `vr` are constant then, and parking them on VSSA would make `vl` sag, since 1 µA can't recharge 3.2 pF within a phase. The 2-unit VBE groups take `vl` in φ1 and VSSA in φ2 on the positive side, and the reverse on the negative side, in VBE cycles, and stay on VSSA otherwise.
+The OTA is in unity gain during φ1, so its offset is sampled on the input capacitors and cancelled. The 21-unit ΔVBE groups stay on `vl` and `vr` in every cycle. They move no charge in a VBE cycle, because `vl` and `vr` are constant then, and parking them on VSSA would make `vl` sag, since 1 µA can't recharge 3.2 pF within a phase. The 2-unit VBE groups take `vl` in φ1 and VSSA in φ2 on the positive side, and the reverse on the negative side, in VBE cycles, and stay on VSSA otherwise. Their bottom plates move only through switches gated by `p1d` or `p2d`, so they float in the gaps and no charge reaches the floating summing nodes.
 
 ## integrator2
 
@@ -78,7 +79,7 @@ The OTA is in unity gain during φ1, so its offset is sampled on the input capac
 | y1p, y1n | in | from integrator1 |
 | vcm, ibi2 | in | |
 | y2p, y2n | out | integrator outputs |
-| sump, sumn | out | feed-forward sum for the comparator, held from the fall of `p2` until the strobe ends |
+| sump, sumn | out | feed-forward sum for the comparator, held from the fall of `p2` until `p1d` resets it |
 
 The sampling capacitors track `y1` in φ2 and transfer in φ1, so they are part of OTA1's φ2 load.
 
@@ -101,13 +102,13 @@ The sampling capacitors track `y1` in φ2 and transfer in φ1, so they are part 
 | clk | in, VDDD | 250 kHz sample clock |
 | run | in, VDDD | gates the clock into the non-overlap generator while `clk` is low |
 | pwr_on, int_rst | in, VDDD | from the controller |
-| sel_vbe, unit0 … unit5, chop | in, VDDD | selects, latched in the gap after φ2 |
+| sel_vbe, unit0 … unit5, chop | in, VDDD | selects, through latches transparent while `p1` is high and cleared to sel_vbe 0, unit0, chop 0 while `pwr_on` is low |
 | trim0 … trim5 | in, VDDD | static trim code |
 | pwr, pwr_b, rst, rst_b | out, VDDA level | |
 | p1, p1_b, p1d, p1d_b, p2, p2_b, p2d, p2d_b | out, VDDA level | clock phases |
 | strb | out, VDDA level | comparator strobe |
 | vbe, vbe_b, chp, chp_b | out, VDDA level | latched selects |
-| sl0 … sl5, sl0_b … sl5_b | out, VDDA level | core steering, slk = unitk XOR (φ2d AND NOT sel_vbe) |
+| sl0 … sl5, sl0_b … sl5_b | out, VDDA level | core steering, slk = unitk XOR (`p2d` AND NOT `vbe`) |
 | tr0 … tr5, tr0_b … tr5_b | out, VDDA level | static trim code |
 
-With `run` low, `p1`, `p1d`, `p2`, `p2d` and `strb` stay low and every latched select keeps its state.
+With `run` low, `p1`, `p1d`, `p2`, `p2d` and `strb` stay low and every latched select keeps its state. While `int_rst` is high `strb` stays low.
