@@ -75,9 +75,9 @@ xcore vddc 0 pwr pwr_b ibc sl0 sl1 sl2 sl3 sl4 sl5 sl0_b sl1_b sl2_b sl3_b sl4_b
 .nodeset v(xbias.vp)={vdd-1.09} v(xbias.vpc)={vdd-1.8} v(xbias.nb)=0.93 v(xbias.nbc)=1.2
 .nodeset v(xbias.sense)={vdd} v(xbias.kick)=0 v(xbias.follow)=2.1
 
-* integrator1 sampling capacitors, 23 units of 150 fF a side
-cvl vl 0 3.45p
-cvr vr 0 3.45p
+* integrator1 sampling capacitors, 23 units a side
+xcvl vl 0 cap_cmim w=10e-6 l=10e-6 m=23
+xcvr vr 0 cap_cmim w=10e-6 l=10e-6 m=23
 
 * rforce is switched to 1 Ohm for the unit currents. vl then sits at 0.3 V,
 * QL stays off and the units on QL flow out through vforce.

@@ -1,81 +1,161 @@
 * Both integrators over a few clock cycles, step sizes, common mode and supply current
 
-* supplies, one per integrator for its current
+* supplies, one per block for its current
 VDD1 vdda1 0 {vdd}
 VDD2 vdda2 0 {vdd}
+VDDC vddc 0 {vdd}
 Vcm vcm0 0 1.2
 Rcm vcm0 vcm 1k
 
 * 1 uA bias sinks, cascoded as in ptat_bias and off in power-down
 Vcas cas 0 1.2
-Ib1 s1 0 pwl(0 1u 40030n 1u 40033n 0)
+Ib0 s0 0 pwl(0 1u 40015n 1u 40016n 0)
+Xc0 ibc cas s0 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+Ib1 s1 0 pwl(0 1u 40015n 1u 40016n 0)
 Xc1 ibi1 cas s1 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
-Ib2 s2 0 pwl(0 1u 40030n 1u 40033n 0)
+Ib2 s2 0 pwl(0 1u 40015n 1u 40016n 0)
 Xc2 ibi2 cas s2 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 
-* Core stand-in: one npn13G2 diode a side. A dVBE cycle runs QL at 1 uA in phase 1
-* and 5 uA in phase 2, QR the reverse. A VBE cycle keeps QL at 1 uA. The swap back
-* follows p2d, after Cint1 has opened on p2.
-Iql 0 vl pwl(0n 1u 2100n 1u 2103n 5u 4015n 5u 4018n 1u 6100n 1u 6103n 5u 8015n 5u 8018n 1u
-+ 10100n 1u 10103n 5u 12015n 5u 12018n 1u 14100n 1u 14103n 5u 16015n 5u 16018n 1u
-+ 22100n 1u 22103n 5u 24015n 5u 24018n 1u 30100n 1u 30103n 5u 32015n 5u 32018n 1u
-+ 34100n 1u 34103n 5u 36015n 5u 36018n 1u 42100n 1u 42103n 5u 44015n 5u 44018n 1u)
-Iqr 0 vr pwl(0n 5u 2100n 5u 2103n 1u 4015n 1u 4018n 5u 6100n 5u 6103n 1u 8015n 1u 8018n 5u
-+ 10100n 5u 10103n 1u 12015n 1u 12018n 5u 14100n 5u 14103n 1u 16015n 1u 16018n 5u
-+ 22100n 5u 22103n 1u 24015n 1u 24018n 5u 30100n 5u 30103n 1u 32015n 1u 32018n 5u
-+ 34100n 5u 34103n 1u 36015n 1u 36018n 5u 42100n 5u 42103n 1u 44015n 1u 44018n 5u)
-XQL vl vl 0 0 npn13G2 Nx=1
-XQR vr vr 0 0 npn13G2 Nx=1
-
-* Phases, 3 ns edges, through 1 kOhm. The run starts in phase 1, because several
-* switched-capacitor nodes have no dc path with every phase low.
-Vp1 p1s 0 pulse({vdd} 0 2000n 3n 3n 2097n 4u)
-Vp1b p1bs 0 pulse(0 {vdd} 2000n 3n 3n 2097n 4u)
-Vp1d p1ds 0 pulse({vdd} 0 2015n 3n 3n 2082n 4u)
-Vp1db p1dbs 0 pulse(0 {vdd} 2015n 3n 3n 2082n 4u)
-Vp2 p2s 0 pulse(0 {vdd} 2100n 3n 3n 1897n 4u)
-Vp2b p2bs 0 pulse({vdd} 0 2100n 3n 3n 1897n 4u)
-Vp2d p2ds 0 pulse(0 {vdd} 2100n 3n 3n 1912n 4u)
-Vp2db p2dbs 0 pulse({vdd} 0 2100n 3n 3n 1912n 4u)
-Rp1 p1s p1 1k
-Rp1b p1bs p1_b 1k
-Rp1d p1ds p1d 1k
-Rp1db p1dbs p1d_b 1k
-Rp2 p2s p2 1k
-Rp2b p2bs p2_b 1k
-Rp2d p2ds p2d 1k
-Rp2db p2dbs p2d_b 1k
+* Phases as the switch drivers make them, 1 ns edges through 1 kOhm. The run
+* starts in phase 1, because several switched-capacitor nodes have no dc path
+* with every phase low.
+Vp1 p1_source 0 pulse({vdd} 0 2001n 1n 1n 2003n 4u)
+Vp1b p1_b_source 0 pulse(0 {vdd} 2001n 1n 1n 2003n 4u)
+Vp1d p1d_source 0 pulse({vdd} 0 2003n 1n 1n 2003n 4u)
+Vp1db p1d_b_source 0 pulse(0 {vdd} 2003n 1n 1n 2003n 4u)
+Vp2 p2_source 0 pulse(0 {vdd} 2005n 1n 1n 1995n 4u)
+Vp2b p2_b_source 0 pulse({vdd} 0 2005n 1n 1n 1995n 4u)
+Vp2d p2d_source 0 pulse(0 {vdd} 2007n 1n 1n 1995n 4u)
+Vp2db p2d_b_source 0 pulse({vdd} 0 2007n 1n 1n 1995n 4u)
+Rp1 p1_source p1 1k
+Rp1b p1_b_source p1_b 1k
+Rp1d p1d_source p1d 1k
+Rp1db p1d_b_source p1d_b 1k
+Rp2 p2_source p2 1k
+Rp2b p2_b_source p2_b 1k
+Rp2d p2d_source p2d 1k
+Rp2db p2d_b_source p2d_b 1k
 
 * Reset for two cycles, then dVBE dVBE VBE dVBE VBE dVBE dVBE VBE, then power-down.
-* Selects change 70 ns into a cycle, inside the gap after phase 2.
-Vrst rsts 0 pwl(0 {vdd} 8030n {vdd} 8033n 0)
-Vrstb rstbs 0 pwl(0 0 8030n 0 8033n {vdd})
-Vpwr pwrs 0 pwl(0 {vdd} 40030n {vdd} 40033n 0)
-Vpwrb pwrbs 0 pwl(0 0 40030n 0 40033n {vdd})
-Vvbe vbes 0 pwl(0n 0 16070n 0 16073n {vdd} 20070n {vdd} 20073n 0 24070n 0 24073n {vdd}
-+ 28070n {vdd} 28073n 0 36070n 0 36073n {vdd} 40070n {vdd} 40073n 0)
-Vvbeb vbebs 0 pwl(0n {vdd} 16070n {vdd} 16073n 0 20070n 0 20073n {vdd} 24070n {vdd} 24073n 0
-+ 28070n 0 28073n {vdd} 36070n {vdd} 36073n 0 40070n 0 40073n {vdd})
-Rrst rsts rst 1k
-Rrstb rstbs rst_b 1k
-Rpwr pwrs pwr 1k
-Rpwrb pwrbs pwr_b 1k
-Rvbe vbes vbe 1k
-Rvbeb vbebs vbe_b 1k
+* Reset, vbe and the unit pass their latches 15 ns into phase 1. The DEM unit
+* moves on after every dVBE cycle, whose split swaps with p2d.
+vpwr pwr_source 0 pwl(0n {vdd} 40015n {vdd} 40016n 0)
+vpwrb pwr_b_source 0 pwl(0n 0 40015n 0 40016n {vdd})
+vrst rst_source 0 pwl(0n {vdd} 8015n {vdd} 8016n 0)
+vrstb rst_b_source 0 pwl(0n 0 8015n 0 8016n {vdd})
+vvbe vbe_source 0 pwl(0n 0 16015n 0 16016n {vdd} 20015n {vdd} 20016n 0 24015n 0 24016n {vdd}
++ 28015n {vdd} 28016n 0 36015n 0 36016n {vdd} 40015n {vdd} 40016n 0)
+vvbeb vbe_b_source 0 pwl(0n {vdd} 16015n {vdd} 16016n 0 20015n 0 20016n {vdd} 24015n {vdd} 24016n 0
++ 28015n 0 28016n {vdd} 36015n {vdd} 36016n 0 40015n 0 40016n {vdd})
+vsl0 sl0_source 0 pwl(0n {vdd} 2007n {vdd} 2008n 0 4003n 0 4004n {vdd} 4015n {vdd} 4016n 0 6007n 0
++ 6008n {vdd} 8003n {vdd} 8004n 0 10007n 0 10008n {vdd} 12003n {vdd} 12004n 0 14007n 0 14008n {vdd}
++ 16003n {vdd} 16004n 0 22007n 0 22008n {vdd} 24003n {vdd} 24004n 0 30007n 0 30008n {vdd}
++ 32003n {vdd} 32004n 0 32015n 0 32016n {vdd} 34007n {vdd} 34008n 0 36003n 0 36004n {vdd}
++ 36015n {vdd} 36016n 0 40015n 0 40016n {vdd} 42007n {vdd} 42008n 0)
+vsl0b sl0_b_source 0 pwl(0n 0 2007n 0 2008n {vdd} 4003n {vdd} 4004n 0 4015n 0 4016n {vdd}
++ 6007n {vdd} 6008n 0 8003n 0 8004n {vdd} 10007n {vdd} 10008n 0 12003n 0 12004n {vdd} 14007n {vdd}
++ 14008n 0 16003n 0 16004n {vdd} 22007n {vdd} 22008n 0 24003n 0 24004n {vdd} 30007n {vdd} 30008n 0
++ 32003n 0 32004n {vdd} 32015n {vdd} 32016n 0 34007n 0 34008n {vdd} 36003n {vdd} 36004n 0 36015n 0
++ 36016n {vdd} 40015n {vdd} 40016n 0 42007n 0 42008n {vdd})
+vsl1 sl1_source 0 pwl(0n 0 2007n 0 2008n {vdd} 4003n {vdd} 4004n 0 4015n 0 4016n {vdd} 6007n {vdd}
++ 6008n 0 8003n 0 8004n {vdd} 8015n {vdd} 8016n 0 10007n 0 10008n {vdd} 12003n {vdd} 12004n 0
++ 14007n 0 14008n {vdd} 16003n {vdd} 16004n 0 22007n 0 22008n {vdd} 24003n {vdd} 24004n 0 30007n 0
++ 30008n {vdd} 32003n {vdd} 32004n 0 34007n 0 34008n {vdd} 36003n {vdd} 36004n 0 36015n 0
++ 36016n {vdd} 40015n {vdd} 40016n 0 42007n 0 42008n {vdd})
+vsl1b sl1_b_source 0 pwl(0n {vdd} 2007n {vdd} 2008n 0 4003n 0 4004n {vdd} 4015n {vdd} 4016n 0
++ 6007n 0 6008n {vdd} 8003n {vdd} 8004n 0 8015n 0 8016n {vdd} 10007n {vdd} 10008n 0 12003n 0
++ 12004n {vdd} 14007n {vdd} 14008n 0 16003n 0 16004n {vdd} 22007n {vdd} 22008n 0 24003n 0
++ 24004n {vdd} 30007n {vdd} 30008n 0 32003n 0 32004n {vdd} 34007n {vdd} 34008n 0 36003n 0
++ 36004n {vdd} 36015n {vdd} 36016n 0 40015n 0 40016n {vdd} 42007n {vdd} 42008n 0)
+vsl2 sl2_source 0 pwl(0n 0 2007n 0 2008n {vdd} 4003n {vdd} 4004n 0 6007n 0 6008n {vdd} 8003n {vdd}
++ 8004n 0 8015n 0 8016n {vdd} 10007n {vdd} 10008n 0 12003n 0 12004n {vdd} 12015n {vdd} 12016n 0
++ 14007n 0 14008n {vdd} 16003n {vdd} 16004n 0 22007n 0 22008n {vdd} 24003n {vdd} 24004n 0 30007n 0
++ 30008n {vdd} 32003n {vdd} 32004n 0 34007n 0 34008n {vdd} 36003n {vdd} 36004n 0 42007n 0
++ 42008n {vdd})
+vsl2b sl2_b_source 0 pwl(0n {vdd} 2007n {vdd} 2008n 0 4003n 0 4004n {vdd} 6007n {vdd} 6008n 0
++ 8003n 0 8004n {vdd} 8015n {vdd} 8016n 0 10007n 0 10008n {vdd} 12003n {vdd} 12004n 0 12015n 0
++ 12016n {vdd} 14007n {vdd} 14008n 0 16003n 0 16004n {vdd} 22007n {vdd} 22008n 0 24003n 0
++ 24004n {vdd} 30007n {vdd} 30008n 0 32003n 0 32004n {vdd} 34007n {vdd} 34008n 0 36003n 0
++ 36004n {vdd} 42007n {vdd} 42008n 0)
+vsl3 sl3_source 0 pwl(0n 0 2007n 0 2008n {vdd} 4003n {vdd} 4004n 0 6007n 0 6008n {vdd} 8003n {vdd}
++ 8004n 0 10007n 0 10008n {vdd} 12003n {vdd} 12004n 0 12015n 0 12016n {vdd} 14007n {vdd} 14008n 0
++ 16003n 0 16004n {vdd} 16015n {vdd} 16016n 0 22007n 0 22008n {vdd} 24003n {vdd} 24004n 0 30007n 0
++ 30008n {vdd} 32003n {vdd} 32004n 0 34007n 0 34008n {vdd} 36003n {vdd} 36004n 0 42007n 0
++ 42008n {vdd})
+vsl3b sl3_b_source 0 pwl(0n {vdd} 2007n {vdd} 2008n 0 4003n 0 4004n {vdd} 6007n {vdd} 6008n 0
++ 8003n 0 8004n {vdd} 10007n {vdd} 10008n 0 12003n 0 12004n {vdd} 12015n {vdd} 12016n 0 14007n 0
++ 14008n {vdd} 16003n {vdd} 16004n 0 16015n 0 16016n {vdd} 22007n {vdd} 22008n 0 24003n 0
++ 24004n {vdd} 30007n {vdd} 30008n 0 32003n 0 32004n {vdd} 34007n {vdd} 34008n 0 36003n 0
++ 36004n {vdd} 42007n {vdd} 42008n 0)
+vsl4 sl4_source 0 pwl(0n 0 2007n 0 2008n {vdd} 4003n {vdd} 4004n 0 6007n 0 6008n {vdd} 8003n {vdd}
++ 8004n 0 10007n 0 10008n {vdd} 12003n {vdd} 12004n 0 14007n 0 14008n {vdd} 16003n {vdd} 16004n 0
++ 16015n 0 16016n {vdd} 22007n {vdd} 22008n 0 24003n 0 24004n {vdd} 24015n {vdd} 24016n 0 30007n 0
++ 30008n {vdd} 32003n {vdd} 32004n 0 34007n 0 34008n {vdd} 36003n {vdd} 36004n 0 42007n 0
++ 42008n {vdd})
+vsl4b sl4_b_source 0 pwl(0n {vdd} 2007n {vdd} 2008n 0 4003n 0 4004n {vdd} 6007n {vdd} 6008n 0
++ 8003n 0 8004n {vdd} 10007n {vdd} 10008n 0 12003n 0 12004n {vdd} 14007n {vdd} 14008n 0 16003n 0
++ 16004n {vdd} 16015n {vdd} 16016n 0 22007n 0 22008n {vdd} 24003n {vdd} 24004n 0 24015n 0
++ 24016n {vdd} 30007n {vdd} 30008n 0 32003n 0 32004n {vdd} 34007n {vdd} 34008n 0 36003n 0
++ 36004n {vdd} 42007n {vdd} 42008n 0)
+vsl5 sl5_source 0 pwl(0n 0 2007n 0 2008n {vdd} 4003n {vdd} 4004n 0 6007n 0 6008n {vdd} 8003n {vdd}
++ 8004n 0 10007n 0 10008n {vdd} 12003n {vdd} 12004n 0 14007n 0 14008n {vdd} 16003n {vdd} 16004n 0
++ 22007n 0 22008n {vdd} 24003n {vdd} 24004n 0 24015n 0 24016n {vdd} 30007n {vdd} 30008n 0 32003n 0
++ 32004n {vdd} 32015n {vdd} 32016n 0 34007n 0 34008n {vdd} 36003n {vdd} 36004n 0 42007n 0
++ 42008n {vdd})
+vsl5b sl5_b_source 0 pwl(0n {vdd} 2007n {vdd} 2008n 0 4003n 0 4004n {vdd} 6007n {vdd} 6008n 0
++ 8003n 0 8004n {vdd} 10007n {vdd} 10008n 0 12003n 0 12004n {vdd} 14007n {vdd} 14008n 0 16003n 0
++ 16004n {vdd} 22007n {vdd} 22008n 0 24003n 0 24004n {vdd} 24015n {vdd} 24016n 0 30007n 0
++ 30008n {vdd} 32003n {vdd} 32004n 0 32015n 0 32016n {vdd} 34007n {vdd} 34008n 0 36003n 0
++ 36004n {vdd} 42007n {vdd} 42008n 0)
 
+rpwr pwr_source pwr 1k
+rpwr_b pwr_b_source pwr_b 1k
+rrst rst_source rst 1k
+rrst_b rst_b_source rst_b 1k
+rvbe vbe_source vbe 1k
+rvbe_b vbe_b_source vbe_b 1k
+rsl0 sl0_source sl0 1k
+rsl1 sl1_source sl1 1k
+rsl2 sl2_source sl2 1k
+rsl3 sl3_source sl3 1k
+rsl4 sl4_source sl4 1k
+rsl5 sl5_source sl5 1k
+rsl0_b sl0_b_source sl0_b 1k
+rsl1_b sl1_b_source sl1_b 1k
+rsl2_b sl2_b_source sl2_b 1k
+rsl3_b sl3_b_source sl3_b 1k
+rsl4_b sl4_b_source sl4_b 1k
+rsl5_b sl5_b_source sl5_b 1k
+
+* trim code 29
+Vhi hi 0 {vdd}
+Rtr0 hi tr0 1k
+Rtr1 0 tr1 1k
+Rtr2 hi tr2 1k
+Rtr3 hi tr3 1k
+Rtr4 hi tr4 1k
+Rtr5 0 tr5 1k
+Rtr0b 0 tr0_b 1k
+Rtr1b hi tr1_b 1k
+Rtr2b 0 tr2_b 1k
+Rtr3b 0 tr3_b 1k
+Rtr4b 0 tr4_b 1k
+Rtr5b hi tr5_b 1k
+
+Xcore vddc 0 pwr pwr_b ibc sl0 sl1 sl2 sl3 sl4 sl5 sl0_b sl1_b sl2_b sl3_b sl4_b sl5_b
++ tr0 tr1 tr2 tr3 tr4 tr5 tr0_b tr1_b tr2_b tr3_b tr4_b tr5_b vl vr bjt_core
 Xi1 vdda1 0 pwr pwr_b rst rst_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b vbe vbe_b vl vr vcm ibi1 y1p y1n integrator1
 Xi2 vdda2 0 pwr pwr_b rst rst_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b y1p y1n vcm ibi2 y2p y2n sump sumn integrator2
 
 * comparator inputs
-Ccp sump 0 20f
-Ccn sumn 0 20f
+Xcp sump 0 cparasitic C=20f
+Xcn sumn 0 cparasitic C=20f
 
 .nodeset v(y1p)=1.2 v(y1n)=1.2 v(xi1.sa)=1.2 v(xi1.sb)=1.2 v(xi1.ctl)=0.72 v(xi1.tail)=2.0
 .nodeset v(y2p)=1.2 v(y2n)=1.2 v(xi2.s2a)=1.2 v(xi2.s2b)=1.2 v(xi2.ctl)=0.72 v(xi2.tail)=2.0
-
 .control
 save y1p y1n y2p y2n sump sumn vl vdd1#branch vdd2#branch
-tran 2n 44u 0 5n
+tran 2n 44u 0 20n
 
 * integrator1 steps, cycle 3 (dVBE) and cycle 4 (VBE), read at the end of phase 2
 let y1d = v(y1p) - v(y1n)
@@ -102,19 +182,19 @@ let c_gain = (y2_4 - y2_3)/y1_3
 * sum weights from the tracked sum, and the kick when p2 opens the sum switches
 meas tran sum_3 find sumd at=15990n
 meas tran sum_4 find sumd at=19990n
-meas tran sum_held find sumd at=20050n
+meas tran sum_held find sumd at=20006n
 let det = y1_3*y2_4 - y1_4*y2_3
 let k1 = (sum_3*y2_4 - sum_4*y2_3)/det
 let k2 = (y1_3*sum_4 - y1_4*sum_3)/det
 let sum_kick_mv = 1e3*(sum_held - sum_4)
 
 * common mode at the end of the last phase 2
-meas tran cm1_v find v(y1p) at=39990n
+meas tran cm1p find v(y1p) at=39990n
 meas tran cm1n find v(y1n) at=39990n
-meas tran cm2_v find v(y2p) at=39990n
+meas tran cm2p find v(y2p) at=39990n
 meas tran cm2n find v(y2n) at=39990n
-let cm1_v = (cm1_v + cm1n)/2
-let cm2_v = (cm2_v + cm2n)/2
+let cm1_v = (cm1p + cm1n)/2
+let cm2_v = (cm2p + cm2n)/2
 
 * supply current over the last running cycle and in power-down
 meas tran i1_avg avg vdd1#branch from=36u to=40u

@@ -285,3 +285,13 @@ T {pu runs to the six units} 4510 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4420 420 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 4420 390 0 1 {name=l175 lab=ibc}
 C {lab_pin.sym} 4420 450 0 1 {name=l176 lab=VSSA}
+
+T {Hold capacitors} 4880 -200 0 0 0.35 0.35 {}
+C {sg13g2_pr/cap_cmim.sym} 4940 0 0 0 {name=C5 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4940 -30 0 1 {name=l177 lab=vl}
+C {lab_pin.sym} 4940 30 0 1 {name=l178 lab=VSSA}
+T {4 pF, so vl and vr no longer follow sa and sb through the 3.2 pF dVBE groups} 5020 -10 0 0 0.2 0.2 {}
+T {one unit still settles with 215 ns at ss, -40 C, 7e-5 of dVBE left at the sampling edge} 5020 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4940 140 0 0 {name=C6 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4940 110 0 1 {name=l179 lab=vr}
+C {lab_pin.sym} 4940 170 0 1 {name=l180 lab=VSSA}

@@ -315,19 +315,19 @@ C {lab_pin.sym} 5320 -30 0 1 {name=l205 lab=vl}
 C {lab_pin.sym} 5280 0 0 0 {name=l206 lab=vbe}
 C {lab_pin.sym} 5320 30 0 1 {name=l207 lab=xvp}
 C {lab_pin.sym} 5320 0 0 1 {name=l208 lab=VSSA}
-T {VBE groups} 5410 -40 0 0 0.20 0.20 {}
+T {VBE groups, every move on p1d or p2d, so none in the gaps} 5410 -40 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5800 0 0 0 {name=M50 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5820 -30 0 1 {name=l209 lab=xvp}
 C {lab_pin.sym} 5780 0 0 0 {name=l210 lab=p1d}
-C {lab_pin.sym} 5820 30 0 1 {name=l211 lab=bvp}
+C {lab_pin.sym} 5820 30 0 1 {name=l211 lab=svp}
 C {lab_pin.sym} 5820 0 0 1 {name=l212 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5300 180 0 0 {name=M51 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5320 150 0 1 {name=l213 lab=bvp}
+C {lab_pin.sym} 5320 150 0 1 {name=l213 lab=svp}
 C {lab_pin.sym} 5280 180 0 0 {name=l214 lab=vbe_b}
-C {lab_pin.sym} 5320 210 0 1 {name=l215 lab=VSSA}
+C {lab_pin.sym} 5320 210 0 1 {name=l215 lab=xbp}
 C {lab_pin.sym} 5320 180 0 1 {name=l216 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5800 180 0 0 {name=M52 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5820 150 0 1 {name=l217 lab=bvp}
+C {lab_pin.sym} 5820 150 0 1 {name=l217 lab=svp}
 C {lab_pin.sym} 5780 180 0 0 {name=l218 lab=p2d}
 C {lab_pin.sym} 5820 210 0 1 {name=l219 lab=VSSA}
 C {lab_pin.sym} 5820 180 0 1 {name=l220 lab=VSSA}
@@ -339,18 +339,36 @@ C {lab_pin.sym} 5320 360 0 1 {name=l224 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5800 360 0 0 {name=M54 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5820 330 0 1 {name=l225 lab=xvn}
 C {lab_pin.sym} 5780 360 0 0 {name=l226 lab=p2d}
-C {lab_pin.sym} 5820 390 0 1 {name=l227 lab=bvn}
+C {lab_pin.sym} 5820 390 0 1 {name=l227 lab=svn}
 C {lab_pin.sym} 5820 360 0 1 {name=l228 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5300 540 0 0 {name=M55 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5320 510 0 1 {name=l229 lab=bvn}
+C {lab_pin.sym} 5320 510 0 1 {name=l229 lab=svn}
 C {lab_pin.sym} 5280 540 0 0 {name=l230 lab=vbe_b}
-C {lab_pin.sym} 5320 570 0 1 {name=l231 lab=VSSA}
+C {lab_pin.sym} 5320 570 0 1 {name=l231 lab=xbn}
 C {lab_pin.sym} 5320 540 0 1 {name=l232 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5800 540 0 0 {name=M56 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5820 510 0 1 {name=l233 lab=bvn}
+C {lab_pin.sym} 5820 510 0 1 {name=l233 lab=svn}
 C {lab_pin.sym} 5780 540 0 0 {name=l234 lab=p1d}
 C {lab_pin.sym} 5820 570 0 1 {name=l235 lab=VSSA}
 C {lab_pin.sym} 5820 540 0 1 {name=l236 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 720 0 0 {name=M57 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5320 690 0 1 {name=l353 lab=xbp}
+C {lab_pin.sym} 5280 720 0 0 {name=l354 lab=p1d}
+C {lab_pin.sym} 5320 750 0 1 {name=l355 lab=VSSA}
+C {lab_pin.sym} 5320 720 0 1 {name=l356 lab=VSSA}
+T {vbe_b alone would move a bottom plate while the inputs float} 5410 680 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 5300 900 0 0 {name=R1 w=0.5e-6 l=780e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5300 870 0 1 {name=l361 lab=bvp}
+C {lab_pin.sym} 5300 930 0 1 {name=l362 lab=svp}
+T {400 kOhm, 120 ns with the group: OTA1 follows each VBE move, so sa, sb and vl stay put} 5380 890 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 5800 900 0 0 {name=R2 w=0.5e-6 l=780e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5800 870 0 1 {name=l363 lab=bvn}
+C {lab_pin.sym} 5800 930 0 1 {name=l364 lab=svn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5800 720 0 0 {name=M58 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5820 690 0 1 {name=l357 lab=xbn}
+C {lab_pin.sym} 5780 720 0 0 {name=l358 lab=p2d}
+C {lab_pin.sym} 5820 750 0 1 {name=l359 lab=VSSA}
+C {lab_pin.sym} 5820 720 0 1 {name=l360 lab=VSSA}
 T {Input capacitors, 150 fF units} 6340 -160 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 6400 0 0 0 {name=C7 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6400 -30 0 1 {name=l237 lab=sb}

@@ -416,12 +416,13 @@ C {lab_pin.sym} 6020 750 0 1 {name=l275 lab=kd}
 C {lab_pin.sym} 6020 720 0 1 {name=l276 lab=VSSA}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5500 900 0 0 {name=M61 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5520 870 0 1 {name=l277 lab=vcm}
-C {lab_pin.sym} 5480 900 0 0 {name=l278 lab=p1}
+C {lab_pin.sym} 5480 900 0 0 {name=l278 lab=p1d}
 C {lab_pin.sym} 5520 930 0 1 {name=l279 lab=sump}
 C {lab_pin.sym} 5520 900 0 1 {name=l280 lab=VSSA}
+T {reset on p1d, so the sum holds a few ns into phase 1 while the latch regenerates} 5610 860 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6000 900 0 0 {name=M62 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 6020 870 0 1 {name=l281 lab=vcm}
-C {lab_pin.sym} 5980 900 0 0 {name=l282 lab=p1}
+C {lab_pin.sym} 5980 900 0 0 {name=l282 lab=p1d}
 C {lab_pin.sym} 6020 930 0 1 {name=l283 lab=sumn}
 C {lab_pin.sym} 6020 900 0 1 {name=l284 lab=VSSA}
 T {Estimated wire loads} 6940 -160 0 0 0.35 0.35 {}
