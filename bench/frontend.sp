@@ -140,15 +140,13 @@ btemp tdie 0 V=temper
 save xfe.vl xfe.vr xfe.xint1.sa xfe.xint1.sb tdie
 tran 1n 32.05u 0 100n
 
-* settled levels are read on a 1 ns grid
 let finished = time[length(time) - 1] ge 32u
 let vt = 8.617333e-5*(v(tdie)[0] + 273.15)
+let index = vector(length(time))
 let vln = v(xfe.vl)
 let vrn = v(xfe.vr)
 let san = v(xfe.xint1.sa)
 let sbn = v(xfe.xint1.sb)
-linearize vln vrn san sbn
-setplot tran1
 
 * Each phase from the release on runs from the end of the phase before to its
 * own end, 1 ns before the next top-plate switch opens. A node's settled levels
@@ -158,16 +156,18 @@ let excursion = vector(4)*0
 let dip = vector(4)*0
 let i = 0
 foreach node vln vrn san sbn
-  let grid = tran2.$node
+  let trace = $node
   let j = 0
   while j lt 12
     let t1 = 8u + j*2u
     let t2 = t1 + 2u
     let inside = (time ge t1) and (time le t2)
-    let a = grid[floor(t1/1n + 0.5)]
-    let b = grid[floor(t2/1n + 0.5)]
-    let low = vecmin($node*inside + 10*(1 - inside))
-    let high = vecmax($node*inside - 10*(1 - inside))
+    let k = vecmax((time le t1)*index)
+    let a = trace[k] + (trace[k + 1] - trace[k])*(t1 - time[k])/(time[k + 1] - time[k])
+    let k = vecmax((time le t2)*index)
+    let b = trace[k] + (trace[k + 1] - trace[k])*(t2 - time[k])/(time[k + 1] - time[k])
+    let low = vecmin(trace*inside + 10*(1 - inside))
+    let high = vecmax(trace*inside - 10*(1 - inside))
     let below_mv = 1e3*((a + b - abs(a - b))/2 - low)
     let above_mv = 1e3*(high - (a + b + abs(a - b))/2)
     echo phase $&j $node below $&below_mv above $&above_mv mV

@@ -14,6 +14,14 @@ The DAC switches (PMOS, gate trk_b) and the steering switches (NMOS, gate slk to
 
 With pwr low, ibc and pu are pulled to VDDA, trim to VSSA, and vl and vr to VSSA.
 
+### Hold capacitors
+
+vl and vr each carry a 4 pF MIM capacitor to VSSA (C5, C6). Without them the only thing holding vl is the unit current through QL, and the 21-unit dVBE group of integrator1 (3.2 pF) ties vl to OTA1's input sb. vl then follows every step of sb almost in full, and any charge that a VBE group of integrator1 draws from vl comes out of about 3.5 pF. With the hold capacitor the coupling from sb falls to 0.44, and the 250 fC that a VBE group draws at ss, −40 °C (0.76 V on 333 fF) costs about 30 mV of VBE instead of 65 mV. The unit current returns that charge within a few hundred ns.
+
+The size is set by the settling of the one-unit side. In φ2 of a dVBE cycle vr falls from the five-unit level to the one-unit level, and in φ1 vl does, so each node must settle at one unit current with the hold capacitor, the dVBE group and its wiring (about 7.3 pF, 8 pF in the wcs capacitor models). For a diode fed by a current source the step starts large-signal and ends as an exponential with τ = C·VT/Iu, which is 215 ns at ss, −40 °C (Iu 0.74 µA). A hand run at ss_cold of a copy of the frontend deck that also wrote out vl and vr (schematic, not committed) showed this time constant, and a fit of the last 600 ns of each phase left about 7e-5 of dVBE (2.3 µV) at the sampling edges. Larger capacitors would cut the VBE dip further, but 8 pF would leave 0.1 % of dVBE.
+
+Because Iu is PTAT, τ = C·VT/Iu hardly changes with temperature, so what is left acts as a fixed gain error on dVBE. It does depend on the trim code. Code 16, about what the ss corner's VBE shift of +5 mV calls for, gives 0.59 µA at −40 °C, τ = 275 ns and about 5e-4 of dVBE. Near code 0 (0.41 µA) it would be about 0.4 %.
+
 ## Sizes
 
 | Device | Size | Reason |
@@ -24,12 +32,13 @@ With pwr low, ibc and pu are pulled to VDDA, trim to VSSA, and vl and vr to VSSA
 | M17 | 2u/10u | a quarter of one unit source |
 | M18 to M23 | 2u/10u, m = 4 | Iu, long L for matching |
 | QL, QR | npn13G2, Nx = 1 | 1 µA for VBE of 0.665 V |
+| C5, C6 | cap_cmim 51.6 × 51.6 µm, 4.0 pF | holds vl and vr against OTA1's inputs, sized by the one-unit settling |
 
 The unit sources are not cascoded. Their drains sit 2 V or more below VDDA, where a 2u/10u source changes by about 0.1 % for 0.5 V, and the DEM of the modulator averages the unit-to-unit errors.
 
 ## Results
 
-From the schematic with ptat_bias supplying ibc, chop phase held, 3.45 pF on vl and vr for the sampling capacitors of integrator1. idd_ua is the VDDA current of bjt_core alone at code 29 and includes the 1 µA input branch.
+From the schematic, `signoff sim signoff/ondie_thermo.toml core --corner tt` (ss_cold, ff_hot), with ptat_bias supplying ibc, chop phase held, and 23 MIM units on vl and vr for the sampling capacitors of integrator1. idd_ua is the VDDA current of bjt_core alone at code 29 and includes the 1 µA input branch. The hold capacitors change none of these figures.
 
 | Corner | vbe_mv | dvbe_mv | iu0_ua | iu29_ua | iu63_ua | idd_ua |
 |---|---|---|---|---|---|---|
@@ -41,7 +50,21 @@ The core takes 7.84 µA at tt against a budget of 8 µA. Iu at code 29 is 2 % ab
 
 The bench runs five operating points and takes 8 s of CPU at tt. vbe_mv is vl with unit 0 on QL. dvbe_mv is the VBE of QL with five units minus that with one, so QL's own mismatch drops out. For the unit currents vl is held at 0.3 V through vforce, which keeps QL off, and the current of unit 0 flows out through vforce.
 
-core.sp has no [[bench]] entry in signoff/ondie_thermo.toml yet. The figures above were run through a configuration outside the project that includes signoff/ondie_thermo.toml and adds the bench with `deck = "bench/core.sp"`.
+### Core in the running front end
+
+The frontend bench runs ptat_bias, bjt_core, both integrators and the comparator in the phase timing of the switch drivers (1 ns edges through 1 kΩ) at trim code 29. It starts from an operating point in φ1 of the first of two reset cycles, because a start-up of the bias from power-down would cost more CPU than the six cycles that follow. Those run dVBE, dVBE, VBE, dVBE, VBE, VBE, which holds both kinds of cycle and both transitions, with the DEM unit moving after each dVBE cycle and chop toggling every second cycle.
+
+Every phase is taken from the end of the phase before to its own end, 1 ns before the next top-plate switch opens. The values of a node at those two ends are its settled levels, and its excursion is how far it goes outside the range they span. The current share of QL or QR is exp(−dV/VT), where dV is how far vl or vr falls below the lower settled level, so it is the smallest current against the smaller of the settled currents before and after a step. It is an estimate from VBE, because signoff renumbers the devices and their currents can't be probed. Figures are from the schematic, `signoff sim signoff/ondie_thermo.toml frontend --corner tt` (ss_cold, ff_hot).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ql_share, limit 0.10 | 0.450 | 0.295 | 0.626 |
+| qr_share, limit 0.10 | 0.841 | 0.835 | 0.837 |
+| vl_exc_mv | 20.6 | 24.6 | 16.1 |
+| vr_exc_mv | 4.5 | 4.7 | 6.1 |
+| CPU time | 44 s | 81 s | 48 s |
+
+The smallest share of QL comes at the start of φ2 in a VBE cycle, when the negative VBE group of integrator1 charges to vl from VSSA. QR dips less, because no VBE group draws charge from vr, which only follows sa. The CPU times were taken with a second run on the same machine.
 
 ## Failures met
 
@@ -49,7 +72,8 @@ core.sp has no [[bench]] entry in signoff/ondie_thermo.toml yet. The figures abo
 |---|---|---|
 | Operating points after the first failed to converge, or fell back to a transient operating point that failed | `alterparam` with `reset` rebuilds the circuit and the solver starts from zero, where the self-biased ptat_bias is hard to find | code and steering are changed with `alter` on the sources, and `.nodeset` starts each point near the running bias |
 | The first DAC with 0.5u cells and a 4u/4u input diode gave 1.47 µA at code 29 | narrow-width effect between cells of different width | input diode and DAC use one cell size |
+| QL was cut off in the whole-sensor run, which stopped at 126 µs with "timestep too small" in QR | vl and vr had about 60 fF of their own and followed OTA1's inputs through the 3.2 pF dVBE groups | C5 and C6, 4 pF each, with gated and slowed VBE groups in integrator1 (doc/notes/stall.md) |
 
 ## Not tried
 
-The steering has only been run in DC. The settling of vl and vr when the sampling capacitors switch onto them, the charge injection of the steering switches, and the supply sensitivity of the uncascoded unit sources have not been simulated.
+The supply sensitivity of the uncascoded unit sources has not been simulated, and the core has not been run with mismatch. The steering and its charge injection have only been run in the frontend bench at code 29, not at the ends of the trim range.

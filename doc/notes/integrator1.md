@@ -14,15 +14,30 @@ Every unit is a 10 µm × 10 µm cap_cmim, 151.6 fF in the typical model, drawn 
 |---|---|---|---|---|
 | dVBE positive | 21 | sb | vl | vl |
 | dVBE negative | 21 | sa | vr | vr |
-| VBE positive | 2 | sb | VSSA | vl in φ1, VSSA in φ2 |
-| VBE negative | 2 | sa | VSSA | VSSA in φ1, vl in φ2 |
+| VBE positive (bvp) | 2 | sb | VSSA | vl in φ1, VSSA in φ2 |
+| VBE negative (bvn) | 2 | sa | VSSA | VSSA in φ1, vl in φ2 |
 
-The dVBE groups are wired straight to vl and vr. In a dVBE cycle bjt_core swaps its 1:5 split between φ1 and φ2, so vl rises by dVBE and vr falls by dVBE, and y1p − y1n rises by 2·21·Cu·dVBE/Cint1. In a VBE cycle the DEM unit stays on QL in both phases, so vl and vr do not move and the dVBE groups carry no charge. The VBE groups then lower y1p − y1n by 2·2·Cu·VBE/Cint1. The VBE group switches are NMOS pairs in series (vbe, then p1d or p2d) to vl, and NMOS pairs in parallel (vbe_b or the other delayed phase) to VSSA. Every switch is NMOS except the Cint1 output switch, which is a transmission gate because y1 can swing well away from vcm.
+The dVBE groups are wired straight to vl and vr. In a dVBE cycle bjt_core swaps its 1:5 split between φ1 and φ2, so vl rises by dVBE and vr falls by dVBE, and y1p − y1n rises by 2·21·Cu·dVBE/Cint1. In a VBE cycle the DEM unit stays on QL in both phases, so vl and vr do not move and the dVBE groups carry no charge. The VBE groups then lower y1p − y1n by 2·2·Cu·VBE/Cint1. Every switch is NMOS except the Cint1 output switch, which is a transmission gate because y1 can swing well away from vcm.
 
-| Integrator gain | Ideal, from the capacitors | integ.sp, tt, schematic |
+### VBE group switching
+
+The bottom plate of a VBE group moves only through a switch gated by p1d or p2d, never through vbe or vbe_b alone. In the gaps both delayed phases are low and both groups float, so no charge reaches OTA1's inputs while they have no feedback.
+
+| Group | To vl | To VSSA |
 |---|---|---|
-| b for dVBE, 42·Cu/Cint1 | 2.091 | 2.096 |
-| b for VBE, 4·Cu/Cint1 | 0.1991 | 0.1984 |
+| bvp | vbe and p1d (M49, M50) | p2d (M52), or vbe_b and p1d (M51, M57) |
+| bvn | vbe and p2d (M53, M54) | p1d (M56), or vbe_b and p2d (M55, M58) |
+
+vbe changes only while p1 is high, a few ns to tens of ns after p1d has risen, so a VBE cycle that follows a dVBE cycle (or the reverse) can move bvp twice early in φ1, once with the old vbe and once with the new one. OTA1 is in unity gain then and φ1 samples only at its end, so this costs nothing but a little charge drawn from vl (see below).
+
+Each group reaches its switches through 400 kΩ of rppd (R1 between bvp and svp, R2 between bvn and svn). With the 303 fF of the group this spreads every bottom-plate move over about 120 ns (145 ns at ss, −40 °C), slow enough for OTA1 to follow, and still settles to 1e-6 well before the phase ends. Without the resistors a 0.76 V step of the bottom plate lands on sa or sb within the 1 ns edge, long before OTA1 can answer. The summing node then jumps by the share of its own capacitance, and through the 3.2 pF dVBE group it pulls vl or vr along, which cut QL or QR off in the whole-sensor run (see doc/notes/stall.md). bjt_core now holds vl and vr with 4 pF each, so the charge a VBE group draws from vl moves it by no more than 25 mV (frontend, ss_cold). The resistors are needed as well. With the hold capacitors alone QL still fell to 2 % of its current at ss, −40 °C (see doc/notes/stall.md).
+
+| Integrator gain | Ideal, from the capacitors | integ, tt | integ, ss_cold | integ, ff_hot |
+|---|---|---|---|---|
+| b for dVBE, 42·Cu/Cint1 | 2.091 | 2.093 | 2.090 | 2.096 |
+| b for VBE, 4·Cu/Cint1 | 0.1991 | 0.1987 | 0.1988 | 0.1985 |
+
+These are from the schematic, `signoff sim signoff/ondie_thermo.toml integ --corner tt` (ss_cold, ff_hot).
 
 ### OTA and bias
 
@@ -52,10 +67,10 @@ While rst is high, the OTA is in unity gain, Cint1 is shorted (fa to sa, fb to s
 |---|---|---|
 | Unity gain (M34, M35) | p1 | φ1, opens at the sampling instant |
 | Cint1 to output (M36 to M39) | p2, p2_b | φ2 |
-| VBE group bottom plates | p1d, p2d with vbe, vbe_b | as in the table above |
+| VBE group bottom plates | p1d, p2d with vbe, vbe_b | as in the switching table above |
 | CMFB share, refresh | p1, p2d | φ1, φ2 |
 
-Cint1 must open before vl and vr start to move back at the end of φ2. We therefore open it on p2 and assume that the core steering changes with p2d, about 15 ns later. If bjt_core swaps as p2 falls, part of the swap is integrated (see the failure list below). Between the fall of p2 and the rise of p1 the OTA has no feedback and the summing nodes take the swap of the core, so y1p and y1n run towards the rails for about 100 ns. Nothing samples y1 then, and φ1 brings them back within about 50 ns.
+The phases come from a non-overlap generator of gate delays. A cycle starts when clk rises. p2 falls about 1 ns later, and p2d, p1 and p1d follow at steps of about 2 ns. At the falling clock edge p1 falls (the sampling instant), then p1d, p2 and p2d at steps of about 2 ns. The core steering swaps with p2d, so Cint1, which opens on p2, is already open when vl and vr start to move back at the end of φ2. If bjt_core swapped as p2 fell, part of the swap would be integrated (see the failure list below). Between the fall of p2 and the rise of p1 the OTA has no feedback for about 4 ns, which is too short for its outputs to drift.
 
 ## Testbenches
 
@@ -65,34 +80,41 @@ The loop benches break the loop at a switch inside the cell. The bench holds tha
 |---|---|---|
 | ota1_loop.sp | Cint1 output switch, p2 held low, differential injection | pm_deg, ugf_mhz, a0_db (OTA gain at 10 Hz with its loads) |
 | ota1_cm_loop.sp | CMFB sense switches, rst and rst_b held low, common-mode injection | pm_deg, ugf_mhz |
-| integ.sp | transient, both integrators, 11 cycles | step sizes, gains, common mode, currents |
+| integ.sp | transient, bjt_core and both integrators, 11 cycles | step sizes, gains, common mode, currents |
+| frontend.sp | transient, bias, core, both integrators and comparator, 8 cycles | excursions of vl, vr, sa, sb and the current share of QL and QR (see bjt_core.md) |
 
-integ.sp runs two reset cycles, then dVBE, dVBE, VBE, dVBE, VBE, dVBE, dVBE, VBE, then power-down. The phases have 3 ns edges through 1 kΩ, and the core is stood in for by one npn13G2 diode per side with switched 1 µA and 5 µA currents. The run starts in φ1, because with every phase low several capacitor nodes have no dc path and the operating point fails.
+integ.sp runs two reset cycles, then dVBE, dVBE, VBE, dVBE, VBE, dVBE, dVBE, VBE, then power-down, in the phase timing above with 1 ns edges through 1 kΩ. Reset, vbe and the DEM unit change 15 ns into φ1, as they would through the select latches. The core is the real bjt_core at trim code 29, with a 1 µA cascoded sink for its bias, steered by the bench in the pattern that switch_drivers decodes. The run starts in φ1, because with every phase low several capacitor nodes have no dc path and the operating point fails.
 
 ## Results
 
-All figures are from the schematic.
+All figures are from the schematic, each from `signoff sim signoff/ondie_thermo.toml BENCH --corner CORNER` with the bench and corner of its row and column.
 
 | Figure | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pm_deg, limit 55 | ota1_loop | 91.0 | 91.3 | 90.4 |
-| ugf_mhz | ota1_loop | 2.74 | 2.92 | 2.43 |
+| pm_deg, limit 55 | ota1_loop | 92.5 | 92.7 | 92.2 |
+| ugf_mhz | ota1_loop | 2.90 | 3.10 | 2.55 |
 | a0_db | ota1_loop | 75.9 | 76.5 | 76.6 |
-| pm_deg, limit 45 | ota1_cm_loop | 93.7 | 94.6 | 93.5 |
-| ugf_mhz | ota1_cm_loop | 3.51 | 3.69 | 3.11 |
-| dy_dvbe_mv | integ | 89.5 | not run | 120.7 |
-| dy_vbe_mv | integ | −132.0 | not run | −101.6 |
-| cm1_v | integ | 1.283 | not run | 1.322 |
-| i1_ua | integ | 20.1 | not run | 20.1 |
-| pd1_na | integ | 3.3 | not run | 4.2 |
+| pm_deg, limit 45 | ota1_cm_loop | 94.3 | 95.1 | 94.1 |
+| ugf_mhz | ota1_cm_loop | 3.60 | 3.79 | 3.18 |
+| dy_dvbe_mv | integ | 89.4 | 68.7 | 120.6 |
+| dy_vbe_mv | integ | −132.4 | −151.8 | −102.2 |
+| cm1_v | integ | 1.279 | 1.253 | 1.317 |
+| i1_ua | integ | 20.1 | 20.0 | 20.1 |
+| pd1_na | integ | 3.0 | 2.5 | 4.1 |
+| sa_exc_mv | frontend | 18.9 | 13.7 | 26.8 |
+| sb_exc_mv | frontend | 22.8 | 27.8 | 20.1 |
 
-A loop UGF of 2.74 MHz with β of about 0.45 is a GBW of about 6 MHz, and its time constant of 58 ns gives 33 time constants in 1.9 µs. The integ figures at ff_hot come from a hand run of the same deck with the ff, bcs model sections at 125 °C and 3.6 V, because integ.sp is not yet listed in signoff/ondie_thermo.toml. The tt integ run was also a hand run.
+A loop UGF of 2.9 MHz with β of about 0.45 is a GBW of about 6 MHz, and its time constant of 55 ns gives 35 time constants in 1.9 µs. ota1_loop holds vl and vr through 1 kΩ to fixed sources, so the dVBE groups load the summing nodes with their full 3.2 pF. In the sensor they see the 4 pF hold capacitors of bjt_core in series, which raises β. A hand run of a copy of the deck at tt with 4 pF from vl and vr to ground and the diode resistances (5.2 kΩ and 26 kΩ) in place of 1 kΩ gave pm_deg 97.0 and ugf_mhz 4.16. The copy was not committed.
 
-| Bench | CPU time at tt |
-|---|---|
-| ota1_loop | 18 s |
-| ota1_cm_loop | 16 s |
-| integ | 61 s |
+The summing nodes still move by up to 28 mV outside their settled levels (frontend, ss_cold). Most of it is the charge shared between y1 and sa or sb when p1 or p2 closes the loop on an output that holds the last integrator state, so it grows with that state and returns within the loop's time constant.
+
+| Bench | CPU time, tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota1_loop | 16 s | 16 s | 4 s |
+| ota1_cm_loop | 13 s | 15 s | 5 s |
+| integ | 41 s | 50 s | 34 s |
+
+The CPU times were taken with a second run on the same machine.
 
 ## Failures met
 
@@ -104,10 +126,13 @@ A loop UGF of 2.74 MHz with β of about 0.45 is a GBW of about 6 MHz, and its ti
 | vl sagged to 0.60 V at the end of φ1 in each dVBE cycle after a VBE cycle | the 21-unit dVBE group was parked on VSSA in VBE cycles, and 1 µA could not recharge 3.2 pF within φ1 | the dVBE groups stay on vl and vr in every cycle, which moves no charge in a VBE cycle |
 | pm_deg read 453° at ff_hot | the unwrapped phase started one turn off | the phase is referred to its value at 100 kHz |
 | 1 µA of power-down current | the bench kept its ideal 1 µA bias sink on after pwr fell | the bench sinks follow pwr, as ptat_bias will |
+| The whole-sensor run stopped at 126 µs in QR of bjt_core, and vl fell from 0.667 to 0.39 V when a VBE group moved | the VBE bottom plates moved in the gaps (through vbe_b alone) while OTA1's inputs floated, and vl and vr had almost no capacitance of their own, so they followed sa and sb through the dVBE groups | the VBE bottom plates move only with p1d or p2d, see doc/notes/stall.md |
+| With every move gated, vl still dipped 0.35 V at the start of φ2 in a VBE cycle (frontend, tt) | a bottom-plate step of 0.67 V lands on sb within the 1 ns edge, and OTA1, whose output slews at 3 µA, answers only after tens of ns | 400 kΩ in series with each VBE group, and 4 pF on vl and vr in bjt_core |
 
 ## Open points
 
 - The output common mode is within 2 mV of vcm in reset. It sits about 35 mV higher in φ2 than in φ1 and walks up to 82 mV above vcm at the end of φ2 over the first eight cycles (integ.sp, tt). Most of the shift is charge injection onto ctl when the CMFB switches open, which the sense capacitors turn into a common-mode step. It does not touch the differential result, but less injection on ctl (smaller ctl-side switches, or larger sense capacitors) would bring it down.
 - No mismatch run was made. The offset cancellation was checked by one hand run of integ.sp at tt with M14 widened to 48 µm in a copy of the netlist, which gave 10 mV of input offset and left dy_dvbe_mv and dy_vbe_mv unchanged to within 0.02 mV.
 - No noise estimate was made.
-- The loop benches and integ.sp were run at tt, and the loop benches at ss_cold and ff_hot as well. Supply and temperature sweeps were not run.
+- The loop benches, integ.sp and frontend.sp were run at tt, ss_cold and ff_hot. Supply and temperature sweeps were not run.
+- OTA1's output slews at only 3 µA upwards (the output branch current) and 5 µA downwards. The series resistors of the VBE groups keep the steps it has to follow slow, but any new charge step on the summing nodes should be checked against that.

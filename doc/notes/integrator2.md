@@ -22,7 +22,7 @@ Cint2 reaches y2p through an NMOS switch gated by rst_b. It is closed whenever t
 
 ### Feed-forward sum
 
-The sum is passive. In φ1, sump is held at vcm (p1) and the bottom plates ka and kb at vcm (p1d). In φ2, ka follows y1p and kb follows y2p through p2 switches, so sump − sumn follows k1·(y1p − y1n) + k2·(y2p − y2n). When p2 falls the bottom plates float and the sum holds through the strobe until p1 rises about 100 ns later.
+The sum is passive. In φ1, sump and the bottom plates ka and kb are held at vcm (M57 to M62, all on p1d). In φ2, ka follows y1p and kb follows y2p through p2 switches, so sump − sumn follows k1·(y1p − y1n) + k2·(y2p − y2n). When p2 falls the bottom plates float and the sum holds. The strobe rises right after, and the sum is cleared only when p1d rises about 6 ns after the fall of p2, so it still stands while the comparator latch regenerates. Clearing it on p1, as the first version did, would take it away 2 ns earlier.
 
 With integrator1 gain b, the noise transfer is (1 − z⁻¹)² when k1 = 2·k2·c. We take c = 1 and make the k1 branch twice the k2 branch. The scale of the sum is set by the total capacitance on sump, which includes the comparator input, and only the ratio matters for the loop.
 
@@ -33,9 +33,11 @@ With integrator1 gain b, the noise transfer is (1 − z⁻¹)² when k1 = 2·k2�
 | k2 | 152 fF over the total on sump | 0.312 |
 | Sum scale | sump − sumn = k2·(2·y1 + y2) | with 20 fF of comparator input per side |
 
+The coefficients are from `signoff sim signoff/ondie_thermo.toml integ --corner tt`, and ss_cold and ff_hot give the same values to within 0.0003.
+
 The real-number model should take b = 2.09 for dVBE cycles and 0.199 for VBE cycles (from integrator1), c = 1, k1 = 0.625 and k2 = 0.312.
 
-The sum jumps by up to 9 mV when the p2 switches open (integ.sp, sum_kick_mv). That error enters where the quantization error does, so the loop shapes it like comparator offset.
+The sum jumps by up to 11 mV when the p2 switches open (integ, sum_kick_mv: 8.0 mV at tt, 5.2 mV at ss_cold, 10.6 mV at ff_hot). That error enters where the quantization error does, so the loop shapes it like comparator offset.
 
 ### Swing
 
@@ -65,19 +67,19 @@ ota2_loop.sp holds rst and rst_b low, which opens Cint2 and the CMFB sense switc
 
 ## Results
 
-All figures are from the schematic.
+All figures are from the schematic, each from `signoff sim signoff/ondie_thermo.toml BENCH --corner CORNER` with the bench and corner of its row and column.
 
 | Figure | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | pm_deg, limit 45 | ota2_loop | 86.5 | 86.8 | 86.5 |
 | pm1_deg (φ1) | ota2_loop | 89.7 | 90.1 | 89.4 |
 | pm2_deg (φ2) | ota2_loop | 86.5 | 86.8 | 86.5 |
-| c_gain | integ | 0.999 | not run | 1.000 |
-| cm2_v | integ | 1.262 | not run | 1.289 |
-| i2_ua | integ | 8.6 | not run | 8.6 |
-| pd2_na | integ | −0.1 | not run | 0.2 |
+| c_gain | integ | 0.999 | 0.999 | 0.999 |
+| cm2_v | integ | 1.255 | 1.239 | 1.278 |
+| i2_ua | integ | 8.6 | 8.6 | 8.6 |
+| pd2_na | integ | 0.07 | 0.14 | 0.39 |
 
-The loop UGF is 12.6 MHz in φ2 and 7.2 MHz in φ1 at tt. The ff_hot integ figures come from a hand run of the deck with the ff, bcs model sections at 125 °C and 3.6 V. ota2_loop takes 41 s of CPU at tt.
+The loop UGF is 12.6 MHz in φ2 and 7.2 MHz in φ1 at tt. ota2_loop takes 37 s of CPU at tt, 52 s at ss_cold and 20 s at ff_hot, with a second run on the same machine.
 
 ## Failures met
 

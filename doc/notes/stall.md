@@ -1,0 +1,58 @@
+# Stall of the whole-sensor run at 126 µs
+
+## What was seen
+
+The fast conversion of the whole sensor stopped at 126 µs, in cycle 26 and about 24 µs after the integrators left reset, with "timestep too small" in QR of bjt_core (`.ci/run` on a clean clone at commit 845f6b4, tt and ff_hot, about 50 minutes of CPU). Just before the stop the npn13G2 self-heating model printed "The temperature limiting function received NaN". The waveforms show vl and vr thrown far below their settled levels at three kinds of event.
+
+| Event | What moved | Effect |
+|---|---|---|
+| Start of φ2 in a VBE cycle | bvp fell from vl (0.667 V) to VSSA, about 200 fC onto sb, while bvn took its charge from vl | sb fell 0.25 V, vl fell from 0.667 to 0.391 V |
+| Gap before φ1 | vbe changed while OTA1's inputs floated, and bvn went from vl to VSSA through the vbe_b switch | sa fell 0.36 V, vr fell from 0.709 to 0.370 V |
+| Every 90 ns gap | OTA1 had no feedback and its outputs drifted about 0.1 V, which closing p2 shared onto fb | smaller steps on sa and sb every cycle |
+
+An npn13G2 whose VBE sits 0.3 V short carries almost nothing, and that is where its self-heating model fails.
+
+## Cause
+
+vl and vr had only about 60 fF of their own, while each is tied to an input of OTA1 (sb and sa) by a 21-unit dVBE group of 3.2 pF. So vl and vr followed every jump of sa and sb almost in full. A VBE group's bottom plate steps by a full VBE within a 1 ns edge, far faster than OTA1 can answer (its output slews at 3 µA), so the summing node takes the step in the ratio of its own capacitances. Some of these steps also came in the gaps, while OTA1 had no feedback at all, because the VSSA switches of the VBE groups were driven by vbe_b alone.
+
+The rebuilt switch drivers make the gaps a few ns long, which removes the drift. The other two events remain in any phase timing, so they had to be fixed in the front end.
+
+## Fix
+
+- integrator1: every VBE bottom-plate move is gated by p1d or p2d, so the groups float in the gaps. The paths to VSSA that used vbe_b alone now have p1d or p2d in series (M57, M58).
+- integrator1: 400 kΩ of rppd in series with each VBE group (R1, R2), which spreads each move over about 120 ns, so OTA1 follows it and sa and sb hardly move.
+- bjt_core: a 4 pF MIM capacitor from vl and from vr to VSSA (C5, C6), which makes vl and vr stiff against sa and sb and against the charge a VBE group draws. The size is the largest that still lets the one-unit side settle to 7e-5 of dVBE at ss, −40 °C (see doc/notes/bjt_core.md).
+- integrator2: the summing nodes are cleared on p1d instead of p1, so the sum holds for a few ns into φ1 while the comparator latch regenerates.
+
+The gating alone did not help. The trials below are from the frontend bench at ss_cold on the schematic. The first row is `signoff sim signoff/ondie_thermo.toml frontend --corner ss_cold` with only the gating in place, the last row is the same command on the committed schematic, and the rows between are hand runs of a copy of that deck with the capacitors and resistors added to its netlist (not committed).
+
+| Hold capacitors on vl, vr | Series resistor on each VBE group | vl_exc_mv | ql_share |
+|---|---|---|---|
+| none | none | 442 | 3e-10 |
+| 2 pF | none | 133 | 0.001 |
+| 4 pF | none | 80 | 0.018 |
+| 6 pF | none | 58 | 0.056 |
+| 4 pF, and 3 pF from sa to sb | none | 56 | 0.062 |
+| 4 pF | 200 kΩ | 36 | 0.164 |
+| 3 pF | 400 kΩ | 29 | 0.242 |
+| 4 pF | 800 kΩ | 18 | 0.401 |
+| 4 pF | 400 kΩ | 24.6 | 0.295 |
+
+800 kΩ was not taken, because the bottom plates would then settle with up to 300 ns at ss, −40 °C and keep about 1e-3 of VBE at the end of a phase. With 400 kΩ they settle to 1e-6.
+
+## Result
+
+From the schematic, `signoff sim signoff/ondie_thermo.toml frontend --corner tt` (ss_cold, ff_hot). The bench and its definitions are described in doc/notes/bjt_core.md.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ql_share, limit 0.10, before the fix | 6e-7 | 3e-10 | 4e-4 |
+| ql_share, limit 0.10 | 0.450 | 0.295 | 0.626 |
+| qr_share, limit 0.10 | 0.841 | 0.835 | 0.837 |
+| vl_exc_mv | 20.6 | 24.6 | 16.1 |
+| vr_exc_mv | 4.5 | 4.7 | 6.1 |
+| sa_exc_mv | 18.9 | 13.7 | 26.8 |
+| sb_exc_mv | 22.8 | 27.8 | 20.1 |
+
+The "before" row is the gating alone, which gave the same figures at tt as the schematic before any change (ql_share 6e-7, vl_exc_mv 369). The whole-sensor conversion has not been run again. It needs the rebuilt switch drivers.
