@@ -44,9 +44,13 @@ def deck(includes, code, temp, vdd, header=""):
     lines = ["* bias and core at one temperature", header.rstrip()]
     lines += [f".include {path}" for path in includes]
     lines += [f".temp {temp}", "vdda VDDA 0 {vdd}", "vssa VSSA 0 0",
-              f"vpwr pwr 0 pwl(0 0 1u 0 1.005u {vdd})", f"vpwrb pwr_b 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)",
+              f"vpwr pwr 0 {vdd}", "vpwrb pwr_b 0 0",
               f"vchp chp 0 {_steps(chops, vdd)}", f"vchpb chp_b 0 {_steps([1 - c for c in chops], vdd)}",
               f"xbias {BIAS_PINS} ptat_bias",
+              # the operating point starts near the running bias, because from zero the
+              # self-biased loop can fail to converge (it did at ff, 27 C, 3.6 V)
+              f".nodeset v(xbias.vp)={vdd - 1.09} v(xbias.vpc)={vdd - 1.8} v(xbias.nb)=0.93 v(xbias.nbc)=1.2",
+              f".nodeset v(xbias.sense)={vdd} v(xbias.kick)=0 v(xbias.follow)=2.1",
               "xload1 ibi1 ibi1 VDDA VDDA sg13_hv_pmos w=2u l=10u ng=1 m=2",
               "xload2 ibi2 ibi2 VDDA VDDA sg13_hv_pmos w=2u l=10u ng=1 m=2",
               "xload3 ibcmp ibcmp VDDA VDDA sg13_hv_pmos w=2u l=10u ng=1 m=2",
