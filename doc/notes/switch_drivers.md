@@ -1,6 +1,6 @@
 # switch_drivers
 
-The block turns the controller's 1.2 V signals into the 3.3 V phases, strobe and selects of the analog front end. Only the clock input stage sits on VDDD. Every other input is shifted to VDDA first, and the clock gate, the non-overlap generator, the select latches and the steering decode all run on VDDA in sg13_hv devices of minimum length. All timing comes from gate delays. There is no sg13_lv device, no rppd and no MIM in the cell, and the only capacitors are the estimated wire loads. The cell has 297 MOS devices, against 350 in the RC-timed version it replaces.
+The block turns the controller's 1.2 V signals into the 3.3 V phases, strobe and selects of the analog front end. Only the clock input stage sits on VDDD. Every other input is shifted to VDDA first, and the clock gate, the non-overlap generator, the select latches and the steering decode all run on VDDA in sg13_hv devices of minimum length. All timing comes from gate delays. There is no sg13_lv device, no rppd and no MIM in the cell, and the only capacitors are the estimated wire loads. The cell has 301 MOS devices, against 350 in the RC-timed version it replaces.
 
 | Part | Devices |
 |---|---|
@@ -11,7 +11,7 @@ The block turns the controller's 1.2 V signals into the 3.3 V phases, strobe and
 | Non-overlap generator, 26 for each phase | 52 |
 | Strobe and select write enable | 14 |
 | Select latches (sel_vbe, unit0 to unit5, chop) | 72 |
-| Latched select outputs and steering swap | 14 |
+| Latched select outputs and steering swap | 18 |
 | Steering decode | 48 |
 
 ## Why the generator is on VDDA
@@ -67,7 +67,7 @@ Every gate on the turn-on path is skewed for a slow rise and a fast fall of the 
 
 Each select (sel_vbe, unit0 to unit5, chop) passes a latching shifter like the one for run, written through 3 um NMOS stacks while `p1_write` is high. `p1_write` is driven from the same node as `p1`, so the latches are open only while `p1` is high and hold through the following gap, φ2 and the next gap. One extra 0.3 um NMOS, gated by pwr_b, pulls the proper side low while pwr is low, so every latch holds the controller's reset value in power-down: sel_vbe 0, unit0 1, unit1 to unit5 0 and chop 0.
 
-`vbe`, `vbe_b`, `chp` and `chp_b` are buffered latch nodes. The swap is `p2d` and not `vbe`, made from the pre-driver of `p2d_b` and the latch node, so the core split swaps when `p2d` rises and swaps back when it falls, and only in ΔVBE cycles. Each steering output is a multiplexer of two transmission gates, gated by the unit latch nodes, that passes `swap_b` if the unit is set and `swap` if not (slk = unitk xor swap), followed by two inverters for `sl_b` and `sl`. The latch nodes only drive gates.
+`chp` and `chp_b` are buffered latch nodes. `vbe` and `vbe_b` come from a pair of cross-coupled NOR gates on the latch nodes, so each rises only after the other has fallen. integrator1 joins `vl` to its VBE group through a `vbe` switch and the same group to VSSA through a `vbe_b` switch, both in series with `p1d`, so an overlap of the two would short `vl` to VSSA while `sel_vbe` is written in φ1. The swap is `p2d` and not `vbe`, made from the pre-driver of `p2d_b` and the latch node, so the core split swaps when `p2d` rises and swaps back when it falls, and only in ΔVBE cycles. Each steering output is a multiplexer of two transmission gates, gated by the unit latch nodes, that passes `swap_b` if the unit is set and `swap` if not (slk = unitk xor swap), followed by two inverters for `sl_b` and `sl`. The latch nodes only drive gates.
 
 ## Timing
 
@@ -147,6 +147,7 @@ The 50 ns step cap alone gives 80 points a cycle. In the hand run at tt, 3.3 V a
 | The gap passed but came from the slow side of the clock shifter. With ideal phase requests the feedback alone gave 0.52 ns at ss_cold, 3.6 V | The NOR charged only a small inverter, and only `p2d` was sensed | `p2d_b` sensed too (NOR4 with `p2d_high`), and the 4.8 um PMOS pre-driver as the NOR's load: 1.7 ns from the feedback alone |
 | `order` = 2 at tt: the strobe crossed half of VDDA together with `p1d` | The NOR4 drove the 100 fF strobe itself through four series PMOS, a 3.5 ns rise | Minimum NOR4 followed by two inverters, 0.6 ns edges |
 | `phi1_en` dropped to 1.4 V and recovered when run fell 5 ns after the rising edge at ss_cold, 3.6 V and 1.08 V | The run latch was written while `ck_b` was high, and `ck_b` falls only a few ns after the edge, so the write was cut half-way | Run latch written by `clk_low`, which falls one gate after `ck` rises |
+| In the whole sensor, `vl` fell by 92 mV (QL at 3 % of its current) 5 ns into φ1 of each ΔVBE cycle that followed a VBE cycle (a 22-cycle hand run at tt) | `vbe` and `vbe_b` came from two inverters on the select latch, whose weak pull-up makes a 4 ns edge, so both were high for a few ns while `p1d` was high, and integrator1's VBE switches joined `vl` to VSSA | `vbe` and `vbe_b` from cross-coupled NOR gates, break before make (M298 to M301) |
 | The first order count flagged every edge of every output | `mean(x)*length(x)` of a 0/1 vector is not an exact integer, and the deck compared it with `ne` | Counts compared within 0.5 |
 
 ## Open items
