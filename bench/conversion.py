@@ -20,7 +20,6 @@ ENABLE = 10e-6
 # 77 cycles from en to data-ready, two more for the synchroniser and two spare
 CYCLES = 81
 MAX_STEP = 100e-9
-RELTOL = 1e-3
 
 CONTROLLER_OUT = ["pwr_on", "run", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(5, -1, -1)), "chop"]
 RESULT = [f"result{k}" for k in range(16, -1, -1)]
@@ -56,10 +55,6 @@ def deck(where, code, npn, cycles=CYCLES):
         f".include {where['header']}",
         f".include {where['netlist']}",
         f".include {TOP}",
-        "",
-        "* Every gate edge of the switch drivers costs the whole sensor tens of time points at",
-        "* the project's reltol of 1e-4, so this run takes 1e-3, which halves its points.",
-        f".option reltol={RELTOL}",
         "",
         "* Supplies ramp up from zero, because the run starts from uic: with every",
         "* node at zero no operating point is needed, and the sensor powers up as on a die.",
