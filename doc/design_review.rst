@@ -35,8 +35,8 @@ The plan was reviewed before any design work by readers who had only the require
    * - R5
      - serious
      - The DEM pointer changed at the falling edge, at the end of the φ1 sample, so a lead of 1 ns moved QL by 0.23 mV (about 0.8 °C).
-     - Every front-end select changes only in the gap after φ2, latched there by switch_drivers. The controller computes the pointer and chop for the next cycle at the falling edge.
-     - ``logic_bench`` (unit and chop move only at the falling edge), ``drivers`` (latch window 52 to 81 ns after the rising clock edge at tt); ``conversion`` does not finish yet
+     - Revised with the phase timing (T0). Every select passes a latch in switch_drivers that is transparent only while ``p1`` is high, and the controller moves the pointer and chop at the rising edge, one cycle after the decision, so no select moves while φ2 integrates or at a sampling edge.
+     - ``logic_bench`` (unit and chop move only just after a rising edge); ``drivers`` row drivers_order (every select moves only while ``p1`` is high, the core swap only with ``p2d``): 0 at tt at the four supply points, schematic; ``conversion`` (reading rows)
    * - R6
      - serious
      - Fast-mode sinc² quantization (A of about 758 K) reaches 1.93 °C at the cold end, which broke the first draft's fast-reading rows.
@@ -76,7 +76,7 @@ The plan was reviewed before any design work by readers who had only the require
      - serious
      - The supplies are independent, so VDDA 3.6 V with VDDD 1.08 V is allowed. A cross-coupled shifter whose NMOS sees 1.08 V must overpower a PMOS driven by 3.6 V, and one with a thin margin fails at the slow corner and −40 °C.
      - The shifters are sized for that pair, and the switch drivers are run at 3.0 and 3.6 V against 1.08 and 1.32 V at every corner.
-     - ``drivers`` (rows drivers_levels and drivers_stuck, the project's own): every shifter toggles and the smallest gap is 71 ns at tt, schematic
+     - ``drivers`` (rows drivers_levels, drivers_stuck and drivers_order, the project's own): every shifter toggles at all twelve supply and corner points, and the smallest gap is 2.75 ns at ss_cold, 3.6 V and 1.32 V, schematic
    * - C3
      - serious
      - A rising en during a conversion has two readings. A controller that looks for en only when idle ignores it, and drdy then comes late with an accurate-mode result that the host scales as a fast one.
@@ -92,3 +92,46 @@ The plan was reviewed before any design work by readers who had only the require
      - The plan took the bias offset against NF·VT·ln(I10/I1). The npn13G2 model's 1:10 ΔVBE exceeds that by about 345 µV (reverse Early effect and emitter resistance) with a perfect amplifier and a perfect pair, so the row read +345 µV for a loop whose own error is about ±35 µV.
      - Found in simulation. The bench now takes its reference from a copy of one side of the pair run at the measured currents of each phase, so the figure is what the loop adds to the model's own ΔVBE. The excess only scales the PTAT current, which the trim removes, and the fit of A and B contains it. The plan's figure is still printed (ideal_uv).
      - ``bias_offset`` (30 samples)
+
+Second review: the phase timing
+-------------------------------
+
+The first whole-sensor run showed that the first timing could not be simulated in time (T0). The timing was revised, and one reader who had no part in the plan worked concrete cases through the revision with the specification and the plan only. The cases that held are below.
+
+The old drivers row held a 40 ns window between the phases, in which the strobe and the select window were timed. That window has no function in the new timing, so the row drivers_levels now holds the smallest non-overlap gap at 1 ns, and the new row drivers_order counts every edge out of the order below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T0
+     - serious
+     - A 100 ns gap with the strobe and a select window timed inside it, built from seven RC delay stages, needed about 900 time points a clock cycle in the drivers alone. The fast conversion reached 126 µs in 50 minutes of CPU.
+     - A non-overlap generator of gate delays with gaps of a few ns, the strobe rising once ``p2`` has fallen, every select through a latch transparent only while ``p1`` is high, pointer and chop at the rising edge, the core swap on ``p2d``, and a wake-up of 12 cycles.
+     - ``drivers`` (gap_ns, order); conversion CPU in ``doc/runs.md``
+   * - T1
+     - serious
+     - With run low the select latches were never written, so in power-down a latch could rest half-way and draw current, and the chop phase at the first pwr_on was unknown.
+     - The select latches are cleared to sel_vbe 0, unit0 and chop 0 while pwr is low.
+     - ``drivers`` row drivers_order (the latched outputs at their reset values in power-down); ``powerdown`` (row powerdown_current): 29.2 nA at ff_hot, schematic
+   * - T2
+     - serious
+     - 20 minutes at about 100 ms a point allows about 150 points a cycle, while the revised cycle still holds about 30 separate edges.
+     - Points a cycle and CPU a point are measured on a short whole-sensor run before the long one. One clock level shifter, the strobe and latch enables from existing phase nets, and unit and chop moving together.
+     - conversion CPU table in ``doc/runs.md``
+   * - T3
+     - minor
+     - A chop toggle passes its latch when ``p1`` rises and is sampled 2 µs later. A bias with a 1.4 µs time constant is still 4 % of the step off at that edge.
+     - The bias current must be within 1 % of its step at the φ1 sampling edge after a toggle.
+     - Pending: ``bias_startup`` does not print that figure yet (``signoff/pending``, bias_chop_settling)
+   * - T4
+     - minor
+     - In a noiseless run the comparator sees exactly zero during wake-up and at the first strobe after reset release, and with the strobe high for a whole φ1 it could sit half-way for 2 µs.
+     - The strobe stays low and the SR latch stays reset while int_rst is high. The supply current is averaged over the sinc² window only.
+     - ``drivers`` row drivers_order (the strobe low while ``rst`` is high); ``conversion`` (idd_ua over the window, comp_open_v at the first window cycle)
+
