@@ -8,15 +8,25 @@ Both whole-sensor benches start from `uic` with the supplies ramping up from zer
 
 ## Run time of the conversion
 
-The conversion bench misses its budget of 15 minutes of CPU a corner. switch_drivers alone needs about 900 time points a clock cycle at 25 ms each (its bench, 16 µs in 92 s), because each of its seven RC delay stages ramps slowly through an inverter threshold on every edge, and the front end adds about 170 points a cycle. Three attempts at a shorter run are recorded here.
+The conversion's target is 20 minutes of CPU a corner on one core, its own bias and core run for the trim code included. Its cost is time points times CPU a point. The whole sensor (about 600 MOS and 11 npn13G2 on the schematic) costs 37 to 40 ms of CPU an accepted point, and a plateau of either phase needs only about 25 points. Nearly all the points of a cycle fall in the 20 ns after each clock edge, where the gate transitions of switch_drivers, the select latches and the comparator follow one another and each holds the step at 3 to 20 ps while it moves.
 
-| Attempt | Result | Run |
-|---|---|---|
-| Relative tolerance 1e-3 (1e-4 is the project's setting) | the front end alone gave the same D (412) in 11 min 35 s instead of 15 min 54 s, but the whole sensor stopped at 22 µs with "timestep too small" in QR of bjt_core | hand runs of the conversion deck at tt |
-| Tolerance 1e-3 and the npn13G2 self-heating switched off (selft=0) | stopped at 24 µs with "timestep too small" in the bias pair, so self-heating was not the cause; both changes were taken back | hand run of the conversion deck at tt |
-| KLU solver | three times slower on the front end | hand run, 60 µs |
+ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device, and the controller and its bridges are XSPICE devices. The deck takes trtol back with `set xtrtol`. At 7 the run at ss_cold stopped at power-up (22.8 µs, QR, "temperature limiting function received NaN" while vl discharged towards zero current before the bias had started), so the deck uses 4, which passed that point.
 
-The deck therefore keeps the project's tolerance, and the bench is allowed 90 minutes.
+These are hand runs of the conversion deck on the schematic (a scratch copy that stops after N cycles and writes the waveforms), at tt unless said otherwise. A cycle is 4 µs, and the window opens in cycle 17.
+
+| Attempt | Points a cycle (wake-up, conversion) | CPU a point | Result |
+|---|---|---|---|
+| First gate-delay drivers, reltol 1e-4, trtol 1 (XSPICE), 20 cycles | 1,060 to 1,150, 1,170 to 1,370 | 40 ms | too slow, about 75 minutes for the fast conversion |
+| The same with reltol 1e-3, 22 cycles | 510 to 546, 550 to 630 | 40 ms | half the points, but vl fell by 92 mV at the start of a ΔVBE cycle after a VBE cycle (see below) |
+| trtol 20 or itl4 30 with reltol 1e-4, 6 cycles | no change | | trtol is forced to 1 by XSPICE, so neither option acts |
+| method=trap, reltol 1e-4, 6 cycles | 25 % fewer | | taken no further, since gear was chosen for the PSP models |
+| reltol 1e-4 and xtrtol 7, vbe break before make, 22 cycles | 570 to 617, 620 to 707 | 37 ms | about 33 minutes for the fast conversion |
+| reltol 1e-3 and xtrtol 7, 22 cycles | | | stopped at 0.39 µs in QR during the supply ramp |
+| reltol 1e-3 and xtrtol 3, 22 cycles; method=trap and xtrtol 7 | | | both stopped below 0.5 µs in QR during the supply ramp |
+| reltol 1e-4 and xtrtol 7, ss_cold, 9 cycles | | | stopped at 22.8 µs in QR at power-up |
+| reltol 1e-4 and xtrtol 4, ss_cold, 9 cycles | about 590 in wake-up | 47 ms | passed power-up; taken for the bench |
+
+The figures of the bench's own runs at each corner are in `doc/runs.md`. The 20-minute target is missed: the points a cycle follow the number of separate gate transitions at the clock edges, and the remaining way down is fewer of them in switch_drivers (for example the select latches written only when their input changes, and fewer inverters behind each phase) or a looser tolerance that survives the power-up.
 
 ## Failures met
 
@@ -27,7 +37,9 @@ The deck therefore keeps the project's tolerance, and the bench is allowed 90 mi
 | Our own runs found no `.subckt` for the leaf cells | xschem comments out the top cell's `.subckt` line by default | the netlist rule sets `top_is_subckt` |
 | "unknown parameter (cparasitic)" in the top-level netlist | an instance of the kit's cparasitic subcircuit was named with a leading c, so ngspice read it as a capacitor | wire loads are `x` instances |
 | A temperature sweep of the bias and core stopped at −35 °C ("timestep too small" in an npn13G2) | a dc sweep of temperature drives the self-heating model through a cold point with no settled state | the fit runs one transient for each temperature, from power-up |
-| The whole-sensor conversion stopped at 126 µs (cycle 26, in the conversion window) at tt and ff_hot with "timestep too small" in QR of bjt_core, after about 50 minutes of CPU | not yet found. The stop comes only after the integrators leave reset (about 102 µs), and the front end with ideal 3 ns phases and the same core ran through. A hand run of switch_drivers with ptat_bias, bjt_core and 3.45 pF on vl and vr (tt, 3.6 V and 1.32 V, 40 µs) kept QR at 1.13 µA or more with one-hot 1:5 steering, so a swap that leaves QR without current is not the cause there | open; the coupling of integrator1 onto vl and vr in the gaps is the next suspect |
+| The whole-sensor conversion stopped at 126 µs (cycle 26, in the conversion window) at tt and ff_hot with "timestep too small" in QR of bjt_core, after about 50 minutes of CPU | vl and vr were dragged by integrator1's summing nodes through the 3.2 pF ΔVBE groups until QR carried almost nothing | see `doc/notes/stall.md`: the VBE groups gated by `p1d` and `p2d` with 400 kΩ in series, 4 pF on vl and vr, and gaps of a few ns |
+| vl fell by 92 mV (QL at 3 % of its current) 5 ns into φ1 of every ΔVBE cycle that followed a VBE cycle, in the first whole-sensor runs with the gate-delay drivers | `vbe` and `vbe_b` overlapped for a few ns while `sel_vbe` was written, and integrator1's VBE switches then joined vl to VSSA | `vbe` and `vbe_b` break before make in switch_drivers |
+| The trim run of the conversion bench failed its operating point at ff, 27 °C, 3.6 V ("timestep too small" in the bias pair), once bjt_core had its hold capacitors | the power-down operating point of the self-biased bias is fragile, and a new node order was enough to lose it | the bias and core runs start with pwr high from `.nodeset` values near the running bias, as bench/core.sp does |
 | KLU made the front end three times slower (7 min 22 s against 2 min 20 s for 60 µs) | | the default sparse solver is kept |
 
 ## Front end with ideal drivers
