@@ -27,7 +27,7 @@ A short run of the conversion deck (a scratch copy that stops after 22 cycles, t
 | Figure | Wake-up cycles | Conversion cycles |
 |---|---|---|
 | Accepted points a cycle | 570 to 617 | 620 to 707 |
-| Rejected points a cycle | about 230 | about 250 |
+| Rejected points a cycle, over the whole run | about 230 | about 230 |
 | Points in the 20 ns after the rising clock edge | | 338 |
 | Points in the 30 ns after the falling clock edge | | 264 |
 | Points on the two 2 µs plateaus together | | about 50 |
