@@ -61,4 +61,14 @@ The "before" row is the gating alone, which gave the same figures at tt as the s
 
 With the front end mended and the gate-delay drivers in place, the whole-sensor run still stops at 126 µs with "timestep too small" in QR, at tt, ss_cold and ff_hot alike (`signoff sim signoff/ondie_thermo.toml conversion`, schematic). Up to that point the waveforms are clean: vl and vr stay within about 20 mV of their settled levels, and at the stop nothing in the front end is moving. The stop is exactly at the 31st rising clock edge. It stays on that edge when the clock is shifted by 1.37 ns and when the step limit is 80 ns instead of 100 ns (hand runs of a scratch copy of the conversion deck, all three corners). In the one run whose time points were read (tt), the last accepted step before the edge was 2.7e-20 s, one unit in the last place of the time, after which the self-heating node of QR read NaN. The same stop at 126 µs in the first whole-sensor run was therefore most likely this event and not the dragged core, although the dragged core was real and would have stopped a run by itself (QL at 6e-7 of its current in the frontend bench).
 
-The edge count is the same whatever the corner, so the cause is in the sequence of the run and not in a slow analog node. It is not yet found, and the conversion rows stay on `signoff/pending` until it is.
+The edge count is the same whatever the corner, so the cause is in the sequence of the run and not in a slow analog node. Three more hand runs of the scratch copy at tt, each stopped at 130 µs, did pass the edge:
+
+| Run | trtol under XSPICE | Other change | Result at 126 µs |
+|---|---|---|---|
+| `signoff sim ... conversion --corner tt` | 7 | none | stop |
+| scratch copy | 7 | waveforms kept only from 110 µs | stop |
+| scratch copy | 4 | clock shifted by 1.37 ns, or a step limit of 80 ns (three corners each) | stop |
+| scratch copy | 4 | waveforms kept only from 110 µs, or from 118 µs with every controller output printed | passed |
+| scratch copy | 4 | QL and QR of bjt_core without self-heating (selft=0), waveforms from 118 µs | passed |
+
+So the npn13G2 self-heating is where the run breaks, but what leads to the tiny step is not known, and a change that only moves the time points can take the run past the edge or not. The self-heating stays on in the design. The cause is not yet found, and the conversion rows stay on `signoff/pending` until it is.
