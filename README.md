@@ -17,7 +17,7 @@ The chopped PTAT bias is what sets this design apart. Its npn13G2 pair is biased
 
 ## Results
 
-The table is `spec/table.md` of one `.ci/run` on a clean clone of commit 845f6b4. Every figure is from the schematics with estimated wire loads, since no block is drawn yet. Nothing in it comes from the real-number model, which is not built yet.
+The table is `spec/table.md` of one `.ci/run` on a clean clone of commit 09e6ac7, with an empty HOME, which ended SIGNOFF OPEN in 19 minutes. Every figure is from the schematics with estimated wire loads, since no block is drawn yet. Nothing in it comes from the real-number model, which is not built yet. The last six rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -26,29 +26,32 @@ The table is `spec/table.md` of one `.ci/run` on a clean clone of commit 845f6b4
 | Bias start-up from enable until the two-phase average current is within 1% of final | at most 50 | 18.71 | us | ff_hot | 17.19 | 18.71 | met on the schematic |
 | Residual offset of the chopped bias, averaged over both phases, before trim, 3 sigma | at least -100, at most 100 | -37.464 | uV | tt, 3sigma of 30 samples | -37.464 | 29.946 | met on the schematic |
 | Phase margin of the bias feedback loop, worst chopping phase | at least 45 | 79.902 | deg | ss_cold | 79.902 | 80.141 | met on the schematic |
-| First-integrator OTA differential phase margin with its real loads | at least 55 | 90.45 | deg | ff_hot | 90.45 | 91.283 | met on the schematic |
-| First-integrator common-mode feedback loop phase margin | at least 45 | 93.467 | deg | ff_hot | 93.467 | 94.59 | met on the schematic |
-| Second-integrator OTA phase margin with its real loads | at least 45 | 86.518 | deg | ff_hot | 86.518 | 86.797 | met on the schematic |
+| First-integrator OTA differential phase margin with its real loads | at least 55 | 92.164 | deg | ff_hot | 92.164 | 92.681 | met on the schematic |
+| First-integrator common-mode feedback loop phase margin | at least 45 | 94.1 | deg | ff_hot | 94.1 | 95.116 | met on the schematic |
+| Second-integrator OTA phase margin with its real loads | at least 45 | 86.529 | deg | ff_hot | 86.529 | 86.809 | met on the schematic |
 | Fast mode (OSR 32), from enable to data-ready | at most 400 |  | us |  |  |  | not measured |
 | Fast-mode reading minus die temperature at 27 C, nominal trim code (transistors) | at least -2.5, at most 2.5 |  | C |  |  |  | not measured |
 | Fast-mode reading minus die temperature, with the trim code found at 27 C for that process (transistors) | at least -3.5, at most 3.5 |  | C |  |  |  | not measured |
 | Model fast-mode reading minus the transistors' reading, same corner, temperature and trim code | at least -1.5, at most 1.5 |  | C |  |  |  | not measured |
 | Analog supply current during conversion, typical, 3.3 V | at most 80 |  | uA |  |  |  | not measured |
 | Largest npn13G2 collector-emitter voltage over wake-up, conversion and power-down, fast corner, 3.6 V | at most 1.5 |  | V |  |  |  | not measured |
-| Power-down current, fast corner, 125 C, 3.6 V | at most 200 | 27.209 | nA | ff_hot | 27.209 | 27.209 | met on the schematic |
-| Power-down current, stretch target | at most 50 | 27.209 | nA | ff_hot | 27.209 | 27.209 | met on the schematic (stretch) |
+| Power-down current, fast corner, 125 C, 3.6 V | at most 200 | 29.284 | nA | ff_hot | 29.284 | 29.284 | met on the schematic |
+| Power-down current, stretch target | at most 50 | 29.284 | nA | ff_hot | 29.284 | 29.284 | met on the schematic (stretch) |
 | Self-checking controller bench and Icarus reset test: failures and unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller setup and hold slack at the slow and fast library corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Every level shifter toggles and the phases keep their non-overlap gap, VDDA 3.0 and 3.6 V against VDDD 1.08 and 1.32 V | at least 40 | 64 | ns | ff_hot vdd=3.6 vddd=1.08 | 64 | 82 | met on the schematic |
+| Every level shifter toggles and the phases keep a non-overlap gap of at least 1 ns, VDDA 3.0 and 3.6 V against VDDD 1.08 and 1.32 V | at least 1 | 2.7492 | ns | ss_cold vdd=3.6 vddd=1.32 | 2.7492 | 5.2925 | met on the schematic |
 | Level-shifted outputs of the switch drivers that fail to toggle, VDDA 3.0 and 3.6 V against VDDD 1.08 and 1.32 V | at most 0 | 0 |  | tt vdd=3.0 vddd=1.08 | 0 | 0 | met on the schematic |
-| Wrong comparator decisions over 31 strobes at plus and minus 1 mV and 100 mV, common mode 1.2 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Phase, strobe and select edges out of order, missing or doubled, and latched selects off their expected or power-down values, VDDA 3.0 and 3.6 V against VDDD 1.08 and 1.32 V | at most 0 | 0 |  | tt vdd=3.0 vddd=1.08 | 0 | 0 | met on the schematic |
+| Wrong comparator decisions over 31 strobes of 2 us at plus and minus 1 mV and 100 mV in every order, common mode 1.2 V, the sum reset 3 ns after the strobe rises | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Smallest instantaneous current of QL over six modulator cycles as a share of its settled value | at least 0.1 | 0.29486 |  | ss_cold | 0.29486 | 0.62629 | met on the schematic |
+| Smallest instantaneous current of QR over six modulator cycles as a share of its settled value | at least 0.1 | 0.83522 |  | ss_cold | 0.83522 | 0.84144 | met on the schematic |
 
-The whole-sensor conversion does not finish yet. At tt, ss_cold and ff_hot the run stops in the conversion window (126 to 138 µs) with "timestep too small" in QR of bjt_core, so the conversion rows are not measured and stand on the list of open items. With ideal phases and an ideal comparator in place of switch_drivers and the comparator, the same bias, core and integrators converted at tt to D = 412, a reading of 27.09 °C at 27 °C, 348 µs from en to data-ready (a hand run, described in `doc/notes/integration.md`).
+The whole-sensor conversion still does not finish. The switch drivers now run on gate delays with gaps of a few ns, and the core is held steady against integrator1 (the rows core_current_share_ql and core_current_share_qr hold the smallest npn13G2 current at 10 % of its settled value or more). In that CI run it stopped at a rising clock edge at every corner (126 µs at ss_cold and ff_hot, 138 µs at tt), where a time step of one unit in the last place is followed by NaN in the self-heating node of QR. `doc/notes/stall.md` has the runs, and the conversion rows stay on the list of open items until the cause is found.
 
 ## Use
 
-One fast conversion at the typical corner, printing the result, the reading and its error (it stops in the conversion window for now, as said above):
+One fast conversion at the typical corner, printing the result, the reading and its error (it stops at a clock edge near 130 µs for now, as said above):
 
     make conversion
 

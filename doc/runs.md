@@ -33,4 +33,12 @@ A short run of the conversion deck (a scratch copy that stops after 22 cycles, t
 | Points on the two 2 µs plateaus together | | about 50 |
 | CPU an accepted point | 37 ms | 37 ms |
 
-The conversion bench prints its own points a cycle and CPU a point at each corner.
+The conversion bench prints its own points a cycle and CPU a point at each corner once it finishes. In the `.ci/run` on a clean clone of commit 09e6ac7 (reltol 1e-4, trtol 4 under XSPICE, all benches sharing the machine) it stopped early, and its logs give these figures up to the stop.
+
+| Corner | Stopped at | Accepted points | Points a cycle | CPU | CPU a point | Full run at that rate |
+|---|---|---|---|---|---|---|
+| tt | 138 µs | 23,529 | about 690 | 1,056 s | 45 ms | about 44 min |
+| ss_cold | 126 µs | 21,575 | about 700 | 992 s | 46 ms | about 45 min |
+| ff_hot | 126 µs | 20,404 | about 660 | 891 s | 44 ms | about 41 min |
+
+The target of 20 minutes a corner is missed (conversion_cpu on `signoff/pending`).

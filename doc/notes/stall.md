@@ -59,7 +59,7 @@ The "before" row is the gating alone, which gave the same figures at tt as the s
 
 ## The stop at 126 µs is still there
 
-With the front end mended and the gate-delay drivers in place, the whole-sensor run still stops at 126 µs with "timestep too small" in QR, at tt, ss_cold and ff_hot alike (`signoff sim signoff/ondie_thermo.toml conversion`, schematic). Up to that point the waveforms are clean: vl and vr stay within about 20 mV of their settled levels, and at the stop nothing in the front end is moving. The stop is exactly at the 31st rising clock edge. It stays on that edge when the clock is shifted by 1.37 ns and when the step limit is 80 ns instead of 100 ns (hand runs of a scratch copy of the conversion deck, all three corners). In the one run whose time points were read (tt), the last accepted step before the edge was 2.7e-20 s, one unit in the last place of the time, after which the self-heating node of QR read NaN. The same stop at 126 µs in the first whole-sensor run was therefore most likely this event and not the dragged core, although the dragged core was real and would have stopped a run by itself (QL at 6e-7 of its current in the frontend bench).
+With the front end mended and the gate-delay drivers in place, the whole-sensor run still stops at 126 µs with "timestep too small" in QR, at tt, ss_cold and ff_hot alike (`signoff sim signoff/ondie_thermo.toml conversion`, schematic, trtol 7 under XSPICE, and at ss_cold with trtol 4). In the `.ci/run` on a clean clone of commit 09e6ac7 (trtol 4) it stopped at 126 µs at ss_cold and ff_hot and at 138 µs, the 34th rising clock edge, at tt. Up to that point the waveforms are clean: vl and vr stay within about 20 mV of their settled levels, and at the stop nothing in the front end is moving. The stop is exactly at the 31st rising clock edge. It stays on that edge when the clock is shifted by 1.37 ns and when the step limit is 80 ns instead of 100 ns (hand runs of a scratch copy of the conversion deck, all three corners). In the one run whose time points were read (tt), the last accepted step before the edge was 2.7e-20 s, one unit in the last place of the time, after which the self-heating node of QR read NaN. The same stop at 126 µs in the first whole-sensor run was therefore most likely this event and not the dragged core, although the dragged core was real and would have stopped a run by itself (QL at 6e-7 of its current in the frontend bench).
 
 The edge count is the same whatever the corner, so the cause is in the sequence of the run and not in a slow analog node. Three more hand runs of the scratch copy at tt, each stopped at 130 µs, did pass the edge:
 
