@@ -76,7 +76,7 @@ The plan was reviewed before any design work by readers who had only the require
      - serious
      - The supplies are independent, so VDDA 3.6 V with VDDD 1.08 V is allowed. A cross-coupled shifter whose NMOS sees 1.08 V must overpower a PMOS driven by 3.6 V, and one with a thin margin fails at the slow corner and −40 °C.
      - The shifters are sized for that pair, and the switch drivers are run at 3.0 and 3.6 V against 1.08 and 1.32 V at every corner.
-     - ``drivers`` (rows drivers_levels, drivers_stuck and drivers_order, the project's own): every shifter toggles at all twelve supply and corner points, and the smallest gap is 2.75 ns at ss_cold, 3.6 V and 1.32 V, schematic
+     - ``drivers`` (rows drivers_levels, drivers_stuck and drivers_order, the project's own): every shifter toggles at all twelve supply and corner points, and the smallest gap is 2.75 ns at ss_cold, 3.6 V and 1.32 V (clean-clone CI run at 09e6ac7), schematic
    * - C3
      - serious
      - A rising en during a conversion has two readings. A controller that looks for en only when idle ignores it, and drdy then comes late with an accurate-mode result that the host scales as a fast one.
@@ -118,7 +118,7 @@ The old drivers row held a 40 ns window between the phases, in which the strobe 
      - serious
      - With run low the select latches were never written, so in power-down a latch could rest half-way and draw current, and the chop phase at the first pwr_on was unknown.
      - The select latches are cleared to sel_vbe 0, unit0 and chop 0 while pwr is low.
-     - ``drivers`` row drivers_order (the latched outputs at their reset values in power-down); ``powerdown`` (row powerdown_current): 29.2 nA at ff_hot, schematic
+     - ``drivers`` row drivers_order (the latched outputs at their reset values in power-down); ``powerdown`` (row powerdown_current): 29.3 nA at ff_hot in the clean-clone CI run at 09e6ac7, schematic
    * - T2
      - serious
      - 20 minutes at about 100 ms a point allows about 150 points a cycle, while the revised cycle still holds about 30 separate edges.
