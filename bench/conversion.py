@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Fast conversion of the whole sensor, with the controller co-simulated."""
 
-import argparse
 import os
 import sys
 from pathlib import Path
