@@ -71,4 +71,12 @@ The edge count is the same whatever the corner, so the cause is in the sequence 
 | scratch copy | 4 | waveforms kept only from 110 µs, or from 118 µs with every controller output printed | passed |
 | scratch copy | 4 | QL and QR of bjt_core without self-heating (selft=0), waveforms from 118 µs | passed |
 
-So the npn13G2 self-heating is where the run breaks, but what leads to the tiny step is not known, and a change that only moves the time points can take the run past the edge or not. The self-heating stays on in the design. The cause is not yet found, and the conversion rows stay on `signoff/pending` until it is.
+So the npn13G2 self-heating is where the run breaks, but what leads to the tiny step is not known, and a change that only moves the time points can take the run past the edge or not. The self-heating stays on in the design.
+
+The bench clock is now a behavioural trapezoid with no breakpoints, which takes the pulse source's edges out of the run. In the `.ci/run` on a clean clone of commit b574a4d the conversion then stopped earlier at every corner, at 23.9 µs (tt), 22.8 µs (ss_cold) and 23.9 µs (ff_hot), again with NaN in the self-heating node of QR. That is the power-up weakness below, which the pulse clock had let pass at tt and ff_hot.
+
+## Power-up
+
+pwr rises at 22 µs. Within 0.3 µs the vcm follower of ptat_bias takes vcm to about 1.8 V, well above its settled 1.22 V, before the bias loop has started, and integrator1's reset switches take sa and sb with it. Through the 3.2 pF dVBE groups this lifts vl and vr from 0 to about 0.78 V while the core's unit sources are still off, so QL and QR discharge the 7 pF on each node through their own base-emitter junctions with a current that falls towards zero. That is where QR's self-heating node reads NaN (a scratch run at ss_cold with trtol 7, waveforms from 0 to 22.8 µs). The fix belongs in the design: vcm must rise no faster than the core current comes up, or vl and vr must stay clamped until the unit sources conduct. It is not made yet.
+
+The cause of the stops is therefore not removed, and the conversion rows stay on `signoff/pending`.
