@@ -47,7 +47,7 @@ The table is `spec/table.md` of one `.ci/run` on a clean clone of commit b574a4d
 | Smallest instantaneous current of QL over six modulator cycles as a share of its settled value | at least 0.1 | 0.29486 |  | ss_cold | 0.29486 | 0.62629 | met on the schematic |
 | Smallest instantaneous current of QR over six modulator cycles as a share of its settled value | at least 0.1 | 0.83522 |  | ss_cold | 0.83522 | 0.84144 | met on the schematic |
 
-The whole-sensor conversion still does not finish. The switch drivers now run on gate delays with gaps of a few ns, and the core is held steady against integrator1 (the rows core_current_share_ql and core_current_share_qr hold the smallest npn13G2 current at 10 % of its settled value or more). In a CI run at commit 09e6ac7, with a pulse source as the bench clock, it stopped at a rising clock edge at every corner (126 µs at ss_cold and ff_hot, 138 µs at tt), where a time step of one unit in the last place was followed by NaN in the self-heating node of QR. With the clock now a behavioural source with no breakpoints, the run stops at power-up (23 µs) at every corner, where vcm rises fast enough to lift vl and vr before the core has current, and QR's self-heating node again reads NaN. `doc/notes/stall.md` has the runs, and the conversion rows stay on the list of open items until the cause is found.
+The whole-sensor conversion still does not finish. The switch drivers now run on gate delays with gaps of a few ns, and the core is held steady against integrator1 (the rows core_current_share_ql and core_current_share_qr hold the smallest npn13G2 current at 10 % of its settled value or more). In a CI run at commit 09e6ac7, with a pulse source as the bench clock, it stopped at a rising clock edge at every corner (126 µs at ss_cold and ff_hot, 138 µs at tt), where a time step of one unit in the last place was followed by NaN in the self-heating node of QR. With the clock now a behavioural source with no breakpoints, the run stops at power-up (23 µs) at every corner, while vl and vr, lifted through integrator1 when vcm rises at pwr-on, discharge through QL and QR before the core has current, and QR's self-heating node again reads NaN. `doc/notes/stall.md` has the runs, and the conversion rows stay on the list of open items until the cause is found.
 
 ## Use
 
