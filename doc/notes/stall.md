@@ -77,6 +77,6 @@ The bench clock is now a behavioural trapezoid with no breakpoints, which takes 
 
 ## Power-up
 
-pwr rises at 22 µs. Within 0.3 µs the vcm follower of ptat_bias takes vcm to about 1.8 V, well above its settled 1.22 V, before the bias loop has started, and integrator1's reset switches take sa and sb with it. Through the 3.2 pF dVBE groups vl and vr rise from 0 to about 0.78 V while the core's unit sources are still off, so QL and QR discharge the 7 pF on each node through their own base-emitter junctions with a current that falls towards zero (a scratch run at ss_cold with the pulse clock and trtol 7, waveforms from 0 to 22.8 µs, where it stopped). The stops at power-up fall in this discharge: 22.8 µs in that run, and about 23.9 µs, just before the first falling clock edge after pwr rises, with the behavioural clock at all three corners. A scratch run with 100 pF added on vcm still stopped at 23.9 µs at every corner, so a slower vcm alone does not remove it. The next step is to keep vl and vr from floating up before the unit sources conduct, for example a clamp released by the core's own bias, and to read the waveforms of the behavioural-clock run at the stop. Neither is done yet.
+pwr rises at 22 µs. Within 0.3 µs the vcm follower of ptat_bias takes vcm to about 1.8 V, well above its settled 1.22 V, before the bias loop has started, and integrator1's reset switches take sa and sb with it. Through the 3.2 pF dVBE groups vl and vr rise from 0 to about 0.78 V while the core's unit sources are still off, so QL and QR discharge the 7 pF on each node through their own base-emitter junctions with a current that falls towards zero (a scratch run at ss_cold with the pulse clock and trtol 7, waveforms from 0 to 22.8 µs, where it stopped). The stops at power-up fall in this discharge: 22.8 µs in that run, and about 23.9 µs, just before the first falling clock edge after pwr rises, with the behavioural clock at all three corners. A scratch run with 100 pF added on vcm still stopped at 23.9 µs at every corner, so a slower vcm alone does not remove it. Nor did a clamp: with vl and vr held to VSSA through 10 kΩ until the unit sources conduct (a behavioural switch on the core's pu node, in a scratch deck for diagnosis only), the runs stopped at 23.9 µs (tt, ff_hot) and 22.8 µs (ss_cold) as before. So the failing state is QR near zero current itself, whatever holds it there, and the remedy to try next is to give QL and QR a current as soon as pwr rises, before the bias loop has started. It is not done yet.
 
 The cause of the stops is therefore not removed, and the conversion rows stay on `signoff/pending`.
