@@ -19,8 +19,6 @@ ENABLE = 10e-6
 # 77 cycles from en to data-ready, two more for the synchroniser and two spare
 CYCLES = 81
 MAX_STEP = 100e-9
-# time within the clock period, for the behavioural clock
-PHASE = f"(time - {CLOCK_START} - {PERIOD}*floor((time - {CLOCK_START})/{PERIOD}))"
 
 CONTROLLER_OUT = ["pwr_on", "run", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(5, -1, -1)), "chop"]
 RESULT = [f"result{k}" for k in range(16, -1, -1)]
@@ -63,10 +61,7 @@ def deck(where, code, npn, cycles=CYCLES):
         "vddd VDDD 0 pwl(0 0 1u {vddd})",
         "",
         "* bench pins, through 1 kOhm with 5 ns edges",
-        "* The clock is a behavioural trapezoid with no breakpoints. With a pulse source the",
-        "* run took a step of one unit in the last place at a clock edge (126 or 138 us),",
-        "* and the self-heating node of an npn13G2 then read NaN.",
-        f"bclk clk_source 0 v = {vddd} * (time > {CLOCK_START}) * max(0, min(1, min({PHASE}/5n, ({PERIOD / 2 + 5e-9} - {PHASE})/5n)))",
+        f"vclk clk_source 0 pulse(0 {vddd} {CLOCK_START} 5n 5n {PERIOD / 2 - 5e-9} {PERIOD})",
         f"ven en_source 0 pwl(0 0 {ENABLE} 0 {ENABLE + 5e-9} {vddd})",
         f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 5e-9} {vddd})",
         "vmode mode_source 0 0",
