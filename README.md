@@ -17,7 +17,7 @@ The chopped PTAT bias is what sets this design apart. Its npn13G2 pair is biased
 
 ## Results
 
-The table is `spec/table.md` of one `.ci/run` on a clean clone of commit b574a4d, with an empty HOME, which ended SIGNOFF OPEN in 5 minutes because the conversion stopped at power-up. Every figure is from the schematics with estimated wire loads, since no block is drawn yet. Nothing in it comes from the real-number model, which is not built yet. The last six rows are the project's own.
+The table is `spec/table.md` of one `.ci/run` on a clean clone of commit 09e6ac7, with an empty HOME, which ended SIGNOFF OPEN in 19 minutes. Every figure is from the schematics with estimated wire loads, since no block is drawn yet. Nothing in it comes from the real-number model, which is not built yet. The last six rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,11 +47,11 @@ The table is `spec/table.md` of one `.ci/run` on a clean clone of commit b574a4d
 | Smallest instantaneous current of QL over six modulator cycles as a share of its settled value | at least 0.1 | 0.29486 |  | ss_cold | 0.29486 | 0.62629 | met on the schematic |
 | Smallest instantaneous current of QR over six modulator cycles as a share of its settled value | at least 0.1 | 0.83522 |  | ss_cold | 0.83522 | 0.84144 | met on the schematic |
 
-The whole-sensor conversion still does not finish. The switch drivers now run on gate delays with gaps of a few ns, and the core is held steady against integrator1 (the rows core_current_share_ql and core_current_share_qr hold the smallest npn13G2 current at 10 % of its settled value or more). In a CI run at commit 09e6ac7, with a pulse source as the bench clock, it stopped at a rising clock edge at every corner (126 µs at ss_cold and ff_hot, 138 µs at tt), where a time step of one unit in the last place was followed by NaN in the self-heating node of QR. With the clock now a behavioural source with no breakpoints, the run stops at power-up (23 µs) at every corner, while vl and vr, lifted through integrator1 when vcm rises at pwr-on, discharge through QL and QR before the core has current, and QR's self-heating node again reads NaN. `doc/notes/stall.md` has the runs, and the conversion rows stay on the list of open items until the cause is found.
+The whole-sensor conversion still does not finish. The switch drivers now run on gate delays with gaps of a few ns, and the core is held steady against integrator1 (the rows core_current_share_ql and core_current_share_qr hold the smallest npn13G2 current at 10 % of its settled value or more). In that CI run it stopped at a rising clock edge at every corner (126 µs at ss_cold and ff_hot, 138 µs at tt), where a time step of one unit in the last place was followed by NaN in the self-heating node of QR. A behavioural bench clock with no breakpoints was tried and stopped every corner earlier, at the first falling clock edge after power-up, while QR still carries almost no current, so the bench keeps the pulse clock.
 
 ## Use
 
-One fast conversion at the typical corner, printing the result, the reading and its error (it stops at power-up for now, as said above):
+One fast conversion at the typical corner, printing the result, the reading and its error (it stops at a clock edge near 130 µs for now, as said above):
 
     make conversion
 

@@ -59,9 +59,9 @@ The "before" row is the gating alone, which gave the same figures at tt as the s
 
 ## The stop at 126 µs is still there
 
-With the front end mended and the gate-delay drivers in place, the whole-sensor run still stops at 126 µs with "timestep too small" in QR, at tt, ss_cold and ff_hot alike (`signoff sim signoff/ondie_thermo.toml conversion`, schematic, trtol 7 under XSPICE, and at ss_cold with trtol 4). In the `.ci/run` on a clean clone of commit 09e6ac7 (trtol 4) it stopped at 126 µs at ss_cold and ff_hot and at 138 µs, the 34th rising clock edge, at tt. Up to that point the waveforms are clean: vl and vr stay within about 20 mV of their settled levels, and at the stop nothing in the front end is moving. The stop is exactly at the 31st rising clock edge. It stays on that edge when the clock is shifted by 1.37 ns and when the step limit is 80 ns instead of 100 ns (hand runs of a scratch copy of the conversion deck, all three corners). In the one run whose time points were read (tt), the last accepted step before the edge was 2.7e-20 s, one unit in the last place of the time, after which the self-heating node of QR read NaN. The same stop at 126 µs in the first whole-sensor run was therefore most likely this event and not the dragged core, although the dragged core was real and would have stopped a run by itself (QL at 6e-7 of its current in the frontend bench).
+With the front end mended and the gate-delay drivers in place, the whole-sensor run still stops at 126 µs with "timestep too small" in QR, at tt, ss_cold and ff_hot alike (`signoff sim signoff/ondie_thermo.toml conversion`, schematic, trtol 7 under XSPICE, and at ss_cold with trtol 4). In the `.ci/run` on a clean clone of commit 09e6ac7 (trtol 4) it stopped at 126 µs at ss_cold and ff_hot and at 138 µs, the 34th rising clock edge, at tt. Up to that point the waveforms are clean: vl and vr stay within about 20 mV of their settled levels, and at the stop nothing in the front end is moving. In the `signoff sim` runs the stop is exactly at the 31st rising clock edge. It stays on that edge when the clock is shifted by 1.37 ns and when the step limit is 80 ns instead of 100 ns (hand runs of a scratch copy of the conversion deck, all three corners). In the one run whose time points were read (tt), the last accepted step before the edge was 2.7e-20 s, one unit in the last place of the time, after which the self-heating node of QR read NaN. The same stop at 126 µs in the first whole-sensor run was therefore most likely this event and not the dragged core, although the dragged core was real and would have stopped a run by itself (QL at 6e-7 of its current in the frontend bench).
 
-The edge count is the same whatever the corner, so the cause is in the sequence of the run and not in a slow analog node. Three more hand runs of the scratch copy at tt, each stopped at 130 µs, did pass the edge:
+The edge count is the same whatever the corner, so the cause is in the sequence of the run and not in a slow analog node. Hand runs of the scratch copy at tt, each stopped at 130 µs, show that some changes pass the edge and some do not:
 
 | Run | trtol under XSPICE | Other change | Result at 126 µs |
 |---|---|---|---|
@@ -73,10 +73,10 @@ The edge count is the same whatever the corner, so the cause is in the sequence 
 
 So the npn13G2 self-heating is where the run breaks, but what leads to the tiny step is not known, and a change that only moves the time points can take the run past the edge or not. The self-heating stays on in the design.
 
-The bench clock is now a behavioural trapezoid with no breakpoints, which takes the pulse source's edges out of the run. In the `.ci/run` on a clean clone of commit b574a4d the conversion then stopped earlier at every corner, at 23.9 µs (tt), 22.8 µs (ss_cold) and 23.9 µs (ff_hot), again with NaN in the self-heating node of QR. That is the power-up weakness below, which the pulse clock had let pass at tt and ff_hot.
+A behavioural trapezoid with no breakpoints was tried as the bench clock, to take the pulse source's edges out of the run. In the `.ci/run` on a clean clone of commit b574a4d the conversion then stopped earlier at every corner, at 23.9 µs (tt), 22.8 µs (ss_cold) and 23.9 µs (ff_hot), again with NaN in the self-heating node of QR. A scratch run with trtol 1 under XSPICE stopped there as well (23.9 to 24.0 µs at all three corners), just before the first falling clock edge after pwr rises, which the simulator crosses with no breakpoint to slow it down while QR still carries almost no current. The bench therefore keeps the pulse clock.
 
 ## Power-up
 
-pwr rises at 22 µs. Within 0.3 µs the vcm follower of ptat_bias takes vcm to about 1.8 V, well above its settled 1.22 V, before the bias loop has started, and integrator1's reset switches take sa and sb with it. Through the 3.2 pF dVBE groups vl and vr rise from 0 to about 0.78 V while the core's unit sources are still off, so QL and QR discharge the 7 pF on each node through their own base-emitter junctions with a current that falls towards zero (a scratch run at ss_cold with the pulse clock and trtol 7, waveforms from 0 to 22.8 µs, where it stopped). The stops at power-up fall in this discharge: 22.8 µs in that run, and about 23.9 µs, just before the first falling clock edge after pwr rises, with the behavioural clock at all three corners. A scratch run with 100 pF added on vcm still stopped at 23.9 µs at every corner, so a slower vcm alone does not remove it. Nor did a clamp: with vl and vr held to VSSA through 10 kΩ until the unit sources conduct (a behavioural switch on the core's pu node, in a scratch deck for diagnosis only), the runs stopped at 23.9 µs (tt, ff_hot) and 22.8 µs (ss_cold) as before. So the failing state is QR near zero current itself, whatever holds it there, and the remedy to try next is to give QL and QR a current as soon as pwr rises, before the bias loop has started. It is not done yet.
+pwr rises at 22 µs. Within 0.3 µs the vcm follower of ptat_bias takes vcm to about 1.8 V, well above its settled 1.22 V, before the bias loop has started, and integrator1's reset switches take sa and sb with it. Through the 3.2 pF dVBE groups vl and vr rise from 0 to about 0.78 V while the core's unit sources are still off, so QL and QR discharge the 7 pF on each node through their own base-emitter junctions with a current that falls towards zero (a scratch run at ss_cold with the pulse clock and trtol 7, waveforms from 0 to 22.8 µs, where it stopped). The stops at power-up fall in this discharge: 22.8 µs in that run, and about 23.9 µs, just before the first falling clock edge after pwr rises, with the behavioural clock at all three corners. With the pulse clock and trtol 4 the runs pass this point at every corner (CI at 09e6ac7). With the behavioural clock, a scratch run with 100 pF added on vcm still stopped at 23.9 µs at every corner, so a slower vcm alone does not remove it. Nor did a clamp: with vl and vr held to VSSA through 10 kΩ until the unit sources conduct (a behavioural switch on the core's pu node, in a scratch deck for diagnosis only), the runs stopped at 23.9 µs (tt, ff_hot) and 22.8 µs (ss_cold) as before. So the failing state is QR near zero current itself, whatever holds it there, and the remedy to try next is to give QL and QR a current as soon as pwr rises, before the bias loop has started. It is not done yet.
 
 The cause of the stops is therefore not removed, and the conversion rows stay on `signoff/pending`.
