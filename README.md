@@ -17,7 +17,7 @@ The chopped PTAT bias is what sets this design apart. Its npn13G2 pair is biased
 
 ## Results
 
-The table is `spec/table.md` of one `.ci/run` on a clean clone of commit 09e6ac7, with an empty HOME, which ended SIGNOFF OPEN in 19 minutes. Every figure is from the schematics with estimated wire loads, since no block is drawn yet. Nothing in it comes from the real-number model, which is not built yet. The last six rows are the project's own.
+The table is `spec/table.md` of one `.ci/run` on a clean clone of commit f073d82, with an empty HOME, which ended SIGNOFF OPEN in 17 minutes. Every figure is from the schematics with estimated wire loads, since no block is drawn yet. Nothing in it comes from the real-number model, which is not built yet. The last six rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
