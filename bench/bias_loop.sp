@@ -1,5 +1,7 @@
 bias_loop: loop gain of the ptat_bias feedback loop in each chop phase
 
+.include ../spice/ptat_bias.sp
+
 * supplies and controls, chop levels set from the control block
 vdda vdda 0 {vdd}
 vpwr pwr_src 0 {vdd}

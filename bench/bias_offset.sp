@@ -1,5 +1,7 @@
 bias_offset: residual offset of the chopped ptat_bias over both phases
 
+.include ../spice/ptat_bias.sp
+
 * supplies and controls, chop levels set from the control block
 vdda vdda 0 {vdd}
 vpwr pwr_src 0 {vdd}
@@ -35,8 +37,8 @@ xqr4 dref dref 0 0 npn13G2 Nx=1
 irr 0 rtop 0.5u
 xrr rtop 0 0 rppd w=0.5e-6 l=235e-6 m=1 b=0
 .nodeset v(dref)=0.68 v(rtop)=0.06
-.nodeset v(xbias.vp)={vdd-1.09} v(xbias.vpc)={vdd-1.8} v(xbias.nb)=0.93 v(xbias.nbc)=1.2
-.nodeset v(xbias.sense)={vdd} v(xbias.kick)=0 v(xbias.follow)=2.1
+.nodeset v(xbias.xamp.vp)={vdd-1.09} v(xbias.xamp.vpc)={vdd-1.8} v(xbias.xamp.nb)=0.93 v(xbias.xamp.nbc)=1.2
+.nodeset v(xbias.xamp.sense)={vdd} v(xbias.xamp.kick)=0 v(xbias.xamp.follow)=2.1
 
 .control
 * chp high: side A carries I, side B carries 10 I

@@ -1,5 +1,7 @@
 bias_startup: ptat_bias wake-up with the chop clock running
 
+.include ../spice/ptat_bias.sp
+
 * supplies and controls
 vdda vdda 0 {vdd}
 vpwr pwr_src 0 pwl(0 0 4u 0 4.005u {vdd})

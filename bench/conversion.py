@@ -138,7 +138,7 @@ def main():
         print(f"ideal_mu_27c = {density:.6f}")
 
     connections = {pin: ("0" if pin in ("VSSA", "VSSD") else pin) for pin in TOP_PINS}
-    netlist = Path(where["netlist"]).read_text() + TOP.read_text() + (TOP.parent / "sensor_frontend.sp").read_text()
+    netlist = Path(where["netlist"]).read_text() + "".join((TOP.parent / name).read_text() for name in (TOP.name, "sensor_frontend.sp", "ptat_bias.sp"))
     npn = probes.npn_terminals(netlist, "ondie_thermo", "xdut", connections)
     if not npn:
         raise SystemExit("conversion: found no npn13G2 to watch")

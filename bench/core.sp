@@ -1,5 +1,7 @@
 core: bjt_core VBE, delta VBE and unit current at three trim codes
 
+.include ../spice/ptat_bias.sp
+
 * supplies, the core on its own supply for its current
 vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
@@ -72,8 +74,8 @@ xcore vddc 0 pwr pwr_b ibc sl0 sl1 sl2 sl3 sl4 sl5 sl0_b sl1_b sl2_b sl3_b sl4_b
 
 * Start each operating point near the running bias, because from zero the
 * solver often fails to pass the start-up circuit.
-.nodeset v(xbias.vp)={vdd-1.09} v(xbias.vpc)={vdd-1.8} v(xbias.nb)=0.93 v(xbias.nbc)=1.2
-.nodeset v(xbias.sense)={vdd} v(xbias.kick)=0 v(xbias.follow)=2.1
+.nodeset v(xbias.xamp.vp)={vdd-1.09} v(xbias.xamp.vpc)={vdd-1.8} v(xbias.xamp.nb)=0.93 v(xbias.xamp.nbc)=1.2
+.nodeset v(xbias.xamp.sense)={vdd} v(xbias.xamp.kick)=0 v(xbias.xamp.follow)=2.1
 
 * integrator1 sampling capacitors, 23 units a side
 xcvl vl 0 cap_cmim w=10e-6 l=10e-6 m=23

@@ -130,8 +130,8 @@ xcomp comp 0 cparasitic C=5f
 * die temperature, for the thermal voltage
 btemp tdie 0 V=temper
 
-.nodeset v(xfe.xbias.vp)={vdd-1.09} v(xfe.xbias.vpc)={vdd-1.8} v(xfe.xbias.nb)=0.93 v(xfe.xbias.nbc)=1.2
-.nodeset v(xfe.xbias.sense)={vdd} v(xfe.xbias.kick)=0 v(xfe.xbias.follow)=2.1
+.nodeset v(xfe.xbias.xamp.vp)={vdd-1.09} v(xfe.xbias.xamp.vpc)={vdd-1.8} v(xfe.xbias.xamp.nb)=0.93 v(xfe.xbias.xamp.nbc)=1.2
+.nodeset v(xfe.xbias.xamp.sense)={vdd} v(xfe.xbias.xamp.kick)=0 v(xfe.xbias.xamp.follow)=2.1
 .nodeset v(xfe.y1p)=1.2 v(xfe.y1n)=1.2 v(xfe.xint1.sa)=1.2 v(xfe.xint1.sb)=1.2 v(xfe.xint1.ctl)=0.72 v(xfe.xint1.tail)=2.0
 .nodeset v(xfe.y2p)=1.2 v(xfe.y2n)=1.2 v(xfe.xint2.s2a)=1.2 v(xfe.xint2.s2b)=1.2 v(xfe.xint2.ctl)=0.72 v(xfe.xint2.tail)=2.0
 .nodeset v(xfe.xcmp.q)=0 v(xfe.xcmp.qb)={vdd}

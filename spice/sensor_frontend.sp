@@ -1,5 +1,7 @@
 * sensor_frontend: bias, core, both integrators and the comparator
 
+.include ptat_bias.sp
+
 .subckt sensor_frontend VDDA VSSA VDDD VSSD pwr pwr_b rst rst_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strb
 + vbe vbe_b chp chp_b sl0 sl1 sl2 sl3 sl4 sl5 sl0_b sl1_b sl2_b sl3_b sl4_b sl5_b
 + tr0 tr1 tr2 tr3 tr4 tr5 tr0_b tr1_b tr2_b tr3_b tr4_b tr5_b comp

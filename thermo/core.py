@@ -1,10 +1,12 @@
 """VBE and dVBE of the bias and core over temperature, and the ideal density they give."""
 
 import dataclasses
+from pathlib import Path
 
 from . import measures
 from .reading import ideal_mu
 
+BIAS = Path(__file__).resolve().parent.parent / "spice/ptat_bias.sp"
 BIAS_PINS = "VDDA VSSA pwr pwr_b chp chp_b ibc ibi1 ibi2 ibcmp vcm"
 CORE_PINS = ("VDDA VSSA pwr pwr_b ibc " + " ".join(f"sl{k}" for k in range(6)) + " " + " ".join(f"sl{k}_b" for k in range(6))
              + " " + " ".join(f"tr{k}" for k in range(6)) + " " + " ".join(f"tr{k}_b" for k in range(6)) + " vl vr")
@@ -42,15 +44,15 @@ def deck(includes, code, temp, vdd, header=""):
     chops = [window[1] for window in WINDOWS]
     alone = [1 if window[2] == "a" else 0 for window in WINDOWS]
     lines = ["* bias and core at one temperature", header.rstrip()]
-    lines += [f".include {path}" for path in includes]
+    lines += [f".include {path}" for path in [*includes, BIAS]]
     lines += [f".temp {temp}", "vdda VDDA 0 {vdd}", "vssa VSSA 0 0",
               f"vpwr pwr 0 {vdd}", "vpwrb pwr_b 0 0",
               f"vchp chp 0 {_steps(chops, vdd)}", f"vchpb chp_b 0 {_steps([1 - c for c in chops], vdd)}",
               f"xbias {BIAS_PINS} ptat_bias",
               # the operating point starts near the running bias, because from zero the
               # self-biased loop can fail to converge (it did at ff, 27 C, 3.6 V)
-              f".nodeset v(xbias.vp)={vdd - 1.09} v(xbias.vpc)={vdd - 1.8} v(xbias.nb)=0.93 v(xbias.nbc)=1.2",
-              f".nodeset v(xbias.sense)={vdd} v(xbias.kick)=0 v(xbias.follow)=2.1",
+              f".nodeset v(xbias.xamp.vp)={vdd - 1.09} v(xbias.xamp.vpc)={vdd - 1.8} v(xbias.xamp.nb)=0.93 v(xbias.xamp.nbc)=1.2",
+              f".nodeset v(xbias.xamp.sense)={vdd} v(xbias.xamp.kick)=0 v(xbias.xamp.follow)=2.1",
               "xload1 ibi1 ibi1 VDDA VDDA sg13_hv_pmos w=2u l=10u ng=1 m=2",
               "xload2 ibi2 ibi2 VDDA VDDA sg13_hv_pmos w=2u l=10u ng=1 m=2",
               "xload3 ibcmp ibcmp VDDA VDDA sg13_hv_pmos w=2u l=10u ng=1 m=2",

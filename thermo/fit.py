@@ -46,7 +46,7 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, default=spice.ROOT / "build/fit")
     arguments = parser.parse_args(argv)
 
-    includes = [spice.ROOT / f"build/xschem/{cell}.spice" for cell in ("ptat_bias", "bjt_core")]
+    includes = [spice.ROOT / f"build/xschem/{cell}.spice" for cell in ("bias_core", "bias_amp", "bjt_core")]
     found = sweep(arguments.build, includes, spice.header(), 3.3)
     densities = [point.mu(ALPHA) for point in found]
     slope, offset = least_squares(densities, [point.temp for point in found])

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Chopped PTAT bias with start-up} -600 -300 0 0 0.5 0.5 {}
+T {Chopped PTAT bias amplifier with start-up} -600 -300 0 0 0.5 0.5 {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -600 40 0 0 {name=p2 lab=VSSA}
 C {ipin.sym} -600 80 0 0 {name=p3 lab=pwr}
@@ -16,8 +16,12 @@ C {opin.sym} -600 280 0 0 {name=p8 lab=ibi1}
 C {opin.sym} -600 320 0 0 {name=p9 lab=ibi2}
 C {opin.sym} -600 360 0 0 {name=p10 lab=ibcmp}
 C {opin.sym} -600 400 0 0 {name=p11 lab=vcm}
+C {iopin.sym} -600 440 0 0 {name=p12 lab=c1}
+C {iopin.sym} -600 480 0 0 {name=p13 lab=c10}
+C {iopin.sym} -600 520 0 0 {name=p14 lab=g1}
+C {iopin.sym} -600 560 0 0 {name=p15 lab=g2}
 
-T {Core sources and steering} -60 -200 0 0 0.35 0.35 {}
+T {Core sources} -60 -200 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vp}
@@ -41,100 +45,6 @@ C {lab_pin.sym} 20 390 0 1 {name=l13 lab=d10}
 C {lab_pin.sym} -20 420 0 0 {name=l14 lab=vpc}
 C {lab_pin.sym} 20 450 0 1 {name=l15 lab=c10}
 C {lab_pin.sym} 20 420 0 1 {name=l16 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l17 lab=c1}
-C {lab_pin.sym} -20 600 0 0 {name=l18 lab=chp}
-C {lab_pin.sym} 20 630 0 1 {name=l19 lab=xa}
-C {lab_pin.sym} 20 600 0 1 {name=l20 lab=VSSA}
-T {in series with the sources, so Ron adds no error} 110 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 740 0 0 {name=M6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 710 0 1 {name=l21 lab=c1}
-C {lab_pin.sym} -20 740 0 0 {name=l22 lab=chp_b}
-C {lab_pin.sym} 20 770 0 1 {name=l23 lab=xb}
-C {lab_pin.sym} 20 740 0 1 {name=l24 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 850 0 1 {name=l25 lab=c10}
-C {lab_pin.sym} -20 880 0 0 {name=l26 lab=chp}
-C {lab_pin.sym} 20 910 0 1 {name=l27 lab=xb}
-C {lab_pin.sym} 20 880 0 1 {name=l28 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1020 0 0 {name=M8 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 990 0 1 {name=l29 lab=c10}
-C {lab_pin.sym} -20 1020 0 0 {name=l30 lab=chp_b}
-C {lab_pin.sym} 20 1050 0 1 {name=l31 lab=xa}
-C {lab_pin.sym} 20 1020 0 1 {name=l32 lab=VSSA}
-
-T {PTAT pair and sense switches} 640 -200 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R1 w=0.5e-6 l=235e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 -30 0 1 {name=l33 lab=xa}
-C {lab_pin.sym} 700 30 0 1 {name=l34 lab=ya}
-T {121 kOhm, I R = VT ln 10 at 0.5 uA} 780 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 140 0 0 {name=R2 w=0.5e-6 l=235e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 110 0 1 {name=l35 lab=xb}
-C {lab_pin.sym} 700 170 0 1 {name=l36 lab=yb}
-T {equal halves, interdigitated in layout} 780 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 280 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 720 250 0 1 {name=l37 lab=ya}
-C {lab_pin.sym} 680 280 0 0 {name=l38 lab=ya}
-C {lab_pin.sym} 720 310 0 1 {name=l39 lab=VSSA}
-C {lab_pin.sym} 720 280 0 1 {name=l40 lab=VSSA}
-T {four separate units a side, each its own mismatch draw} 1080 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 720 370 0 1 {name=l41 lab=ya}
-C {lab_pin.sym} 680 400 0 0 {name=l42 lab=ya}
-C {lab_pin.sym} 720 430 0 1 {name=l43 lab=VSSA}
-C {lab_pin.sym} 720 400 0 1 {name=l44 lab=VSSA}
-C {sg13g2_pr/npn13G2.sym} 700 520 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 720 490 0 1 {name=l45 lab=ya}
-C {lab_pin.sym} 680 520 0 0 {name=l46 lab=ya}
-C {lab_pin.sym} 720 550 0 1 {name=l47 lab=VSSA}
-C {lab_pin.sym} 720 520 0 1 {name=l48 lab=VSSA}
-C {sg13g2_pr/npn13G2.sym} 700 640 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 720 610 0 1 {name=l49 lab=ya}
-C {lab_pin.sym} 680 640 0 0 {name=l50 lab=ya}
-C {lab_pin.sym} 720 670 0 1 {name=l51 lab=VSSA}
-C {lab_pin.sym} 720 640 0 1 {name=l52 lab=VSSA}
-C {sg13g2_pr/npn13G2.sym} 1000 280 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 250 0 1 {name=l53 lab=yb}
-C {lab_pin.sym} 980 280 0 0 {name=l54 lab=yb}
-C {lab_pin.sym} 1020 310 0 1 {name=l55 lab=VSSA}
-C {lab_pin.sym} 1020 280 0 1 {name=l56 lab=VSSA}
-C {sg13g2_pr/npn13G2.sym} 1000 400 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 370 0 1 {name=l57 lab=yb}
-C {lab_pin.sym} 980 400 0 0 {name=l58 lab=yb}
-C {lab_pin.sym} 1020 430 0 1 {name=l59 lab=VSSA}
-C {lab_pin.sym} 1020 400 0 1 {name=l60 lab=VSSA}
-C {sg13g2_pr/npn13G2.sym} 1000 520 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 490 0 1 {name=l61 lab=yb}
-C {lab_pin.sym} 980 520 0 0 {name=l62 lab=yb}
-C {lab_pin.sym} 1020 550 0 1 {name=l63 lab=VSSA}
-C {lab_pin.sym} 1020 520 0 1 {name=l64 lab=VSSA}
-C {sg13g2_pr/npn13G2.sym} 1000 640 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 610 0 1 {name=l65 lab=yb}
-C {lab_pin.sym} 980 640 0 0 {name=l66 lab=yb}
-C {lab_pin.sym} 1020 670 0 1 {name=l67 lab=VSSA}
-C {lab_pin.sym} 1020 640 0 1 {name=l68 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 800 0 0 {name=M9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 770 0 1 {name=l69 lab=g1}
-C {lab_pin.sym} 680 800 0 0 {name=l70 lab=chp}
-C {lab_pin.sym} 720 830 0 1 {name=l71 lab=xa}
-C {lab_pin.sym} 720 800 0 1 {name=l72 lab=VSSA}
-T {chp high: A carries I, amp sees xa against yb} 780 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 940 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 910 0 1 {name=l73 lab=g2}
-C {lab_pin.sym} 680 940 0 0 {name=l74 lab=chp}
-C {lab_pin.sym} 720 970 0 1 {name=l75 lab=yb}
-C {lab_pin.sym} 720 940 0 1 {name=l76 lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1080 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1050 0 1 {name=l77 lab=g1}
-C {lab_pin.sym} 680 1080 0 0 {name=l78 lab=chp_b}
-C {lab_pin.sym} 720 1110 0 1 {name=l79 lab=ya}
-C {lab_pin.sym} 720 1080 0 1 {name=l80 lab=VSSA}
-T {chp low: inputs swapped, xb against ya} 780 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1220 0 0 {name=M12 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1190 0 1 {name=l81 lab=g2}
-C {lab_pin.sym} 680 1220 0 0 {name=l82 lab=chp_b}
-C {lab_pin.sym} 720 1250 0 1 {name=l83 lab=xb}
-C {lab_pin.sym} 720 1220 0 1 {name=l84 lab=VSSA}
 
 T {Chopped folded-cascode amplifier} 1640 -200 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M13 l=10u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
@@ -426,24 +336,6 @@ C {sg13g2_pr/cap_cpara.sym} 5320 1160 0 0 {name=C3 model=cparasitic C=40f spicep
 C {lab_pin.sym} 5320 1130 0 1 {name=l287 lab=vp}
 C {lab_pin.sym} 5320 1190 0 1 {name=l288 lab=VSSA}
 T {vp bus over 16 source units} 5410 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5320 1300 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5320 1270 0 1 {name=l289 lab=xa}
-C {lab_pin.sym} 5320 1330 0 1 {name=l290 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5320 1440 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5320 1410 0 1 {name=l291 lab=xb}
-C {lab_pin.sym} 5320 1470 0 1 {name=l292 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5320 1580 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5320 1550 0 1 {name=l293 lab=ya}
-C {lab_pin.sym} 5320 1610 0 1 {name=l294 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5320 1720 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5320 1690 0 1 {name=l295 lab=yb}
-C {lab_pin.sym} 5320 1750 0 1 {name=l296 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5720 1160 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5720 1130 0 1 {name=l297 lab=g1}
-C {lab_pin.sym} 5720 1190 0 1 {name=l298 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 5720 1300 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 5720 1270 0 1 {name=l299 lab=g2}
-C {lab_pin.sym} 5720 1330 0 1 {name=l300 lab=VSSA}
 C {sg13g2_pr/cap_cpara.sym} 5720 1440 0 0 {name=C10 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 5720 1410 0 1 {name=l301 lab=nb}
 C {lab_pin.sym} 5720 1470 0 1 {name=l302 lab=VSSA}

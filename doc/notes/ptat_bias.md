@@ -107,6 +107,22 @@ The isolated-pair run also shows that the model's emission coefficient rises wit
 | M23 in triode (74 mV) at ff, 125 °C | vpc diode of 0.5u/20u too weak, its Vsg rises too fast with temperature | M32 at 0.5u/10u |
 | "timestep too small" in an npn during the kick, first at tt with a 20 ns step limit, then at ss, −40 °C with 10 ns after M21 and M22 were shortened | npn13G2 self-heating near zero current and at cold | the start-up bench limits the step to 5 ns, which costs about 35 s of CPU a corner |
 
+## Cells
+
+ptat_bias is hand SPICE (spice/ptat_bias.sp) over two leaf schematics, so the core can be drawn on its own. bias_core holds the eight unit npn13G2 (Q1 to Q8), the rppd halves (R1, R2) and the eight chopping switches (M5 to M12). bias_amp holds everything else with the same sizes and connections. The core's ports are c1, c10, g1, g2, chp, chp_b, VSSA and the X and Y nodes (xa, xb, ya, yb), which the benches probe. The estimated wire loads of the X, Y and g nodes sit in spice/ptat_bias.sp. Nets of the amplifier are now reached as xbias.xamp.vp and so on, and the core's ports keep their old names (xbias.xa).
+
+The split changes no figure of a deterministic bench. At tt, before and after:
+
+| Bench | Before the split | After the split |
+|---|---|---|
+| bias_startup | startup_us = 17.19, ibc_ua = 1.022 | startup_us = 17.19, ibc_ua = 1.022 |
+| bias_offset, nominal | offset_uv = 0.021863 | offset_uv = 0.021847 |
+| bias_offset, 30 samples | −32.9 to +13.0 µV (σ 11.2), row −37.5 µV | −37.5 to +12.6 µV (σ 9.8), row −34.1 µV |
+| core | vbe_mv = 666.6, dvbe_mv = 42.72, iu29_ua = 1.049 | the same |
+| frontend | ql_share = 0.45011, qr_share = 0.84144 | ql_share = 0.45011, qr_share = 0.84144 |
+
+The mismatch samples differ one by one, because the draws follow the order of the devices in the flattened netlist, which the split changes. Their spread is the same within the sampling error of 30 samples.
+
 ## Integration
 
 - bias_loop and bias_offset probe xa, xb, ya, yb, g1 and g2 inside the cell. The layout must label these nets so that the extracted netlist keeps them.
