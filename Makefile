@@ -7,7 +7,7 @@ CELLS := bias_core bias_amp bjt_core integrator1 integrator2 comparator switch_d
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim lint logic-bench coefficients conversion test clean
+.PHONY: all netlists cosim layout lint logic-bench coefficients conversion test clean
 
 all: netlists cosim
 
@@ -19,6 +19,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@test -s $@
+
+# bias_core drawn by Magic from the kit's devices
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(BUILD)/layout/bias_core.gds
+
+# Magic's GDS has no EXTBlock over rppd, which extblock.py adds
+$(BUILD)/layout/%.gds: layout/%.tcl layout/extblock.py
+	rm -rf $(@D)/$* && mkdir -p $(@D)/$*
+	cd $(@D)/$* && LAYOUT_OUT=$(abspath $(@D))/$*.magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 || (tail -30 magic.log; false)
+	@test -s $(@D)/$*.magic.gds
+	$(KLAYOUT_PYTHON) layout/extblock.py $(@D)/$*.magic.gds $@
 
 # controller for ngspice d_cosim
 RTL := rtl/thermo_controller.sv

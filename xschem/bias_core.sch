@@ -41,14 +41,67 @@ C {lab_pin.sym} 20 1050 0 1 {name=l31 lab=xa}
 C {lab_pin.sym} 20 1020 0 1 {name=l32 lab=VSSA}
 
 T {PTAT pair and sense switches} 640 -200 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R1 w=0.5e-6 l=235e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 -30 0 1 {name=l33 lab=xa}
-C {lab_pin.sym} 700 30 0 1 {name=l34 lab=ya}
-T {121 kOhm, I R = VT ln 10 at 0.5 uA} 780 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 140 0 0 {name=R2 w=0.5e-6 l=235e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 110 0 1 {name=l35 lab=xb}
-C {lab_pin.sym} 700 170 0 1 {name=l36 lab=yb}
-T {equal halves, interdigitated in layout} 780 130 0 0 0.2 0.2 {}
+T {121 kOhm a half (I R = VT ln 10 at 0.5 uA) in ten interdigitated segments. Each segment adds about 140 Ohm of contact heads, so ten of 23.25 um match one strip of 235 um within 0.1 %} 1400 -1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 -1000 0 0 {name=R1_0 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -1030 0 1 {name=lR1t0 lab=xa}
+C {lab_pin.sym} 1400 -970 0 1 {name=lR1b0 lab=ra1}
+C {sg13g2_pr/rppd.sym} 1520 -1000 0 0 {name=R1_1 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1520 -1030 0 1 {name=lR1t1 lab=ra1}
+C {lab_pin.sym} 1520 -970 0 1 {name=lR1b1 lab=ra2}
+C {sg13g2_pr/rppd.sym} 1640 -1000 0 0 {name=R1_2 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1640 -1030 0 1 {name=lR1t2 lab=ra2}
+C {lab_pin.sym} 1640 -970 0 1 {name=lR1b2 lab=ra3}
+C {sg13g2_pr/rppd.sym} 1760 -1000 0 0 {name=R1_3 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 -1030 0 1 {name=lR1t3 lab=ra3}
+C {lab_pin.sym} 1760 -970 0 1 {name=lR1b3 lab=ra4}
+C {sg13g2_pr/rppd.sym} 1880 -1000 0 0 {name=R1_4 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1880 -1030 0 1 {name=lR1t4 lab=ra4}
+C {lab_pin.sym} 1880 -970 0 1 {name=lR1b4 lab=ra5}
+C {sg13g2_pr/rppd.sym} 2000 -1000 0 0 {name=R1_5 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -1030 0 1 {name=lR1t5 lab=ra5}
+C {lab_pin.sym} 2000 -970 0 1 {name=lR1b5 lab=ra6}
+C {sg13g2_pr/rppd.sym} 2120 -1000 0 0 {name=R1_6 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 -1030 0 1 {name=lR1t6 lab=ra6}
+C {lab_pin.sym} 2120 -970 0 1 {name=lR1b6 lab=ra7}
+C {sg13g2_pr/rppd.sym} 2240 -1000 0 0 {name=R1_7 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 -1030 0 1 {name=lR1t7 lab=ra7}
+C {lab_pin.sym} 2240 -970 0 1 {name=lR1b7 lab=ra8}
+C {sg13g2_pr/rppd.sym} 2360 -1000 0 0 {name=R1_8 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2360 -1030 0 1 {name=lR1t8 lab=ra8}
+C {lab_pin.sym} 2360 -970 0 1 {name=lR1b8 lab=ra9}
+C {sg13g2_pr/rppd.sym} 2480 -1000 0 0 {name=R1_9 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2480 -1030 0 1 {name=lR1t9 lab=ra9}
+C {lab_pin.sym} 2480 -970 0 1 {name=lR1b9 lab=ya}
+C {sg13g2_pr/rppd.sym} 1400 -800 0 0 {name=R2_0 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -830 0 1 {name=lR2t0 lab=xb}
+C {lab_pin.sym} 1400 -770 0 1 {name=lR2b0 lab=rb1}
+C {sg13g2_pr/rppd.sym} 1520 -800 0 0 {name=R2_1 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1520 -830 0 1 {name=lR2t1 lab=rb1}
+C {lab_pin.sym} 1520 -770 0 1 {name=lR2b1 lab=rb2}
+C {sg13g2_pr/rppd.sym} 1640 -800 0 0 {name=R2_2 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1640 -830 0 1 {name=lR2t2 lab=rb2}
+C {lab_pin.sym} 1640 -770 0 1 {name=lR2b2 lab=rb3}
+C {sg13g2_pr/rppd.sym} 1760 -800 0 0 {name=R2_3 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1760 -830 0 1 {name=lR2t3 lab=rb3}
+C {lab_pin.sym} 1760 -770 0 1 {name=lR2b3 lab=rb4}
+C {sg13g2_pr/rppd.sym} 1880 -800 0 0 {name=R2_4 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1880 -830 0 1 {name=lR2t4 lab=rb4}
+C {lab_pin.sym} 1880 -770 0 1 {name=lR2b4 lab=rb5}
+C {sg13g2_pr/rppd.sym} 2000 -800 0 0 {name=R2_5 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -830 0 1 {name=lR2t5 lab=rb5}
+C {lab_pin.sym} 2000 -770 0 1 {name=lR2b5 lab=rb6}
+C {sg13g2_pr/rppd.sym} 2120 -800 0 0 {name=R2_6 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 -830 0 1 {name=lR2t6 lab=rb6}
+C {lab_pin.sym} 2120 -770 0 1 {name=lR2b6 lab=rb7}
+C {sg13g2_pr/rppd.sym} 2240 -800 0 0 {name=R2_7 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 -830 0 1 {name=lR2t7 lab=rb7}
+C {lab_pin.sym} 2240 -770 0 1 {name=lR2b7 lab=rb8}
+C {sg13g2_pr/rppd.sym} 2360 -800 0 0 {name=R2_8 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2360 -830 0 1 {name=lR2t8 lab=rb8}
+C {lab_pin.sym} 2360 -770 0 1 {name=lR2b8 lab=rb9}
+C {sg13g2_pr/rppd.sym} 2480 -800 0 0 {name=R2_9 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2480 -830 0 1 {name=lR2t9 lab=rb9}
+C {lab_pin.sym} 2480 -770 0 1 {name=lR2b9 lab=yb}
 C {sg13g2_pr/npn13G2.sym} 700 280 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 720 250 0 1 {name=l37 lab=ya}
 C {lab_pin.sym} 680 280 0 0 {name=l38 lab=ya}
