@@ -39,6 +39,7 @@ xrr rtop 0 0 rppd w=0.5e-6 l=235e-6 m=1 b=0
 .nodeset v(dref)=0.68 v(rtop)=0.06
 .nodeset v(xbias.xamp.vp)={vdd-1.09} v(xbias.xamp.vpc)={vdd-1.8} v(xbias.xamp.nb)=0.93 v(xbias.xamp.nbc)=1.2
 .nodeset v(xbias.xamp.sense)={vdd} v(xbias.xamp.kick)=0 v(xbias.xamp.follow)=2.1
+.nodeset v(xbias.xa)=0.74 v(xbias.ya)=0.68 v(xbias.xb)=1.35 v(xbias.yb)=0.74
 
 .control
 * chp high: side A carries I, side B carries 10 I

@@ -41,7 +41,7 @@ C {lab_pin.sym} 20 1050 0 1 {name=l31 lab=xa}
 C {lab_pin.sym} 20 1020 0 1 {name=l32 lab=VSSA}
 
 T {PTAT pair and sense switches} 640 -200 0 0 0.35 0.35 {}
-T {121 kOhm a half (I R = VT ln 10 at 0.5 uA) in ten interdigitated segments. Each segment adds about 140 Ohm of contact heads, so ten of 23.25 um match one strip of 235 um within 0.1 %} 1400 -1150 0 0 0.2 0.2 {}
+T {121 kOhm a half (I R = VT ln 10 at 0.5 uA) in ten interdigitated segments. Each segment adds about 140 Ohm of contact heads, so ten of 23.25 um match one strip of 235 um within 0.11 % at every corner} 1400 -1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -1000 0 0 {name=R1_0 w=0.5e-6 l=23.25e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -1030 0 1 {name=lR1t0 lab=xa}
 C {lab_pin.sym} 1400 -970 0 1 {name=lR1b0 lab=ra1}
