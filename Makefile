@@ -9,7 +9,7 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists cosim layout lint logic-bench coefficients conversion test clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 
 netlists: $(NETLISTS)
@@ -67,7 +67,7 @@ conversion: netlists cosim
 # pytest, then every signoff configuration; only SIGNOFF PASS is signed off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists cosim
+test: netlists cosim layout
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
