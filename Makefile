@@ -61,7 +61,7 @@ coefficients: netlists
 	python3 -m thermo.fit
 
 # one fast conversion at typical, printing the reading
-conversion: netlists cosim
+conversion: netlists cosim layout
 	signoff sim signoff/ondie_thermo.toml conversion --corner tt
 
 # pytest, then every signoff configuration; only SIGNOFF PASS is signed off
