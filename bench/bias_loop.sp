@@ -30,6 +30,12 @@ ineg0 xbias.g2 xbias.yb dc 0 ac 0
 ipos1 xbias.xb xbias.g2 dc 0 ac 0
 ineg1 xbias.g1 xbias.ya dc 0 ac 0
 
+* start near the running bias, because the extracted core's operating point
+* failed from zero
+.nodeset v(xbias.xamp.vp)={vdd-1.09} v(xbias.xamp.vpc)={vdd-1.8} v(xbias.xamp.nb)=0.93 v(xbias.xamp.nbc)=1.2
+.nodeset v(xbias.xamp.sense)={vdd} v(xbias.xamp.kick)=0 v(xbias.xamp.follow)=2.1
+.nodeset v(xbias.xa)=0.74 v(xbias.ya)=0.68 v(xbias.xb)=1.35 v(xbias.yb)=0.74
+
 .control
 op
 let high = v(vdda)

@@ -69,6 +69,9 @@ In signoff/ondie_thermo.toml bias_core has its layout key, so every bench of the
 | bias_startup | startup_us = 17.19, ibc_ua = 1.0223 | startup_us = 17.21, ibc_ua = 1.0213 |
 | bias_offset, 30 samples | −43.2 to +18.7 µV (σ 12.4), row −42.8 µV | −32.3 to +16.0 µV (σ 12.7), row −42.9 µV |
 | bias_core, 30 samples | | row −7.0 to +6.3 µV (3σ about the mean) |
+| bias_loop | pm_deg = 80.29, fu_khz = 373.4 | pm_deg = 81.33, fu_khz = 373.6 |
+| core | vbe_mv = 666.6, dvbe_mv = 42.72, iu29_ua = 1.049 | the same |
+| frontend | ql_share = 0.45011, qr_share = 0.84144 (before the segments) | ql_share = 0.44992, qr_share = 0.84135 |
 
 The first two rows come from `signoff sim signoff/ondie_thermo.toml BENCH --corner tt`, with `--schematic` for the schematic column. The last comes from `signoff run signoff/bias_core.toml`, which ends SIGNOFF PASS. The limit of bias_offset and of bias_core is ±100 µV.
 
@@ -85,4 +88,5 @@ bias_core drives the core alone through an ideal chopped loop (a controlled sour
 | In the core's offset bench, the ideal loop settled at zero current | with no current every node sits at zero and the loop equation holds as well | the loop's current has a smooth floor near 0.05 µA, far below the 0.5 µA it settles at |
 | In the same bench, a third of the samples failed to find the second operating point | a hard floor, `max(v(ctl), 0.05)`, gave the solver a kink | a smooth floor, `(x + sqrt(x² + 0.01))/2` |
 | On the extracted core, 19 of 30 samples of the same bench failed their operating point ("singular matrix" at nodes between rppd segments, then gmin and source stepping failed) | a loop gain of 10 µA per µV and no starting point for the core's nodes | a gain of 0.01 µA per µV with its residual subtracted, nodesets on the core's ports, and the second phase reached by a transient |
+| bias_loop on the extracted core failed its operating point | it started from zero, with no nodeset | the nodesets of bias_offset, on the amplifier's nets and the X and Y nodes |
 | One of 30 samples of bias_offset on the schematic failed its operating point after the rppd halves were split into segments | a singular matrix at a node between two segments, from the start | nodesets on xbias.xa, xbias.ya, xbias.xb and xbias.yb |
