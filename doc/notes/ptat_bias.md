@@ -109,7 +109,7 @@ The isolated-pair run also shows that the model's emission coefficient rises wit
 
 ## Cells
 
-ptat_bias is hand SPICE (spice/ptat_bias.sp) over two leaf schematics, so the core can be drawn on its own. bias_core holds the eight unit npn13G2 (Q1 to Q8), the rppd halves (R1, R2) and the eight chopping switches (M5 to M12). bias_amp holds everything else with the same sizes and connections. The core's ports are c1, c10, g1, g2, chp, chp_b, VSSA and the X and Y nodes (xa, xb, ya, yb), which the benches probe. The estimated wire loads of the X, Y and g nodes sit in spice/ptat_bias.sp. Nets of the amplifier are now reached as xbias.xamp.vp and so on, and the core's ports keep their old names (xbias.xa).
+ptat_bias is hand SPICE (spice/ptat_bias.sp) over two leaf schematics, so the core can be drawn on its own. bias_core holds the eight unit npn13G2 (Q1 to Q8), the rppd halves (R1, R2) and the eight chopping switches (M5 to M12). bias_amp holds everything else with the same sizes and connections. The core's ports are c1, c10, g1, g2, chp, chp_b, VSSA and the X and Y nodes (xa, xb, ya, yb), which the benches probe. The estimated wire loads of g1 and g2 sit in spice/ptat_bias.sp, and those of the X and Y nodes went with the drawn core (see bias_core_layout.md). Nets of the amplifier are now reached as xbias.xamp.vp and so on, and the core's ports keep their old names (xbias.xa).
 
 The split changes no figure of a deterministic bench. At tt, before and after:
 
