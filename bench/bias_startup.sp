@@ -23,6 +23,13 @@ xdi2 ibi2 ibi2 vdda vdda sg13_hv_pmos w=2u l=10u ng=1 m=2
 xdcmp ibcmp ibcmp vdda vdda sg13_hv_pmos w=2u l=10u ng=1 m=2
 cvcm vcm 0 200f
 
+* Stand-in for a 3 sigma pair mismatch, connected only in the second run. A
+* fifth unit beside side A makes the sides 5:4, a 25 % area error against the
+* 21 % that 3 sigma of four 10 % units a side gives, so each chop phase sits
+* about 10 % from the two-phase mean.
+xextra extra extra 0 0 npn13G2 Nx=1
+rextra extra xbias.ya 1e12
+
 .control
 save i(vmeas)
 
@@ -48,5 +55,35 @@ let startup = (tlast + 10n - 4u)*1e6
 let final_ua = final*1e6
 echo "startup_us = $&startup"
 echo "ibc_ua = $&final_ua"
+
+* chop toggles with the pair mismatched
+alter rextra resistance=1
+tran 10n 72u 0 5n
+
+* A toggle passes the select latch when p1 rises and the first sample is
+* taken when p1 falls, 1.994 us later. Each phase has settled 10 ns before the
+* next toggle.
+let worst = 0
+let steps = 0
+let level = 0
+let toggle = 40u
+while toggle lt 70u
+  let tbefore = toggle - 10n
+  let tedge = toggle + 1.994u
+  let tafter = toggle + 7.99u
+  meas tran before find i(vmeas) at=$&tbefore
+  meas tran edge find i(vmeas) at=$&tedge
+  meas tran after find i(vmeas) at=$&tafter
+  let distance = abs((edge - after)/(after - before))*100
+  if distance gt worst
+    let worst = distance
+  end
+  let steps = steps + abs(after - before)
+  let level = level + abs(after)
+  let toggle = toggle + 8u
+end
+let step_pct = steps/level*100
+echo "chop_settle_pct = $&worst"
+echo "chop_step_pct = $&step_pct"
 .endc
 .end
