@@ -128,7 +128,7 @@ The old drivers row held a 40 ns window between the phases, in which the strobe 
      - minor
      - A chop toggle passes its latch when ``p1`` rises and is sampled 2 µs later. A bias with a 1.4 µs time constant is still 4 % of the step off at that edge.
      - The bias current must be within 1 % of its step at the φ1 sampling edge after a toggle.
-     - Pending: ``bias_startup`` does not print that figure yet (``signoff/pending``, bias_chop_settling)
+     - ``bias_startup`` (row bias_chop_settling, limit 1 %), with a 5:4 stand-in for a 3σ pair: 0.48 % at tt, 0.51 % at ss_cold and 0.47 % at ff_hot, extracted core. The first amplifier left 1.29 % at ss_cold, and its tail went from 1 to 2 µA (``doc/notes/ptat_bias.md``)
    * - T4
      - minor
      - In a noiseless run the comparator sees exactly zero during wake-up and at the first strobe after reset release, and with the strobe high for a whole φ1 it could sit half-way for 2 µs.

@@ -47,13 +47,13 @@ C {lab_pin.sym} 20 450 0 1 {name=l15 lab=c10}
 C {lab_pin.sym} 20 420 0 1 {name=l16 lab=VDDA}
 
 T {Chopped folded-cascode amplifier} 1640 -200 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M13 l=10u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M13 l=10u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 1 {name=l85 lab=VDDA}
 C {lab_pin.sym} 1680 0 0 0 {name=l86 lab=vp}
 C {lab_pin.sym} 1720 30 0 1 {name=l87 lab=dt}
 C {lab_pin.sym} 1720 0 0 1 {name=l88 lab=VDDA}
-T {tail 1 uA} 1810 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 140 0 0 {name=M14 l=2u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+T {tail 2 uA, so the loop settles a chop step before the first sample} 1810 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 140 0 0 {name=M14 l=2u w=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 110 0 1 {name=l89 lab=dt}
 C {lab_pin.sym} 1680 140 0 0 {name=l90 lab=vpc}
 C {lab_pin.sym} 1720 170 0 1 {name=l91 lab=tail}
@@ -69,13 +69,13 @@ C {lab_pin.sym} 1720 390 0 1 {name=l97 lab=tail}
 C {lab_pin.sym} 1680 420 0 0 {name=l98 lab=g2}
 C {lab_pin.sym} 1720 450 0 1 {name=l99 lab=f2}
 C {lab_pin.sym} 1720 420 0 1 {name=l100 lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 600 0 0 {name=M17 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 600 0 0 {name=M17 l=10u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 570 0 1 {name=l101 lab=f1}
 C {lab_pin.sym} 1680 600 0 0 {name=l102 lab=nb}
 C {lab_pin.sym} 1720 630 0 1 {name=l103 lab=VSSA}
 C {lab_pin.sym} 1720 600 0 1 {name=l104 lab=VSSA}
-T {fold sinks 0.75 uA, 0.25 uA left in each branch} 1810 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 740 0 0 {name=M18 l=10u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fold sinks 1.25 uA, 0.25 uA left in each branch} 1810 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 740 0 0 {name=M18 l=10u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 710 0 1 {name=l105 lab=f2}
 C {lab_pin.sym} 1680 740 0 0 {name=l106 lab=nb}
 C {lab_pin.sym} 1720 770 0 1 {name=l107 lab=VSSA}

@@ -17,7 +17,7 @@ The steering switches (M5 to M8) sit in series with the cascoded sources, so the
 
 ### Amplifier
 
-The amplifier is a folded cascode with a PMOS input pair (M15, M16), which suits the 0.45 to 0.85 V level of the X and Y nodes over temperature. Its inputs swap with chp (see the table above), and the cascoded PMOS mirror swaps its diode side and its output side in step (M25 to M28). In either phase the output has the same sign, and the offset of the input pair, the fold sinks and the mirror changes sign. The output drives the gates of every PMOS source directly (vp). The gate capacitance of the 16 source units on vp sets the dominant pole, so no compensation capacitor is needed.
+The amplifier is a folded cascode with a PMOS input pair (M15, M16) on a 2 µA tail (M13, M14), which suits the 0.45 to 0.85 V level of the X and Y nodes over temperature. The fold sinks (M17, M18) take 1.25 µA each, which leaves 0.25 µA in each output branch. Its inputs swap with chp (see the table above), and the cascoded PMOS mirror swaps its diode side and its output side in step (M25 to M28). In either phase the output has the same sign, and the offset of the input pair, the fold sinks and the mirror changes sign. The output drives the gates of every PMOS source directly (vp). The gate capacitance of the 16 source units on vp sets the dominant pole, so no compensation capacitor is needed.
 
 The mirror transistors M21 and M22 are half units at half the unit current, with L trimmed to 9.3 µm so that the diode node pg sits within 4 mV of vp at the five corners we ran. The node that becomes the output at a toggle is then already near its final voltage.
 
@@ -41,6 +41,8 @@ With pwr low, vp, vpc and pg are pulled to VDDA, nb, follow, vcm and tail to VSS
 |---|---|---|
 | PMOS unit (M1, M13, M29, M35) | 2u/10u | 0.5 µA, saturates at 0.3 V, 0.12 % current change for 0.5 V of drain swing |
 | PMOS cascode | 2u/2u | |
+| M13, M14 | two units a side of the tail, m = 4 | 2 µA tail, so the loop settles a chop step before the first sample (see Chop settling) |
+| M17, M18 | 2.5u/10u | fold sinks at 1.25 µA, 0.25 µA left in each output branch |
 | NMOS unit | 1u/10u | 0.5 µA |
 | NMOS cascode | 2u/1u | keeps the sinks at 0.36 V drain or more at ss, −40 °C |
 | R1, R2 | rppd 0.5u × 235u | 121 kOhm, equal halves for interdigitation |
@@ -61,7 +63,7 @@ From the schematic, operating point, outputs loaded by PMOS diodes.
 | ss, 125 °C, 3.0 V | 1.231 | 1.277 | |
 | ff, −40 °C, 3.6 V | 0.886 | 1.179 | |
 
-The table was taken before the vcm follower's sink went from 0.5 to 3 µA, which adds 2.5 µA. At tt the block then draws 12.3 µA of its own and 4.1 µA through the four output diodes, against a budget of 14 µA. The whole sensor stays well inside its 80 µA. The unit current is 0.5 µA and not the 1 µA of a 60 kOhm resistor, because 1 + 10 units at 1 µA alone would take 11 µA. With pwr low the block and its loads draw 1.0 nA at ff, 125 °C, 3.6 V.
+The table was taken before the vcm follower's sink went from 0.5 to 3 µA, which adds 2.5 µA, and before the amplifier tail went from 1 to 2 µA. At tt the block now draws 13.5 µA of its own and 4.1 µA through the four output diodes (17.65 µA in all, from a hand operating point of the bias_loop deck), against a budget of 14 µA. The whole sensor stays well inside its 80 µA. The unit current is 0.5 µA and not the 1 µA of a 60 kOhm resistor, because 1 + 10 units at 1 µA alone would take 11 µA. With pwr low the block and its loads draw 1.0 nA at ff, 125 °C, 3.6 V.
 
 Over one chop period the mean of ibc is 1.022 µA at tt against 1.026 µA static. At each toggle the new low-current X node starts from the old high-side level, 0.6 V higher, and settles in about 30 ns. During that time the amplifier steers its whole tail to one side, the mirror gate pg steps by about 0.1 V and vp rises by 13 mV. The current dips by 1.5 % and recovers in about 1 µs, with the same sign at both toggles, so it only scales the mean current and is removed by the trim. It is within 0.1 % of its final value 2 µs after a toggle, where the first sample of the cycle is taken. vcm dips by 10 mV at each toggle for the same reason.
 
@@ -79,9 +81,33 @@ Every figure is from the schematic, with estimated wire loads.
 | bias_loop | ff_hot | pm_deg = 80.6, fu 372 kHz | ≥ 45 | 4 s |
 | bias_offset | tt, 30 samples | offset_uv from 313.6 to 360.6, σ 11.4 | mean ± 3σ within ±100 | 1.6 s a sample |
 
+The table above predates the drawn core and the 2 µA tail. With both, on the extracted core and the schematic of bias_amp, `signoff sim` gives:
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| bias_loop, pm_deg (fu) | 78.7 (527 kHz) | 79.0 (507 kHz) | 78.5 (516 kHz) |
+| bias_startup, startup_us | 17.20 | 17.32 | 17.56 |
+| bias_offset, 30 samples | −16.8 to +12.6 µV (σ 7.3), row −22.6 to +21.0 µV | | |
+
 The start-up figure cannot be much below 16 µs, because the mean is taken over one chop period. The loop settles well inside one clock cycle after a toggle. In a hand run at tt with the mismatch models (seeds 3 and 7) the phase currents differed by up to 7 %, and each phase was within 0.05 % of its final value 2 µs after the toggle and within 1 ppm after 4 µs.
 
 bias_loop breaks the loop at the amplifier inputs. An AC current across each closed sense switch acts as a series voltage injection, so nothing has to be opened inside the cell, and the gain is taken between the differences of the X and Y nodes and of g1 and g2. The source side of that break is about 170 kOhm against a few tens of fF of gate, so the error is small. As a check, a copy of the netlist with a 0 V source between the amplifier output and vp gave 81.7° and 353 kHz at tt by the general feedback theorem (voltage and current injection), against 80.4° and 379 kHz from the bench.
+
+## Chop settling
+
+A toggle reaches the bias through the select latch when `p1` rises, and the first sample of the cycle is taken when `p1` falls, 1.994 µs later. With a mismatched pair the two phases carry different currents, so each toggle is a step of the bias current, and the current must be within 1 % of that step from its settled value at the sampling edge.
+
+A nominal run has no step to speak of, so bias_startup runs a second transient with a stand-in for a 3σ pair. One more unit npn13G2 is joined to side A through `rextra`, which makes the sides 5:4. That is a 25 % area error, against the 21 % that 3σ of four units a side gives at 10 % a unit, and each phase sits about 10 % from the two-phase mean (chop_step_pct is the mean step in percent of the current). The bench takes four toggles after the start-up, both ways twice, and prints the largest distance at the sampling edge in percent of the step as chop_settle_pct. The settled value of a phase is its current 10 ns before the next toggle.
+
+At each toggle the new low-current X node starts 0.6 V high and the amplifier slews for about 30 ns, so the current first moves the wrong way (about 6 % of the step at 0.3 µs on a rising step). The loop then settles with its own time constant. With the first 1 µA tail the loop crossed over at 365 to 379 kHz, a time constant of about 0.43 µs, which the architecture allows only with nothing else in the way. The wrong-way start used up the rest, and the rising step was still 1.29 % short at the sampling edge at ss_cold. The tail now runs at 2 µA, with the fold sinks widened to keep 0.25 µA in each output branch. The loop crosses over at 507 to 527 kHz with a phase margin of 78.5° or more, and the step settles with a slight overshoot.
+
+| Corner | chop_settle_pct, 1 µA tail | chop_settle_pct, 2 µA tail | chop_step_pct | startup_us |
+|---|---|---|---|---|
+| tt | 0.69 | 0.48 | 19.3 | 17.20 |
+| ss_cold | 1.29 | 0.51 | 19.4 | 17.32 |
+| ff_hot | 0.63 | 0.47 | 19.3 | 17.56 |
+
+Every figure is from `signoff sim signoff/ondie_thermo.toml bias_startup --corner CORNER` on the extracted core and the schematic of bias_amp. The 1 µA figures at ss_cold and ff_hot are from a hand copy of the same deck with the extra unit joined from the start (not committed). The bench now takes 66 s of CPU at tt for both transients. The limit is 1 %, and the row bias_startup_design holds startup_us at the design's own 30 µs, under the specification's 50 µs.
 
 ## Residual offset
 
@@ -105,6 +131,7 @@ The isolated-pair run also shows that the model's emission coefficient rises wit
 | No current after the kick, vp stuck at 0.6 V | the nb feed was cascoded by vpc, and vpc is made from nb | M29 has no cascode |
 | X and Y nodes down to −0.64 V at start-up, then "timestep too small" in an npn at ss, −40 °C | the amplifier tail floated at VDDA in power-down and its fall coupled into the inputs | M60 holds tail low in power-down, M53 lengthened from 2u to 20u (start-up peak at the output from 17 µA to 7 µA) |
 | M23 in triode (74 mV) at ff, 125 °C | vpc diode of 0.5u/20u too weak, its Vsg rises too fast with temperature | M32 at 0.5u/10u |
+| The bias current was 1.29 % of a 3σ chop step away from its settled value at the first sample after a toggle, at ss_cold (limit 1 %) | the loop's time constant of about 0.43 µs, with the slewing at each toggle on top | amplifier tail from 1 to 2 µA, fold sinks 2.5u/10u: 0.51 % |
 | "timestep too small" in an npn during the kick, first at tt with a 20 ns step limit, then at ss, −40 °C with 10 ns after M21 and M22 were shortened | npn13G2 self-heating near zero current and at cold | the start-up bench limits the step to 5 ns, which costs about 35 s of CPU a corner |
 
 ## Cells
