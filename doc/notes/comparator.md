@@ -115,6 +115,32 @@ Copies of the deck were also run by hand, with the same cells and corner setting
 
 The same copies with a constant input and five strobes show the memory of the previous decision. With the buffers, 5 µV in the same direction gave five equal decisions at ss_cold and ff_hot.
 
+## Offset
+
+### What offset costs one count
+
+In the loop the comparator decides on k1·y1 + k2·y2, so an input offset Vos acts exactly like a shift of y2 by Vos/k2. Each cycle moves y1 by Δ·(μ − bs), where Δ is the y1 step between a ΔVBE and a VBE cycle (b_dvbe·ΔVBE + b_vbe·VBE), and integrator2 adds c·y1 to y2 each cycle. So μ − bs is the second difference of y2 divided by c·Δ, and summing it with the triangular sinc² weights leaves only three states of y2: the sinc² result D differs from OSR²·μ by (y2 at the window start − 2·y2 at its middle + y2 at its end)/(c·Δ). A steady shift of y2 cancels in that sum. The offset is the exception, because y2 starts the window from reset and only settles around Vos/k2 afterwards, so D moves by Vos/(k2·c·Δ) counts.
+
+Δ hardly changes with temperature, since it is bV times VBE + α·ΔVBE, and integ gives 220.5 mV at ss_cold, 221.8 mV at tt and 222.8 mV at ff_hot. With k2 = 0.312 and c = 0.999 one count of fast mode (0.74 °C) is 0.312 × 0.999 × 220.5 mV = 68.7 mV of offset. Below that an offset moves a reading by one count at most, and above it by two for some inputs. The sum also jumps by up to 10.6 mV when the `p2` switches open (integ, ff_hot), which acts on the decision like offset, so we hold the comparator's own offset to 58 mV at 3σ about the mean (row comparator_offset).
+
+A behavioural run of the ideal loop in Python (2,501 values of μ from 0.30 to 0.55, forced first decision, not committed) agrees. The mean error moves by 0.0145 counts per mV of offset (1/68.7 mV), and the worst error over all μ grows by one count at 65 to 70 mV.
+
+### Testbench
+
+comparator_offset.sp runs one comparator with the fixture of comparator.sp (cascoded PTAT sink, 1 kΩ sources, the sg13_hv switches of integrator2 onto 60 fF held nodes) and the same edges in the same 4 µs cycle. The input steps in a bisection from ±32 mV. One microsecond after each strobe, while the sum tracks, the control block stops the transient, reads `comp`, halves the interval and sets the next input. After eleven decisions the interval is 31 µV wide, and its middle is printed as offset_mv, the value of `sump − sumn` at which the decision turns high. Each sample takes about 4 s of CPU.
+
+### Results
+
+From `signoff sim signoff/ondie_thermo.toml comparator_offset --corner CORNER`, schematic, 30 mismatch samples (seeds 1 to 30) at each corner. The row runs at tt only. The nominal run gives −0.008 mV.
+
+| Corner | Least | Greatest | Mean | σ | Mean − 3σ | Mean + 3σ |
+|---|---|---|---|---|---|---|
+| tt | −8.73 mV | 5.48 mV | −0.59 mV | 3.76 mV | −11.88 mV | 10.69 mV |
+| ss_cold | −6.92 mV | 5.52 mV | −0.45 mV | 3.42 mV | −10.69 mV | 9.80 mV |
+| ff_hot | −11.52 mV | 5.83 mV | −0.80 mV | 4.32 mV | −13.76 mV | 12.17 mV |
+
+The model takes the comparator offset of its corner from this bench. About 3.8 mV of σ is mostly the preamp pair (10/0.5 µm, about 2 mV of threshold σ) and the load resistors, since the StrongARM's own pair is divided by the preamp gain.
+
 ## Failures met
 
 | Failure | Cause | Fix |
@@ -122,10 +148,10 @@ The same copies with a constant input and five strobes show the memory of the pr
 | Preamp gain of 4.1 at tt with a 4/1 µm input pair and 660 µm loads | the pair was in moderate inversion, gm/I of 12 /V | 10/0.5 µm pair (19 /V) and 950 µm loads, gain 9.1 |
 | First bench run stopped on its measures and left files named `half` in the run folder | `<` and `>` in control-block expressions are redirections in ngspice | `lt` and `gt` |
 | With the decisions in every order, ff_hot gave wrong = 9 and tdec_ns = 199 (each a 1 mV input that asked for the level `comp` already had) | the SR latch's gates sat on `lp` and `ln`, and the load they gave depended on the stored state. The latch then favoured the opposite of its last decision by 0.7 to 0.8 mV at the input at tt and by more than 0.95 mV at ff_hot. The old bench alternated the sign at every strobe and could not see it | two minimum-size inverters on each latch output, so the SR latch no longer loads `lp` and `ln`. The memory is below 5 µV at ss_cold and ff_hot |
+| Two of 30 samples of comparator_offset stopped with "timestep too small" at the node between the bench's ideal bias current and its cascode, at a strobe edge | the node had no capacitance at all | 10 fF of cparasitic on it, as the real sink's drain would have |
 | A bench measure found nothing and the run was void | the stimulus node `diff` had the name of a control-block variable, which overwrote it | the node is `delta` |
 
 ## Open points
 
-- No mismatch run was made, so the offset spread is not known yet. The ramp covers ±6 mV. The StrongARM input pair runs with a large gate drive, so its own mismatch reaches the input divided only by the preamp gain of about 9.5.
 - The input capacitance is about 28 fF per side for a differential signal, against 20 fF assumed in integrator2.
 - The held node of 60 fF is an estimate of a floating summing node. A bench with the real summing network of integrator2 would replace it.
