@@ -66,6 +66,32 @@ Every phase is taken from the end of the phase before to its own end, 1 ns befor
 
 The smallest share of QL comes at the start of φ2 in a VBE cycle, when the negative VBE group of integrator1 charges to vl from VSSA. QR dips less, because no VBE group draws charge from vr, which only follows sa. The CPU times were taken with a second run on the same machine.
 
+## Ratio over one DEM rotation
+
+In a ΔVBE cycle the one-unit side and the five-unit side swap between φ1 and φ2, so each of QL and QR gives VT·ln of (sum of the other five)/(unit k), and their own mismatch drops out. Over the six steps of the DEM pointer the first-order errors of the units cancel, and what is left is of second order in the unit mismatch.
+
+The mismatch model draws each MOS instance once, with a threshold and mobility σ scaled by 1/√(m·W·L). The six unit sources M18 to M23 are separate instances of m = 4, so each unit draws its own value with the σ of four fingers in parallel, which is what four separate fingers would give for their sum. Only the width and length draws (3 nm each) are not scaled by m, so they are twice what four fingers would average to. They are 0.15 % of the width against about 0.8 % of current from the threshold, so the figure is a little pessimistic and the schematic stays as it is. QL and QR are single npn13G2 instances and draw their own 10 % of emitter area each.
+
+### Limit
+
+A ratio error δ in the rotation average is a fixed fraction ε = δ/ΔVBE of ΔVBE at every temperature, because it comes from current ratios. It acts like an error of α, and moves μ by ε·μ·(1 − μ). The trim at 27 °C moves VBE by a PTAT amount and removes the error there, which leaves A·ε·μ·(μ0 − μ), with μ0 = 0.40 at 27 °C. That is largest at 125 °C, where μ is 0.53: 758 K × 0.53 × 0.13 × ε = 52 ε °C. The budget row "Spread that a one-point trim does not remove" is ±0.3 °C, and we give the core ratio a third of it, since the capacitor ratio of α and the process spread of VBE share the rest. That gives ε ≤ 1.9e-3, or 82 µV of the 42.72 mV of ΔVBE at 27 °C, and the row core_ratio holds the mean ± 3σ within ±80 µV.
+
+### Testbench
+
+core_ratio.sp runs the core at trim code 29 from a cascoded 1 µA PTAT sink, with the 23 sampling capacitors of integrator1 on vl and vr. Two DC sweeps of a pointer source steer unit k alone to QL, then alone to QR, as switch_drivers decodes it, and the bench averages the ΔVBE of QL and QR over the six units. The reference is the same QL and QR, each driven alone by a bench current at the mean unit current and at five times it, with every unit steered to the other side. The mean unit current is taken with vl held at 0.3 V and all six units on QL. So error_uv is the rotation average against the same core with ideal matching, not against the mean over samples. spread_uv is the range of ΔVBE over the six pointer positions, before the rotation averages it. A sample takes about 1.5 s of CPU.
+
+### Results
+
+From `signoff sim signoff/ondie_thermo.toml core_ratio --corner CORNER`, schematic, 30 mismatch samples (seeds 1 to 30) at each corner. The row runs at tt only.
+
+| Corner | error_uv, least to greatest | σ | Mean ± 3σ | spread_uv | dvbe_mv |
+|---|---|---|---|---|---|
+| tt | −1.8 to −0.5 | 0.32 | −1.95 to −0.03 | 126 to 440 | 42.70 to 42.74 |
+| ss_cold | −1.2 to +0.1 | 0.29 | −1.50 to +0.26 | 110 to 382 | 32.82 to 32.86 |
+| ff_hot | −3.6 to −2.3 | 0.29 | −3.80 to −2.04 | 127 to 522 | 57.55 to 57.59 |
+
+The nominal run at tt gives −1.2 µV, which is the drain voltage of the uncascoded units (the one unit sits about ΔVBE lower than the five) and not matching. The rotation leaves well under 1 % of the limit. Before it, one pointer position can differ from another by up to 0.5 mV, about 1.2 % of ΔVBE. In fast mode the 63 samples hold 30 to 43 ΔVBE cycles, five to seven rotations, and what an unfinished rotation leaves is not covered here.
+
 ## Failures met
 
 | Failure | Cause | Fix |
@@ -76,4 +102,4 @@ The smallest share of QL comes at the start of φ2 in a VBE cycle, when the nega
 
 ## Not tried
 
-The supply sensitivity of the uncascoded unit sources has not been simulated, and the core has not been run with mismatch. The steering and its charge injection have only been run in the frontend bench at code 29, not at the ends of the trim range.
+The supply sensitivity of the uncascoded unit sources has not been simulated. The steering and its charge injection have only been run in the frontend bench at code 29, not at the ends of the trim range.
