@@ -116,6 +116,22 @@ The summing nodes still move by up to 28 mV outside their settled levels (fronte
 
 The CPU times were taken with a second run on the same machine.
 
+## Residual offset
+
+OTA1 stores its offset on the input capacitors in φ1, and what reaches y1 in φ2 is the part that changes between the phases: the charge that the `p1` switches leave as they open, which differs from side to side with mismatch, and the offset's own change with the output level through the finite gain. We call it the residual offset.
+
+integ_offset.sp runs integrator1 with integrator2 and 20 fF of comparator input attached, in the phase timing of integ.sp. After one reset cycle it runs ΔVBE cycles with vl and vr held still (0.68 V through 26 kΩ, with the 4 pF hold capacitors of bjt_core), so no input charge moves. step_mv is the change of y1p − y1n per cycle, taken at the end of φ2 from cycle 2 to cycle 4. offset_mv is that step referred to OTA1's differential input through Cint1 over the 23 sampling units on a summing node, so offset_mv = −0.873·step_mv. The first cycle is left out, because it also holds the charge of the reset release, about 2 mV of y1 (σ) in the samples.
+
+| Corner | offset_mv, least to greatest | σ | Mean ± 3σ | step_mv σ |
+|---|---|---|---|---|
+| tt | −0.039 to +0.037 | 0.022 | −0.065 to +0.067 | 0.025 |
+| ss_cold | −0.024 to +0.029 | 0.014 | −0.042 to +0.043 | 0.016 |
+| ff_hot | −0.049 to +0.045 | 0.028 | −0.081 to +0.085 | 0.032 |
+
+These are 30 mismatch samples (seeds 1 to 30) at each corner, schematic, from `signoff sim signoff/ondie_thermo.toml integ_offset --corner CORNER`. The nominal run at tt gives 0.00001 mV. A sample takes about 6 s of CPU. The model takes offset_mv (or step_mv per cycle) of its corner.
+
+The row integ_offset is printed and gates nothing (stretch = true), because the budget gives no limit on this offset alone. It lumps OTA1's finite gain, charge injection and leakage at 125 °C into ±0.3 °C. For scale, a step e in every cycle moves μ by e/Δ, where Δ is about 0.22 V (see doc/notes/comparator.md), so the 3σ step at tt (76 µV) is 3.5e-4 of μ, or 0.26 °C before the trim. The trim at 27 °C removes a constant error of μ only at μ0 and leaves (1 − μ²/μ0²) of it elsewhere, 0.76 at 125 °C. That is about 0.2 °C, two thirds of the budget row, and it is part of what the model must carry (model_charge_errors in signoff/pending).
+
 ## Failures met
 
 | Failure | Cause | Fix |
@@ -132,7 +148,7 @@ The CPU times were taken with a second run on the same machine.
 ## Open points
 
 - The output common mode is within 2 mV of vcm in reset. It sits about 35 mV higher in φ2 than in φ1 and walks up to 82 mV above vcm at the end of φ2 over the first eight cycles (integ.sp, tt). Most of the shift is charge injection onto ctl when the CMFB switches open, which the sense capacitors turn into a common-mode step. It does not touch the differential result, but less injection on ctl (smaller ctl-side switches, or larger sense capacitors) would bring it down.
-- No mismatch run was made. The offset cancellation was checked by one hand run of integ.sp at tt with M14 widened to 48 µm in a copy of the netlist, which gave 10 mV of input offset and left dy_dvbe_mv and dy_vbe_mv unchanged to within 0.02 mV.
+- The residual offset over mismatch is above. Before it, the offset cancellation was checked by one hand run of integ.sp at tt with M14 widened to 48 µm in a copy of the netlist, which gave 10 mV of input offset and left dy_dvbe_mv and dy_vbe_mv unchanged to within 0.02 mV.
 - No noise estimate was made.
 - The loop benches, integ.sp and frontend.sp were run at tt, ss_cold and ff_hot. Supply and temperature sweeps were not run.
 - OTA1's output slews at only 3 µA upwards (the output branch current) and 5 µA downwards. The series resistors of the VBE groups keep the steps it has to follow slow, but any new charge step on the summing nodes should be checked against that.
