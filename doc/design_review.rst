@@ -56,7 +56,7 @@ The plan was reviewed before any design work by readers who had only the require
      - minor
      - Model and transistors can resolve one decision differently, which costs one count (0.74 °C) in fast mode.
      - The model takes the comparator offset, the reset state and the forced first bit from the design. The agreement row's budget is one count plus the model's error.
-     - Pending (model)
+     - ``comparator_offset`` (30 samples, row comparator_offset): mean ± 3σ of −11.9 to +10.7 mV at tt against the 58 mV that may cost one count, schematic; the model itself is pending
    * - R10
      - minor
      - After reset the comparator sees exactly 0 V in a noiseless simulation and can stay balanced.
