@@ -7,7 +7,7 @@ CELLS := bias_core bias_amp bjt_core integrator1 integrator2 comparator switch_d
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lint logic-bench coefficients conversion test clean
+.PHONY: all netlists cosim layout lint logic-bench logic-flow coefficients conversion test clean
 
 all: netlists cosim layout
 
@@ -52,6 +52,10 @@ logic-bench: $(BUILD)/tb/thermo_controller_tb.vvp
 $(BUILD)/tb/thermo_controller_tb.vvp: tb/thermo_controller_tb.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# controller through the stock OpenROAD flow; prints slack, violations and leakage
+logic-flow:
+	flow/run.sh
 
 lint:
 	verilator --lint-only -Wall $(RTL) rtl/thermo_cosim.v --top-module thermo_cosim
