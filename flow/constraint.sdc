@@ -5,7 +5,12 @@ current_design thermo_controller
 set clk_period 4000.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# en clocks only the start toggle, which two flip-flops bring into the clk domain
+# Cycle jitter of the bench clock, for setup only, since jitter does not move
+# the same edge that a hold check uses
+set_clock_uncertainty -setup 1.0 [get_clocks clk]
+
+# en clocks only the start toggle, which two flip-flops bring into the clk
+# domain. It rises at most once a conversion, so one sample period is ample.
 create_clock -name en -period $clk_period [get_ports en]
 set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks en]
 
