@@ -46,7 +46,7 @@ The plan was reviewed before any design work by readers who had only the require
      - serious
      - The controller stays on VDDD in power-down, and 65 flip-flops with 250 gates leak about 260 nA at 125 °C.
      - Taken in part. The row counts the transistor-level blocks, the controller stays under 70 flip-flops (56 in a generic Yosys synthesis), and its standby leakage goes beside the row in the datasheet.
-     - Pending (logic flow power report, datasheet)
+     - ``logic_flow`` prints the leakage from the flow's power report: 217 nW at the fast Liberty (−40 °C) and 360 nW at the slow one (125 °C), routed layout (doc/notes/flow.md); the datasheet is pending
    * - R8
      - minor
      - The °C figures used a generic BJT scale.

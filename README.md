@@ -59,11 +59,13 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`, then
 
     make test
 
+`make logic-flow` runs the controller through the stock OpenROAD flow at the slow and fast corners and prints its slack, routing violations and leakage (doc/notes/flow.md).
+
 `make coefficients` refits T = A·μ + B to the bias and core at typical and rewrites `thermo/coefficients.toml`.
 
 ## Tools
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim model, xschem, Verilator, Icarus Verilog, Yosys, Python 3.11 with pytest, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim model, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with pytest, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 ## Repository
 
@@ -73,7 +75,8 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_co
 | spice/ | hand SPICE above the leaves (sensor_frontend, ondie_thermo) |
 | bench/ | ngspice decks and the conversion bench |
 | rtl/, tb/ | controller, its d_cosim wrapper, and its self-checking testbench |
-| thermo/ | reading, error and trim tools, and the fit of A and B |
+| flow/ | OpenROAD flow configuration, SDC and run script of the controller |
+| thermo/ | reading, error and trim tools, the fit of A and B, and the reader of the flow's reports |
 | tests/ | pytest |
 | signoff/ | configuration, locked limits, open items |
 | doc/ | block interfaces, design review, design notes and failure notes |

@@ -17,6 +17,7 @@ CPU time of one run on one core (ngspice with one thread), from the schematic. T
 | drivers | each of 12 supply and corner points | 53 to 75 s | 2 min | `signoff sim ... drivers` |
 | powerdown | ff_hot | 60 s | 2 min | `signoff sim ... powerdown --corner ff_hot` |
 | logic_bench | none | 1.5 s | 5 min | `signoff sim ... logic_bench` |
+| logic_flow | none | about 3.1 min (OpenROAD on two threads) | 5 min | `signoff sim ... logic_flow` |
 | fit of A and B | tt, 12 temperatures | 11 s each, 36 s on 4 cores | | `make coefficients` |
 | conversion | tt, ss_cold, ff_hot | see below | 20 min | `signoff sim ... conversion` |
 
