@@ -7,7 +7,7 @@ CELLS := bias_core bias_amp bjt_core integrator1 integrator2 comparator switch_d
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lint logic-bench coefficients conversion test clean
+.PHONY: all netlists cosim layout lint logic-bench coefficients conversion crossings test clean
 
 all: netlists cosim layout
 
@@ -63,6 +63,12 @@ coefficients: netlists
 # one fast conversion at typical, printing the reading
 conversion: netlists cosim layout
 	signoff sim signoff/ondie_thermo.toml conversion --corner tt
+
+# block benches at the process, supply and passive crossings outside the locked
+# corners, two runs at a time; writes doc/crossings.md
+crossings: netlists cosim layout
+	signoff extract signoff/bias_core.toml
+	python3 bench/crossings.py --jobs 2
 
 # pytest, then every signoff configuration; only SIGNOFF PASS is signed off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
