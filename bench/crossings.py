@@ -134,6 +134,15 @@ def expected(deck, rows):
     return sorted(names | {row["figure"].split(".", 1)[1] for row in rows})
 
 
+def stopped(log):
+    """Where ngspice gave up, if it says so."""
+    match = re.search(r"doAnalyses:\s*(.*?);.*?trouble with ([^:\s]+)", log)
+    if match:
+        return f"ngspice: {' '.join(match[1].split())} at {match[2]}"
+    match = re.search(r"^\s*(Error:.*)$", log, re.MULTILINE)
+    return f"ngspice: {match[1].strip()}" if match else None
+
+
 def values(log):
     found = {}
     for line in log.splitlines():
@@ -170,8 +179,8 @@ def run(setup, bench, where, point):
     try:
         log = spice.run(text, folder, "run", minutes=setup.benches[bench].get("minutes", 4))
     except (RuntimeError, subprocess.TimeoutExpired) as problem:
-        failure = str(problem).splitlines()[0]
         log = (folder / "run.log").read_text() if (folder / "run.log").exists() else ""
+        failure = stopped(log) or str(problem).replace(f"{ROOT}/", "").splitlines()[0]
     found = values(log)
     missing = [name for name in expected(body, setup.rows(bench)) if name not in found]
     if failure is None and missing:
@@ -219,7 +228,8 @@ def summarise(setup, bench, where, results):
             continue
         outside = judge(row, numbers)
         shown = outside if outside is not None else (min(numbers) if "min" in row else max(numbers))
-        figures.append(f"{name} = {shown:.4g}")
+        if f"{name} = {shown:.4g}" not in figures:
+            figures.append(f"{name} = {shown:.4g}")
         stretch = " (stretch)" if row.get("stretch") else ""
         limits.append(f"{row['name']} {limit(row)}{stretch}")
         if outside is not None and not row.get("stretch"):
