@@ -259,7 +259,7 @@ def write(rows, command):
         "corners (tt, ss_cold, ff_hot) leave out, on the netlists that signoff simulates, with one ngspice thread and "
         "seed 1. Figures are judged against the rows of signoff/ondie_thermo.toml and its locked limits. A bench with "
         "no row passes when it simulates and prints every figure it echoes. Where a row sweeps the supplies (`at`), "
-        "every point runs and the worst figure is shown. The crossings, their causes and fixes are discussed in "
+        "every point runs and the worst figure is shown. The choice of crossings and the causes of the failures are in "
         "doc/notes/crossings.md.",
         "",
         f"{len(rows) - failed} of {len(rows)} pass, {failed} fail.",

@@ -61,6 +61,8 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`, then
 
 `make coefficients` refits T = A·μ + B to the bias and core at typical and rewrites `thermo/coefficients.toml`.
 
+`make crossings` runs the block benches at the process, supply and passive crossings that the locked corners leave out (two runs at a time, about 45 minutes) and rewrites `doc/crossings.md`. Four of its rows fail for now, see `doc/notes/crossings.md`.
+
 ## Tools
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim model, xschem, Verilator, Icarus Verilog, Yosys, Python 3.11 with pytest, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.

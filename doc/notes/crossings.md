@@ -33,7 +33,7 @@ In the run of `make crossings` at commit e05bc38 (schematics, with bias_core ext
 | ota1_loop pm_deg (≥ 55°) | 91.9° | ff_hot_3v0 | 92.5° |
 | powerdown idd_na (≤ 200 nA) | 29.3 nA | ff_hot_wcs | 0.07 nA |
 
-The tt column is from `signoff sim signoff/ondie_thermo.toml BENCH --corner tt` on the same netlists. The skewed corners at −40 °C give the smallest non-overlap gap of all, 2.50 ns at fs_cold and 2.52 ns at sf_cold, against 2.75 ns at ss_cold in doc/notes/switch_drivers.md. At 27 °C the skew moves it by less than 0.02 ns. Every level shifter toggled at every crossing and supply point. The power-down current is largest at ff_hot_wcs (29 nA), far inside 200 nA and inside the 50 nA stretch row.
+The tt column is from `signoff sim signoff/ondie_thermo.toml BENCH --corner tt` on the same netlists. The skewed corners at −40 °C give the smallest non-overlap gap of all, 2.50 ns at fs_cold and 2.52 ns at sf_cold, against 2.75 ns at ss_cold in doc/notes/switch_drivers.md. At 27 °C the skew moves it by less than 0.05 ns. Every level shifter toggled at every crossing and supply point. The power-down current is largest at ff_hot_wcs (29 nA), far inside 200 nA and inside the 50 nA stretch row.
 
 ## Failures
 
