@@ -63,7 +63,8 @@ def load(path):
 
 
 def describe(where):
-    passives = where["res"] if where["res"] == where["cap"] == where["hbt"] else f"{where['res']}/{where['cap']}/{where['hbt']}"
+    passives = [where["res"], where["cap"], where["hbt"]]
+    passives = passives[0] if len(set(passives)) == 1 else "/".join(passives)
     return f"{where['process']}, {passives}, {where['temp']} °C, {where['vdd']}/{where['vddd']} V"
 
 
@@ -241,7 +242,8 @@ def summarise(setup, bench, where, results):
     if failures:
         verdict = "fail"
         figures.append("; ".join(failures))
-    drawn = [name for name, _, kind in setup.cells if kind == "extracted" and re.search(rf"\b{name}\s*$", deck, re.MULTILINE)]
+    drawn = [name for name, _, kind in setup.cells
+             if kind == "extracted" and re.search(rf"\b{name}\s*$", deck, re.MULTILINE)]
     netlist = ", ".join(["schematic", *(f"{name} extracted" for name in drawn)])
     return {"bench": bench, "crossing": f"{where['name']} ({describe(where)})", "figure": "<br>".join(figures),
             "limit": "<br>".join(limits), "verdict": verdict, "netlist": netlist,
