@@ -45,7 +45,7 @@ def deck(includes, code, temp, vdd, header=""):
     alone = [1 if window[2] == "a" else 0 for window in WINDOWS]
     lines = ["* bias and core at one temperature", header.rstrip()]
     lines += [f".include {path}" for path in [*includes, BIAS]]
-    lines += [f".temp {temp}", "vdda VDDA 0 {vdd}", "vssa VSSA 0 0",
+    lines += [f".temp {temp}", f"vdda VDDA 0 {vdd}", "vssa VSSA 0 0",
               f"vpwr pwr 0 {vdd}", "vpwrb pwr_b 0 0",
               f"vchp chp 0 {_steps(chops, vdd)}", f"vchpb chp_b 0 {_steps([1 - c for c in chops], vdd)}",
               f"xbias {BIAS_PINS} ptat_bias",
@@ -71,11 +71,19 @@ def deck(includes, code, temp, vdd, header=""):
     return "\n".join(lines)
 
 
-def point(log, temp):
-    """Average the two chop phases; dVBE is the mean of QL's and QR's."""
+def phases(log, temp):
+    """One point for each chop phase. VBE is QL with unit 0 alone, and dVBE the mean of QL's and QR's."""
     names = [f"{side}_{window[0]}" for window in WINDOWS for side in ("vl", "vr")]
     found = dict(zip(names, measures.require(log, names)))
-    vbe = (found["vl_a0"] + found["vl_a1"]) / 2
-    left = (found["vl_b0"] + found["vl_b1"] - found["vl_a0"] - found["vl_a1"]) / 2
-    right = (found["vr_a0"] + found["vr_a1"] - found["vr_b0"] - found["vr_b1"]) / 2
-    return Point(temp, vbe, (left + right) / 2)
+    points = []
+    for chop in "01":
+        left = found[f"vl_b{chop}"] - found[f"vl_a{chop}"]
+        right = found[f"vr_a{chop}"] - found[f"vr_b{chop}"]
+        points.append(Point(temp, found[f"vl_a{chop}"], (left + right) / 2))
+    return tuple(points)
+
+
+def point(log, temp):
+    """Average of the two chop phases."""
+    first, second = phases(log, temp)
+    return Point(temp, (first.vbe + second.vbe) / 2, (first.dvbe + second.dvbe) / 2)

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Accurate-mode error of the real-number model after a trim at 27 C, at one corner."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from thermo import error, model, reading  # noqa: E402
+
+# Three temperatures carry the curvature of VBE: a quadratic through -40, 27 and
+# 125 C misses the 12-point fit of thermo/coefficients.toml by at most 0.06 mV of
+# VBE, 0.012 C. 27 C is among them because the trim is taken there.
+CORE_TEMPS = (-40.0, 27.0, 125.0)
+SUPPLIES = (3.0, 3.3, 3.6)
+CHARGE_SUPPLY = 3.3
+TRIM_TEMP, TRIM_SUPPLY = 27.0, 3.3
+READ_TEMPS = tuple(float(temp) for temp in range(-40, 126, 15))
+CODE = 29
+
+
+def corner():
+    names = ("CORNER", "DIR", "HEADER", "NETLIST")
+    missing = [name for name in names if f"SIGNOFF_{name}" not in os.environ]
+    if missing:
+        raise SystemExit(f"model: run under signoff, which sets SIGNOFF_{', SIGNOFF_'.join(missing)}")
+    return {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+
+
+def main():
+    where = corner()
+    folder = Path(where["dir"])
+    header = f".include {where['header']}"
+    includes = [where["netlist"]]
+    coefficients = reading.load()
+
+    # transistor runs: bias and core on a grid, integrator1 at each temperature
+    points = {}
+    for vdd in SUPPLIES:
+        for temp in CORE_TEMPS:
+            points[vdd, temp] = model.core_run(includes, header, temp, vdd, CODE, folder / f"core_{vdd}v_{temp:g}c")
+    terms = {}
+    for temp in CORE_TEMPS:
+        terms[temp] = model.charge_run(includes, header, temp, CHARGE_SUPPLY, CODE, points[CHARGE_SUPPLY, temp],
+                                       folder / f"charge_{temp:g}c")
+    offset = model.comparator_offset(where["header"], where["netlist"], folder / "comparator")
+    table = model.Table(CODE, points, terms)
+
+    print(f"# corner {where['corner']}, transistor runs at trim code {CODE}")
+    for temp, found in terms.items():
+        print(f"# integrator1 at {temp:g} C: gain_dvbe {found.gain_dvbe:.5f}, gain_vbe {found.gain_vbe:.5f}, "
+              f"leak {found.leak:.3e}, release {1e3 * found.release:.4f} mV, c {found.c:.5f}, "
+              f"k1 {found.k1:.4f}, k2 {found.k2:.4f}, kick {1e3 * found.kick:.2f} mV")
+    print(f"comparator_offset_mv = {1e3 * offset:.4f}")
+
+    # trim at 27 C, then accurate mode over temperature at each supply
+    program = model.build(folder / "model")
+    code, result = model.trim_code(program, table, coefficients, folder / "model", TRIM_TEMP, TRIM_SUPPLY, offset)
+    print(f"trim_result = {result}")
+    print(f"trim_code = {code}")
+    errors = []
+    for vdd in SUPPLIES:
+        for temp in READ_TEMPS:
+            params = table.params(temp, vdd, offset)
+            result = model.convert(program, params, "accurate", code, folder / "model" / f"run_{vdd}v_{temp:g}c.params")
+            value = error.error(reading.reading(result, "accurate", coefficients), temp)
+            errors.append(value)
+            print(f"# {vdd:.1f} V {temp:6.1f} C: D = {result}")
+            print(f"error_c = {value:.4f}")
+    print(f"worst_error_c = {error.worst(errors):.4f}")
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    print(f"cpu_s = {seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
