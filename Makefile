@@ -7,7 +7,7 @@ CELLS := bias_core bias_amp bjt_core integrator1 integrator2 comparator switch_d
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim layout lint logic-bench coefficients conversion test clean
+.PHONY: all netlists cosim layout lint logic-bench coefficients conversion sweep test clean
 
 all: netlists cosim layout
 
@@ -63,6 +63,11 @@ coefficients: netlists
 # one fast conversion at typical, printing the reading
 conversion: netlists cosim layout
 	signoff sim signoff/ondie_thermo.toml conversion --corner tt
+
+# accurate mode of the model at 1 C and 0.1 V steps over 30 mismatch draws at tt,
+# about 15 minutes on two cores; writes doc/sweep.md, failures included
+sweep: netlists
+	python3 bench/sweep.py
 
 # pytest, then every signoff configuration; only SIGNOFF PASS is signed off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -11,15 +11,9 @@ sys.path.insert(0, str(ROOT))
 
 from thermo import error, model, reading  # noqa: E402
 
-# Three temperatures carry the curvature of VBE: a quadratic through -40, 27 and
-# 125 C misses the 12-point fit of thermo/coefficients.toml by at most 0.06 mV of
-# VBE, 0.012 C. 27 C is among them because the trim is taken there.
-CORE_TEMPS = (-40.0, 27.0, 125.0)
-SUPPLIES = (3.0, 3.3, 3.6)
-CHARGE_SUPPLY = 3.3
-TRIM_TEMP, TRIM_SUPPLY = 27.0, 3.3
+from thermo.model import CHARGE_SUPPLY, CODE, CORE_TEMPS, SUPPLIES, TRIM_SUPPLY, TRIM_TEMP  # noqa: E402
+
 READ_TEMPS = tuple(float(temp) for temp in range(-40, 126, 15))
-CODE = 29
 
 
 def corner():

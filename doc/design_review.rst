@@ -31,7 +31,7 @@ The plan was reviewed before any design work by readers who had only the require
      - serious
      - The 1:10 mirror ratio is the same in both chop phases, so its error does not cancel (about 400 µV at 3σ against ln 10).
      - The ratio is not chopped. The residual offset is taken against the measured current ratio, because a ratio error only scales the PTAT current and the trim removes it.
-     - ``bias_offset`` (30 samples); the model's accuracy row is pending
+     - ``bias_offset`` (30 samples); ``model`` row accurate_error, −0.13 to +0.20 °C at tt, ss_cold and ff_hot without mismatch (model). The ratio error is not drawn in the model, since it only scales the PTAT current
    * - R5
      - serious
      - The DEM pointer changed at the falling edge, at the end of the φ1 sample, so a lead of 1 ns moved QL by 0.23 mV (about 0.8 °C).
@@ -56,7 +56,7 @@ The plan was reviewed before any design work by readers who had only the require
      - minor
      - Model and transistors can resolve one decision differently, which costs one count (0.74 °C) in fast mode.
      - The model takes the comparator offset, the reset state and the forced first bit from the design. The agreement row's budget is one count plus the model's error.
-     - ``comparator_offset`` (30 samples, row comparator_offset): mean ± 3σ of −11.9 to +10.7 mV at tt against the 58 mV that may cost one count, schematic; the model itself is pending
+     - ``comparator_offset`` (30 samples, row comparator_offset): mean ± 3σ of −11.9 to +10.7 mV at tt against the 58 mV that may cost one count, schematic. The model takes the offset of its corner from the same bench, and the reset state and forced first bit from the controller (doc/notes/model.md). The agreement row is pending until the conversion bench calls the model
    * - R10
      - minor
      - After reset the comparator sees exactly 0 V in a noiseless simulation and can stay balanced.
@@ -71,7 +71,7 @@ The plan was reviewed before any design work by readers who had only the require
      - serious
      - The model bench fits only the bias and core, so OTA1's finite gain, charge injection and switch leakage (budgeted at ±0.3 °C) never reach the accurate-mode figure. A net 1.2 fC a cycle at ff_hot moves μ by 0.0018 (1.4 °C) while every fast-mode row still passes.
      - The model must take integrator1's net charge per ΔVBE and VBE cycle, at two output levels, and its leakage from a transistor run at each corner and temperature end.
-     - Pending (model_charge_errors)
+     - ``model``: integrator1's charge from transistor runs at −40, 27 and 125 °C at each corner (doc/notes/model.md), row accurate_error −0.13 to +0.20 °C at tt, ss_cold and ff_hot (model)
    * - C2
      - serious
      - The supplies are independent, so VDDA 3.6 V with VDDD 1.08 V is allowed. A cross-coupled shifter whose NMOS sees 1.08 V must overpower a PMOS driven by 3.6 V, and one with a thin margin fails at the slow corner and −40 °C.

@@ -10,7 +10,15 @@ from . import charge, core, measures, reading, spice, trim
 
 SOURCES = [spice.ROOT / name for name in ("model/thermo_frontend.sv", "model/thermo_model_tb.sv", "rtl/thermo_controller.sv")]
 COMPARATOR_OFFSET = spice.ROOT / "bench/comparator_offset.sp"
-CORE_CELLS = ("bias_core", "bias_amp", "bjt_core")
+
+# Three temperatures carry the curvature of VBE: a quadratic through -40, 27 and
+# 125 C misses the 12-point fit of thermo/coefficients.toml by at most 0.06 mV of
+# VBE, 0.012 C. 27 C is among them because the trim is taken there.
+CORE_TEMPS = (-40.0, 27.0, 125.0)
+SUPPLIES = (3.0, 3.3, 3.6)
+CHARGE_SUPPLY = 3.3
+TRIM_TEMP, TRIM_SUPPLY = 27.0, 3.3
+CODE = trim.NOMINAL_CODE
 
 
 @dataclasses.dataclass(frozen=True)

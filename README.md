@@ -17,7 +17,7 @@ The chopped PTAT bias is what sets this design apart. Its npn13G2 pair is biased
 
 ## Results
 
-The table is `spec/table.md` of one `.ci/run` on a clean clone of commit f073d82, with an empty HOME, which ended SIGNOFF OPEN in 17 minutes. Every figure is from the schematics with estimated wire loads, since no block is drawn yet. Nothing in it comes from the real-number model, which is not built yet. The last six rows are the project's own.
+The table is `spec/table.md` of one `.ci/run` on a clean clone of commit f073d82, with an empty HOME, which ended SIGNOFF OPEN in 17 minutes. Every figure is from the schematics with estimated wire loads, since no block is drawn yet. Nothing in it comes from the real-number model, which was not built at that commit (doc/notes/model.md has its figures). The last six rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,6 +59,8 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`, then
 
     make test
 
+`make sweep` runs the real-number model over temperature, supply and 30 mismatch draws and writes doc/sweep.md.
+
 `make coefficients` refits T = A·μ + B to the bias and core at typical and rewrites `thermo/coefficients.toml`.
 
 ## Tools
@@ -73,6 +75,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_co
 | spice/ | hand SPICE above the leaves (sensor_frontend, ondie_thermo) |
 | bench/ | ngspice decks and the conversion bench |
 | rtl/, tb/ | controller, its d_cosim wrapper, and its self-checking testbench |
+| model/ | real-number SystemVerilog model of the front end, run with the controller in Icarus |
 | thermo/ | reading, error and trim tools, and the fit of A and B |
 | tests/ | pytest |
 | signoff/ | configuration, locked limits, open items |

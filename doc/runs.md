@@ -19,6 +19,8 @@ CPU time of one run on one core (ngspice with one thread), from the schematic. T
 | logic_bench | none | 1.5 s | 5 min | `signoff sim ... logic_bench` |
 | fit of A and B | tt, 12 temperatures | 11 s each, 36 s on 4 cores | | `make coefficients` |
 | conversion | tt, ss_cold, ff_hot | see below | 20 min | `signoff sim ... conversion` |
+| model | tt, ss_cold, ff_hot | 198 s, 236 s, 218 s | 5 min | `signoff sim ... model` |
+| model's fast reading for the conversion | ss_cold, −40 °C, 3.0 V | 102 s | part of the conversion's 20 min | hand call of `thermo.model.fast_reading` |
 
 ## Whole sensor
 
@@ -42,3 +44,8 @@ The conversion bench prints its own points a cycle and CPU a point at each corne
 | ff_hot | 126 µs | 20,404 | about 660 | 891 s | 44 ms | about 41 min |
 
 The target of 20 minutes a corner is missed (conversion_cpu on `signoff/pending`).
+
+## Model bench
+
+The model bench's CPU time is its own count of ngspice, Icarus and itself, printed as cpu_s. Of the 236 s at ss_cold, the nine core runs took 8 to 10 s each, and the charge runs 92 s at −40 °C and 27 to 29 s at 27 and 125 °C (times of the run folders, at one full core). The comparator offset run, the compilation and the 37 accurate conversions of the model (about 30 ms each) take a few seconds together.
+
