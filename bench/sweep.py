@@ -106,7 +106,7 @@ def report(table, offset, outcomes, seconds):
              f"| Comparator offset | {1e3 * SIGMA['comparator_v']:.2f} mV | comparator_offset |",
              f"| Integrator1 residual step per cycle | {1e3 * SIGMA['residual_v']:.3f} mV | integ_offset (step_mv) |",
              f"| Integrator1 step at the reset release | {1e3 * SIGMA['release_v']:.0f} mV | integ_offset note |", "",
-             "The capacitor ratio of α and the offset of the bias are not drawn, because no project run gives their spread yet.", ""]
+             "The capacitor ratio of α and the residual offset of the bias are not drawn, because no project run gives their spread yet.", ""]
     nominal = table.params(TRIM_TEMP, TRIM_SUPPLY, offset)
     lines += [f"Nominal parameters at 27 °C and 3.3 V: VBE {1e3 * nominal.vbe_chop0_v:.2f} mV, dVBE {1e3 * nominal.dvbe_chop0_v:.3f} mV, "
               f"gain_dvbe {nominal.gain_dvbe:.4f}, gain_vbe {nominal.gain_vbe:.5f}, leak {nominal.leak:.2e}, comparator offset "

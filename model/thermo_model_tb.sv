@@ -1,5 +1,4 @@
 // One conversion of the controller with the real-number front end.
-// +mode=fast or +mode=accurate, +trim=CODE, +params=FILE; prints the result at data-ready.
 
 `timescale 1ns / 1ps
 

@@ -75,8 +75,7 @@ def controls(cycles):
             for k in range(6):
                 units[k].append((start + PERIOD_NS // 2 + 7, int(k != pointer)))
                 units[k].append((start + PERIOD_NS + 3, int(k == pointer)))
-    # the end of the last swap lands after the next cycle's update, so sort by time
-    return rst, vbe, [sorted(levels) for levels in units]
+    return rst, vbe, units
 
 
 def deck(includes, code, temp, vdd, header="", pattern=PATTERN):
@@ -87,7 +86,7 @@ def deck(includes, code, temp, vdd, header="", pattern=PATTERN):
     stop_ns = len(cycles) * PERIOD_NS + 10
     lines = ["* integrator1 charge per cycle", header.rstrip()]
     lines += [f".include {path}" for path in [*includes, FRONTEND]]
-    lines += [f".temp {temp}", f"vdda VDDA 0 {vdd}", "vddd VDDD 0 1.2", f"vhi hi 0 {vdd}",
+    lines += [f".temp {temp}", f"vdda VDDA 0 {vdd}", "vddd VDDD 0 {vddd}", f"vhi hi 0 {vdd}",
               "rpwr hi pwr 1k", "rpwrb 0 pwr_b 1k", "rstrb 0 strb 1k", "rchp 0 chp 1k", "rchpb hi chp_b 1k"]
     for k in range(6):
         bit = (code >> k) & 1

@@ -85,7 +85,9 @@ All figures are from the model, `signoff sim signoff/ondie_thermo.toml model --c
 | ss_cold | 18 | D = 26247 | −0.131 to +0.105 °C | 236 s |
 | ff_hot | 36 | D = 26429 | −0.058 to +0.201 °C | 218 s |
 
-Every corner meets the row and its stretch target. These are nominal runs without mismatch, so they hold the curvature left after the linear fit, the process spread that the trim cannot remove, the supply and the charge errors of integrator1, but not the spread of matching. The sweep (doc/sweep.md) adds that.
+Every corner meets the row and its stretch target. These are nominal runs without mismatch, so they hold the curvature left after the linear fit, the process spread that the trim cannot remove, the supply and the charge errors of integrator1, but not the spread of matching.
+
+`make sweep` adds matching at tt. It draws the unit currents, the chop-phase split of the bias, QL's emitter area, the comparator offset and integrator1's residual and release steps 30 times, trims each draw at 27 °C and 3.3 V, and reads accurate mode at every 1 °C and every 0.1 V. Over the 34,860 conversions of its run the worst error was −0.341 °C and none failed (doc/sweep.md, model, with the transistor runs on the schematics). The run took 11.4 minutes on two cores.
 
 ## Fast reading for the conversion bench
 
