@@ -19,7 +19,7 @@ CPU time of one run on one core (ngspice with one thread), from the schematic. T
 | logic_bench | none | 1.5 s | 5 min | `signoff sim ... logic_bench` |
 | fit of A and B | tt, 12 temperatures | 11 s each, 36 s on 4 cores | | `make coefficients` |
 | conversion | tt, ss_cold, ff_hot | see below | 20 min | `signoff sim ... conversion` |
-| model | tt, ss_cold, ff_hot | 198 s, 236 s, 218 s | 5 min | `signoff sim ... model` |
+| model | tt, ss_cold, ff_hot | 198 to 207 s, 218 to 236 s, 218 to 239 s | 5 min | `signoff sim ... model`, two runs at each corner |
 | model's fast reading for the conversion | ss_cold, −40 °C, 3.0 V | 102 s | part of the conversion's 20 min | hand call of `thermo.model.fast_reading` |
 
 ## Whole sensor

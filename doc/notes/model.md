@@ -49,7 +49,7 @@ The core run is the deck of thermo/core.py: ptat_bias and bjt_core from power-up
 
 Three temperatures are enough because the curvature of VBE over this range is close to a parabola. A quadratic through −40, 27 and 125 °C misses the 12-temperature fit in thermo/coefficients.toml by at most 0.06 mV of VBE, or 0.012 °C, while a straight line between the ends misses it by 2.9 mV (1.5 °C). A fourth temperature brings the miss to 0.003 °C, which no row needs. 27 °C is one of the three because the trim is taken there.
 
-Away from code 29 the model moves VBE by n·VT·ln of the DAC ratio. That stands in for a core run at the trimmed code, which would double the runs. It is off by the difference between the emission coefficient at 1 and 5 units and the one over the trim range, about 3 % of the shift (0.15 mV, 0.04 °C, for code 16).
+Away from code 29 the model moves VBE by n·VT·ln of the DAC ratio. That stands in for a core run at the trimmed code, which would double the runs. The n that ΔVBE gives runs from 1.015 at −40 °C to 1.044 at 125 °C, and the slope of VBE against the unit current over the trim range has not been simulated. If that slope were n = 1.0, the shift to code 18 (the ss_cold trim) would be off by about 4 %, 0.2 mV or about 0.03 °C.
 
 ### Charge runs
 
@@ -77,13 +77,13 @@ bench/model.py is the command bench `model` (`signoff sim signoff/ondie_thermo.t
 
 ### Results
 
-All figures are from the model, `signoff sim signoff/ondie_thermo.toml model --corner CORNER`, with the transistor runs on the schematics and the extracted bias_core. CPU is the bench's own count of its children and itself, taken with other runs on the machine.
+All figures are from the model, `signoff sim signoff/ondie_thermo.toml model --corner CORNER`, with the transistor runs on the schematics and the extracted bias_core. CPU is the bench's own count of its children and itself (cpu_s), over two runs at each corner with other runs on the machine. The figures are from the second runs, at the last commit of the model.
 
 | Corner | Trim code | Reading at 27 °C before the trim | error_c, least to greatest | CPU |
 |---|---|---|---|---|
-| tt | 29 | D = 26362 | −0.088 to +0.051 °C | 198 s |
-| ss_cold | 18 | D = 26247 | −0.131 to +0.105 °C | 236 s |
-| ff_hot | 36 | D = 26429 | −0.058 to +0.201 °C | 218 s |
+| tt | 29 | D = 26362 | −0.088 to +0.051 °C | 198 to 207 s |
+| ss_cold | 18 | D = 26247 | −0.131 to +0.105 °C | 218 to 236 s |
+| ff_hot | 36 | D = 26429 | −0.069 to +0.201 °C | 218 to 239 s |
 
 Every corner meets the row and its stretch target. These are nominal runs without mismatch, so they hold the curvature left after the linear fit, the process spread that the trim cannot remove, the supply and the charge errors of integrator1, but not the spread of matching.
 
