@@ -17,7 +17,7 @@ The chopped PTAT bias is what sets this design apart. Its npn13G2 pair is biased
 
 ## Results
 
-The table is `spec/table.md` of one `.ci/run` on a clean clone of commit f073d82, with an empty HOME, which ended SIGNOFF OPEN in 17 minutes. Every figure is from the schematics with estimated wire loads, since no block is drawn yet. Nothing in it comes from the real-number model, which is not built yet. The last six rows are the project's own.
+The table is `spec/table.md` of one `.ci/run` on a clean clone of commit f073d82, with an empty HOME, which ended SIGNOFF OPEN in 17 minutes. Every figure is from the schematics with estimated wire loads, since no block is drawn yet. Nothing in it comes from the real-number model, which was not built at that commit (doc/notes/model.md has its figures). The last six rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,6 +61,8 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`, then
 
 `make logic-flow` runs the controller through the stock OpenROAD flow at the slow and fast corners and prints its slack, routing violations and leakage (doc/notes/flow.md).
 
+`make sweep` runs the real-number model over temperature, supply and 30 mismatch draws and writes doc/sweep.md.
+
 `make coefficients` refits T = A·μ + B to the bias and core at typical and rewrites `thermo/coefficients.toml`.
 
 `make crossings` runs the block benches at the process, supply and passive crossings that the locked corners leave out (two runs at a time, about 45 minutes) and rewrites `doc/crossings.md`. Four of its rows fail for now, see `doc/notes/crossings.md`.
@@ -78,7 +80,8 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_co
 | bench/ | ngspice decks and the conversion bench |
 | rtl/, tb/ | controller, its d_cosim wrapper, and its self-checking testbench |
 | flow/ | OpenROAD flow configuration, SDC and run script of the controller |
-| thermo/ | reading, error and trim tools, the fit of A and B, and the reader of the flow's reports |
+| model/ | real-number SystemVerilog model of the front end, run with the controller in Icarus |
+| thermo/ | reading, error and trim tools, the fit of A and B, the model bench pieces and the reader of the flow's reports |
 | tests/ | pytest |
 | signoff/ | configuration, locked limits, open items |
 | doc/ | block interfaces, design review, design notes and failure notes |
