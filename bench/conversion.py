@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from thermo import core, error, events, measures, probes, reading, spice, trim  # noqa: E402
+from thermo import core, error, events, measures, model, probes, reading, spice, trim  # noqa: E402
 
 COSIM = ROOT / "build/cosim/thermo_cosim.so"
 TOP = ROOT / "spice/ondie_thermo.sp"
@@ -161,6 +161,14 @@ def main():
     print(f"result = {result}")
     print(f"reading_c = {temperature:.4f}")
     print(f"error_c = {error.error(temperature, float(where['temp'])):.4f}")
+
+    # The transistors here carry no mismatch, and the comparator_offset bench reads
+    # -8 uV on the nominal comparator, so the model runs with no offset.
+    model_result, model_reading = model.fast_reading(where["header"], where["netlist"], float(where["temp"]),
+                                                     float(where["vdd"]), code, Path(where["dir"]) / "model",
+                                                     comparator_offset_v=0.0, coefficients=coefficients)
+    print(f"model_result = {model_result}")
+    print(f"agree_c = {model_reading - temperature:.4f}")
     return 0
 
 

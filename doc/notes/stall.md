@@ -80,3 +80,32 @@ A behavioural trapezoid with no breakpoints was tried as the bench clock, to tak
 pwr rises at 22 µs. Within 0.3 µs the vcm follower of ptat_bias takes vcm to about 1.8 V, well above its settled 1.22 V, before the bias loop has started, and integrator1's reset switches take sa and sb with it. Through the 3.2 pF dVBE groups vl and vr rise from 0 to about 0.78 V while the core's unit sources are still off, so QL and QR discharge the 7 pF on each node through their own base-emitter junctions with a current that falls towards zero (a scratch run at ss_cold with the pulse clock and trtol 7, waveforms from 0 to 22.8 µs, where it stopped). The stops at power-up fall in this discharge: 22.8 µs in that run, and about 23.9 µs, just before the first falling clock edge after pwr rises, with the behavioural clock at all three corners. With the pulse clock and trtol 4 the runs pass this point at every corner (CI at 09e6ac7). With the behavioural clock, a scratch run with 100 pF added on vcm still stopped at 23.9 µs at every corner, so a slower vcm alone does not remove it. Nor did a clamp: with vl and vr held to VSSA through 10 kΩ until the unit sources conduct (a behavioural switch on the core's pu node, in a scratch deck for diagnosis only), the runs stopped at 23.9 µs (tt, ff_hot) and 22.8 µs (ss_cold) as before. So the failing state is QR near zero current itself, whatever holds it there, and the remedy to try next is to give QL and QR a current as soon as pwr rises, before the bias loop has started. It is not done yet.
 
 The cause of the stops is therefore not removed, and the conversion rows stay on `signoff/pending`.
+
+## Third round of attempts
+
+These are hand runs of a scratch copy of the conversion deck as `signoff sim ... conversion` wrote it for main at commit 13d5778 (schematic, the bias before its split), each run to the point named and stopped there. Each row changes one thing against the deck; "all npn13G2 selft=0" means that every npn13G2 instance of the netlist was given selft=0 in the copy.
+
+| Corner | Change against the deck | Result |
+|---|---|---|
+| tt | none | stop at 138 µs (QR), as in CI |
+| tt, ss_cold, ff_hot | `.options minbreak=1e-12` or `1e-10` | stop at 126 µs (QR) at every corner; ss_cold with 1e-10 stopped at power-up, 22.8 µs |
+| tt | minbreak 1e-12 and `itl4=40` | stop at 126 µs (QR) |
+| tt | minbreak 1e-12 and `method=trap` | stop at 126 µs (QR) |
+| tt | minbreak 1e-12, QL and QR selft=0 | passed 126 µs (run ended at 130 µs) |
+| tt, ff_hot | QL and QR selft=0 | stop at 138 µs (tt) and 126 µs (ff_hot), now in Q9 of the bias, with NaN in its self-heating node |
+| ss_cold | QL and QR selft=0 | stop at power-up, 22.8 µs, in Q9 of the bias |
+| tt, ss_cold, ff_hot | all npn13G2 selft=0 | stop at 126 µs (tt, ff_hot) in Q1 of the bias pair with no NaN; ss_cold at power-up, 22.8 µs, Q1 |
+| tt, ss_cold, ff_hot | all npn13G2 selft=0 and xtrtol 7 | stop at 138 µs (tt) and 126 µs (ss_cold, ff_hot), Q1 of the bias pair |
+| ss_cold, to 23.5 µs | all npn13G2 selft=0 and xtrtol 1, xtrtol 7, a 20 ns step limit, or method=trap | the first three pass power-up, trap stops at 22.8 µs |
+| tt, ss_cold, ff_hot | all npn13G2 selft=0 and the behavioural clock | stop at 23.9 µs, just before the first falling clock edge after pwr rises, in Q1 of the bias or QL |
+| tt | all npn13G2 selft=0 and `.options klu` | stop at 126 µs, Q1 of the bias; with the behavioural clock at 23.9 µs |
+| tt | all npn13G2 selft=0 and `.options newtrunc` | stop at 126 µs, Q1 of the bias |
+| tt | all npn13G2 selft=0, the controller and its bridges replaced by PWL sources that replay its outputs from the run above (no XSPICE device left), trtol 4 | stop at 126 µs, Q1 of the bias |
+| tt | the replay with `itl4=100`, or with newtrunc | stop at 126 µs, Q1 of the bias |
+
+What this shows:
+- The stop does not need the co-simulation. With the controller's outputs replayed from PWL sources the run stops at the same edge, so neither d_cosim nor the bridges cause it.
+- It does not need self-heating. Self-heating only decides which npn13G2 reports it: with every npn13G2 at selft=0 the same edges fail, without any NaN. The self-heating stays on in the design and in every bench.
+- It is not the step control or the solver. Neither a looser truncation test (newtrunc), more Newton iterations (itl4 100), trapezoidal integration nor KLU gets past the edge.
+- At 126 µs every node of the run with all nodes saved is within its rails and nothing moves, and the accepted point lands exactly on the pulse source's breakpoint. The step after it fails at every size down to the minimum, which points at the Newton iterations of a retried step starting from the failed iterate: the PSP models (OSDI) take their voltages from the last iterate without prediction, and the VBIC model takes its terminal voltages from it too, so one failed attempt is never recovered by a smaller step.
+- Which edge fails depends on the time points before it, not on the corner: the same option set stops at the same edge at all three corners, with different bitstreams.
