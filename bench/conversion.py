@@ -19,6 +19,7 @@ ENABLE = 10e-6
 # 77 cycles from en to data-ready, two more for the synchroniser and two spare
 CYCLES = 81
 MAX_STEP = 100e-9
+PHASE = f"(time - {CLOCK_START} - {PERIOD}*floor((time - {CLOCK_START})/{PERIOD}))"
 
 CONTROLLER_OUT = ["pwr_on", "run", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(5, -1, -1)), "chop"]
 RESULT = [f"result{k}" for k in range(16, -1, -1)]
@@ -47,6 +48,13 @@ def trim_code(where, coefficients):
     return trim.code_for(density, 27.0, trim.NOMINAL_CODE, coefficients), density
 
 
+def marks(cycles):
+    """PWL corners around every clock edge of the run."""
+    times = sorted(edge + offset for n in range(cycles + 4) for edge in (CLOCK_START + n * PERIOD, CLOCK_START + (n + 0.5) * PERIOD)
+                   for offset in (-2e-9, 2e-9, 12e-9))
+    return " ".join(f"{time:.12e} {index % 2}" for index, time in enumerate(times))
+
+
 def deck(where, code, npn, cycles=CYCLES):
     vddd = where["vddd"]
     lines = [
@@ -61,7 +69,12 @@ def deck(where, code, npn, cycles=CYCLES):
         "vddd VDDD 0 pwl(0 0 1u {vddd})",
         "",
         "* bench pins, through 1 kOhm with 5 ns edges",
-        f"vclk clk_source 0 pulse(0 {vddd} {CLOCK_START} 5n 5n {PERIOD / 2 - 5e-9} {PERIOD})",
+        "* The clock is a behavioural trapezoid, so that no source breakpoint falls on its",
+        "* edges, and vmark forces time points 2 ns before and 2 and 12 ns after each edge,",
+        "* so that no step crosses an edge whole (doc/notes/stall.md).",
+        f"bclk clk_source 0 v = {vddd} * (time > {CLOCK_START}) * max(0, min(1, min({PHASE}/5n, ({PERIOD / 2 + 5e-9} - {PHASE})/5n)))",
+        f"vmark mark 0 pwl(0 0 {marks(cycles)})",
+        "rmark mark 0 1meg",
         f"ven en_source 0 pwl(0 0 {ENABLE} 0 {ENABLE + 5e-9} {vddd})",
         f"vrst rst_source 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 5e-9} {vddd})",
         "vmode mode_source 0 0",
