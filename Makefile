@@ -12,12 +12,18 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 all: netlists cosim layout
 
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/xschem/ondie_thermo_tb.spice
 
 # xschem needs a writable ~/.xschem, and parallel runs keep their undo in memory
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
+	@test -s $@
+
+# the testbench finds the project's own symbols through the library path
+$(BUILD)/xschem/ondie_thermo_tb.spice: xschem/ondie_thermo_tb.sch xschem/ondie_thermo.sym xschem/thermo_controller.sym
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' -o $(abspath $(@D)) $<
 	@test -s $@
 
 # bias_core drawn by Magic from the kit's devices
