@@ -37,6 +37,9 @@ save i(vmeas)
 * while the kick drives the pair from zero current.
 tran 10n 100u 0 5n
 
+* waveform for the datasheet's start-up curve (doc/curves.py)
+wrdata startup_ibc.txt i(vmeas)
+
 * mean over one chop period ending at each time
 linearize i(vmeas)
 let icore = i(vmeas)
