@@ -34,6 +34,8 @@ module trace;
             $display("cycle %0d %0d %0d %.6f %.6f", $time, thermo_model_tb.int_rst, thermo_model_tb.sel_vbe,
                      thermo_model_tb.frontend.y1, thermo_model_tb.frontend.y2);
     end
+    always @(posedge thermo_model_tb.en)
+        $display("enable %0d", $time);
     always @(posedge thermo_model_tb.drdy)
         $display("ready %0d %0d", $time, thermo_model_tb.result);
 endmodule
@@ -169,15 +171,17 @@ def fast_conversion(params, code, output, command):
                               capture_output=True, text=True)
     if done.returncode != 0:
         raise SystemExit(f"vvp failed: {done.stdout.strip()[-300:]}")
-    cycles, ready = [], None
+    cycles, ready, enable = [], None, None
     for line in done.stdout.splitlines():
         fields = line.split()
         if fields and fields[0] == "cycle":
             cycles.append((int(fields[1]) / 1e3, int(fields[2]), int(fields[3]), float(fields[4]), float(fields[5])))
+        elif fields and fields[0] == "enable":
+            enable = int(fields[1]) / 1e3
         elif fields and fields[0] == "ready":
             ready = int(fields[1]) / 1e3, int(fields[2])
-    if not cycles or ready is None:
-        raise SystemExit("the model printed no cycles or no result")
+    if not cycles or ready is None or enable is None:
+        raise SystemExit("the model printed no cycles, no enable or no result")
     window = [cycle for cycle in cycles if not cycle[1]]
     first = window[0][0]
     result = ready[1]
@@ -196,7 +200,7 @@ def fast_conversion(params, code, output, command):
     bottom.set_xlabel("time from the end of the integrator reset (µs)", fontsize=8)
     bottom.tick_params(labelsize=7)
     top.set_title(f"Fast conversion of the real-number model at tt, 27 °C, 3.3 V, trim code {code}: "
-                  f"D = {result}, {celsius:.2f} °C", fontsize=8)
+                  f"D = {result}, {celsius:.2f} °C,\ndata-ready {ready[0] - enable:.0f} µs after en", fontsize=8)
     figure.tight_layout()
     save(figure, output, command)
 
