@@ -63,19 +63,21 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`, then
 
 `make sweep` runs the real-number model over temperature, supply and 30 mismatch draws and writes doc/sweep.md.
 
+The datasheet is doc/datasheet.md. Its curves are drawn by doc/curves.py from the run folders of `signoff sim`, and each picture names the command that made it. xschem/ondie_thermo_tb.sch places the top's symbol with its co-simulated controller and sources, and `make netlists` netlists it into build/xschem/ondie_thermo_tb.spice.
+
 `make coefficients` refits T = A·μ + B to the bias and core at typical and rewrites `thermo/coefficients.toml`.
 
 `make crossings` runs the block benches at the process, supply and passive crossings that the locked corners leave out (two runs at a time, about 45 minutes) and rewrites `doc/crossings.md`. Four of its rows fail for now, see `doc/notes/crossings.md`.
 
 ## Tools
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim model, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with pytest, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_cosim model, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11 with pytest and matplotlib (for the datasheet's curves), and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics |
+| xschem/ | leaf schematics, the symbols of the top and of the co-simulated controller, and the top's testbench |
 | spice/ | hand SPICE above the leaves (sensor_frontend, ondie_thermo) |
 | bench/ | ngspice decks and the conversion bench |
 | rtl/, tb/ | controller, its d_cosim wrapper, and its self-checking testbench |
@@ -84,4 +86,4 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_co
 | thermo/ | reading, error and trim tools, the fit of A and B, the model bench pieces and the reader of the flow's reports |
 | tests/ | pytest |
 | signoff/ | configuration, locked limits, open items |
-| doc/ | block interfaces, design review, design notes and failure notes |
+| doc/ | datasheet and its curves, block interfaces, design review, design notes and failure notes |

@@ -1,0 +1,180 @@
+# ondie-thermo datasheet
+
+ondie-thermo is a duty-cycled temperature sensor for IHP SG13G2 transceivers. Two npn13G2 transistors give VBE and ΔVBE, and a second-order switched-capacitor charge-balancing modulator turns them into a bitstream of density μ = α·ΔVBE/(VBE + α·ΔVBE) with α = 10.5. A sinc² decimator in the controller turns the bitstream into a result D, and the temperature is T = A·D/OSR² + B. The sensor is powered only while it converts, and one pin selects a fast or an accurate conversion. It is trimmed once at 27 °C and is specified for ±2.0 °C over −40 to 125 °C.
+
+The IP has two parts. The analog macro `ondie_thermo` (spice/ondie_thermo.sp, symbol xschem/ondie_thermo.sym) holds the chopped PTAT bias, the bipolar core with its trim DAC, both integrators, the comparator and the switch drivers. It runs from VDDA on sg13_hv devices, with a 1.2 V front end in the switch drivers and the comparator's output stage. The controller (rtl/thermo_controller.sv) is standard-cell logic on VDDD. It sequences the wake-up, feeds the comparator's decision back as the bitstream, rotates the DEM pointer, sets the chop phase and decimates.
+
+## Block diagram
+
+```
+  clk, rst_n, en, mode                                                  clk    trim[5:0]
+          │                                                              │       │
+          ▼                                                              ▼       ▼
+  thermo_controller ── pwr_on, run, int_rst, sel_vbe, unit[5:0], chop ──► switch_drivers
+    (VDDD)  ▲    │                                                           │ φ1, φ2, strobe, selects, trim
+            │    ▼ result[16:0], drdy                                        ▼ (VDDA level, to every block)
+            │
+            │    ptat_bias ──Iu──► bjt_core ──VBE, ΔVBE──► integrator1 ──► integrator2 ──► comparator
+            │    (chopped)      (6 units, trim DAC)     (FD, SC CMFB)     (CIFF sum)         │
+            └──────────────────────────────────── comp ───────────────────────────────────────┘
+```
+
+The chopped PTAT bias is the part that sets this design apart. Its npn13G2 pair is biased alternately 1:10 and 10:1 in the current domain, and the folded-cascode mirror of its amplifier swaps its output branches in step, so the amplifier offset and the pair mismatch cancel in the two-phase mean. The block interfaces are in doc/blocks.md.
+
+## Pins
+
+These are the pins of the whole IP, controller included.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA, VSSA | supply | 3.0 to 3.6 V | analog blocks |
+| VDDD, VSSD | supply | 1.08 to 1.32 V | controller, switch-driver front end, comparator output |
+| clk | in | VDDD | 250 kHz sample clock, one modulator sample a cycle |
+| rst_n | in | VDDD | asynchronous reset of the controller, active low |
+| en | in | VDDD | a rising edge starts one conversion |
+| mode | in | VDDD | 0 fast, 1 accurate, sampled at the start of a conversion |
+| trim[5:0] | in | VDDD | static trim code, 29 nominal |
+| result[16:0] | out | VDDD | sinc² result D, held until the next rising edge of en |
+| drdy | out | VDDD | high from the end of a conversion until the next rising edge of en |
+
+The analog macro has the pins below, in the order of its subcircuit and symbol. Each controller output reaches the macro through a kit buffer (sg13g2_buf_1), as in the testbench.
+
+| Macro pin | Direction | Driven by | Function |
+|---|---|---|---|
+| VDDA, VSSA, VDDD, VSSD | supply | | as above |
+| clk | in | host | sample clock |
+| run | in | controller | gates the clock into the non-overlap generator while clk is low |
+| pwr_on | in | controller | powers the bias, core, OTAs and comparator |
+| int_rst | in | controller | holds both integrators in reset and precharges the CMFB capacitors |
+| sel_vbe | in | controller | bitstream feedback, high for a VBE cycle |
+| unit0 … unit5 | in | controller | one-hot DEM choice of the single unit source |
+| chop | in | controller | chop phase of the bias, toggles every second cycle |
+| trim0 … trim5 | in | host | trim code, trim5 the most significant bit |
+| comp | out | macro | comparator decision, VDDD level |
+
+## Modes and conversion timing
+
+The controller samples `mode` when it sees the rising edge of `en`. Every step counts clock cycles of 4 µs.
+
+| Step | Fast | Accurate |
+|---|---|---|
+| Oversampling ratio | 32 | 256 |
+| Wake-up with the integrators in reset | 12 cycles | 12 cycles |
+| Reset release | 1 cycle | 1 cycle |
+| Samples in the sinc² window (2·OSR − 1) | 63 | 511 |
+| Result registered and drdy asserted | 1 cycle | 1 cycle |
+| en to data-ready, model testbench | 313 µs | 2105 µs |
+| One count of D | 0.74 °C | 0.012 °C |
+
+The en-to-data-ready times come from the controller's RTL in the model's testbench (model/thermo_model_tb.sv, en 1 µs before a rising clock edge), read by `python3 doc/curves.py fast_conversion` in fast mode and by a hand run of its trace with `+mode=accurate`. They include the two-flip-flop synchroniser of en, so they can move by up to one cycle with the phase of en. After data-ready the controller clears `run` and `pwr_on`, and the macro is in power-down until the next rising edge of en. The clock may keep running in power-down.
+
+![Fast conversion of the model](model_fast_conversion.png)
+
+The figure is the model's fast conversion at tt, 27 °C, 3.3 V and trim code 29 (real-number model, parameters from the tt run of the model bench listed below, `python3 doc/curves.py fast_conversion build/runs/model_tt/spec/model/tt/model/trim.params doc/model_fast_conversion.png`). It shows y1 and y2 at the end of every phase 2 and the bit of every cycle. The whole-sensor conversion on transistors does not finish yet (see Known limits), so no transistor-level curve of a conversion exists.
+
+## Electrical characteristics
+
+The corners are those of the specification: tt (27 °C, VDDA 3.3 V, VDDD 1.2 V), ss_cold (ss, wcs passives, −40 °C, 3.0 V, 1.08 V) and ff_hot (ff, bcs passives, 125 °C, 3.6 V, 1.32 V). "Extracted" means that bias_core comes from its layout, extracted with capacitance only, and every other block from its xschem schematic with estimated wire loads. "Schematic" means schematics alone. Model figures come from the real-number model, whose parameters are taken from transistor runs at the same corner.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| Accurate-mode error after trim, −40 to 125 °C, 3.0 to 3.6 V | ±2.0 °C | −0.088 to +0.051 °C | −0.131 to +0.105 °C | −0.069 to +0.201 °C | model | A |
+| Accurate-mode error, stretch | ±1.0 °C | met | met | met | model | A |
+| Bias start-up, enable to the two-phase mean within 1 % | ≤ 50 µs | 17.20 µs | 17.32 µs | 17.56 µs | extracted | B |
+| Residual bias offset, two-phase mean, before trim, 3σ of 30 samples | ≤ 100 µV | −22.6 to +21.0 µV | −23.2 to +20.7 µV | no figure, 14 of 30 samples failed | extracted, mismatch | B |
+| Fast mode, enable to data-ready | ≤ 400 µs | no figure (313 µs in the model testbench) | no figure | no figure | transistors | conversion stops early |
+| First-integrator OTA phase margin with its real loads | ≥ 55° | 92.5° | 92.7° | 92.2° | schematic | B |
+| Analog supply current during conversion, tt, 3.3 V | ≤ 80 µA | no figure | | | transistors | conversion stops early |
+| Power-down current, ff, 125 °C, 3.6 V | ≤ 200 nA | 0.07 nA | 0.03 nA | 29.4 nA | extracted | B |
+| Power-down current, stretch | ≤ 50 nA | | | 29.4 nA | extracted | B |
+| Model's fast reading minus the transistors' reading | ±1.5 °C | no figure | no figure | no figure | model and transistors | conversion stops early |
+
+The locked limits add these rows on stability and on the whole sensor:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| Bias loop phase margin, worst chop phase | ≥ 45° | 78.7° | 79.0° | 78.5° | extracted | B |
+| First-integrator CMFB phase margin | ≥ 45° | 94.3° | 95.1° | 94.1° | schematic | B |
+| Second-integrator OTA phase margin | ≥ 45° | 86.5° | 86.8° | 86.5° | schematic | B |
+| Fast-mode reading minus die temperature at 27 °C, nominal trim | ±2.5 °C | no figure | | | transistors | conversion stops early |
+| Fast-mode reading minus die temperature, trimmed for the process | ±3.5 °C | no figure | no figure | no figure | transistors | conversion stops early |
+| Largest npn13G2 VCE over wake-up, conversion and power-down | ≤ 1.5 V | | | no figure | transistors | conversion stops early |
+
+| Run | Command | Commit |
+|---|---|---|
+| A | `signoff sim signoff/ondie_thermo.toml model --corner C --out build/runs/model_C` for C = tt, ss_cold, ff_hot | 6534e48 |
+| B | `signoff sim signoff/ondie_thermo.toml bias_startup bias_offset bias_loop ota1_loop ota1_cm_loop ota2_loop powerdown --corner tt,ss_cold,ff_hot -j 2` | c946c61 |
+
+The residual offset is given as the mean ± 3σ of 30 mismatch samples (seed 1), computed from the offset_uv that each sample of run B printed, since signoff gives the row no figure while one corner fails. At tt the samples span −16.8 to +12.6 µV (σ 7.28 µV) and at ss_cold −17.1 to +10.3 µV (σ 7.31 µV). At ff_hot, 14 of the 30 samples stop in their operating point with "timestep too small", so the row has no figure there (doc/notes/bias_offset_ff_hot.md). The 16 samples that ran span −14.7 to +16.4 µV. The power-down row is set at ff_hot only, and the figures at tt and ss_cold are given for reference.
+
+The rows marked "conversion stops early" all come from one fast conversion of the whole sensor on transistors, with the controller co-simulated through d_cosim and Verilator. That run stops with "timestep too small" at a rising clock edge, 126 µs into the run at ss_cold and ff_hot and 138 µs at tt, before the conversion window ends (doc/notes/stall.md). These rows stand on signoff/pending and have no figure. An older run of the four analog blocks of the front end with ideal phases, an ideal comparator and the co-simulated controller, before switch_drivers and the comparator existed, read 27.09 °C at 27 °C (D = 412), reached data-ready 348 µs after en and drew 50.4 µA from VDDA (doc/notes/integration.md, schematic). It does not stand for any row.
+
+### Power-down and the controller's leakage
+
+The power-down row counts every transistor-level block of the macro, VDDA and the VDDD current of the switch drivers and the comparator, with the clock running and en low. The controller is standard cells and is never simulated on transistors, so its standby leakage comes from the OpenROAD flow's power report on the routed controller (`signoff sim signoff/ondie_thermo.toml logic_flow` at commit 19e2ca5, doc/notes/flow.md). The kit has no Liberty at the fast process and 125 °C, which is where the power-down row is set, so the two nearest corners are given.
+
+| Part | Condition | Leakage | Source |
+|---|---|---|---|
+| Macro, power-down row | ff, bcs, 125 °C, VDDA 3.6 V, VDDD 1.32 V, clock running | 29.4 nA (29.2 nA VDDA, 0.19 nA VDDD) | extracted bias core, run B |
+| Controller standby leakage | fast Liberty, −40 °C, 1.32 V | 217 nW, about 164 nA | flow report, OpenSTA default state probabilities |
+| Controller standby leakage | slow Liberty, 125 °C, 1.08 V | 360 nW, about 333 nA | the same |
+
+Note that the controller leaks more than the macro. At 125 °C the controller alone draws about 333 nA at the kit's slow Liberty corner, so the whole IP in standby draws more than the 200 nA that the row holds for the macro. The controller holds result and drdy between conversions, and this release has no power gating for it.
+
+## Accuracy
+
+![Accurate-mode error](accurate_error.png)
+
+The figure shows the accurate-mode error of the model after a trim at 27 °C and 3.3 V, at every 15 °C from −40 to 125 °C and at 3.0, 3.3 and 3.6 V (run A, read from its run folders by `python3 doc/curves.py accurate_error build/runs doc/accurate_error.png`). These are nominal runs without mismatch. They hold the curvature left after the linear fit, the process spread that one trim cannot remove, the supply and the charge errors of integrator1. `make sweep` adds mismatch at tt and found a worst error of −0.341 °C over 30 draws and 34,860 conversions (doc/sweep.md, model).
+
+| Corner | Trim code found | D at 27 °C before the trim | Model bench CPU |
+|---|---|---|---|
+| tt | 29 | 26362 | 235 s |
+| ss_cold | 18 | 26247 | 246 s |
+| ff_hot | 36 | 26429 | 243 s |
+
+Fast mode is limited by the quantization of a 63-sample sinc² window, which reaches about ±1.9 °C for an ideal loop started from reset. Fast readings are therefore held to ±2.5 °C at 27 °C and ±3.5 °C at every corner after trim.
+
+## Bias start-up
+
+![Bias start-up](bias_startup.png)
+
+The figure is the ibc output of ptat_bias, loaded by the bjt_core input diode, from the bias_startup bench at tt and 3.3 V with the chop clock running (extracted bias_core, bias_amp schematic). pwr rises at 4 µs, the start-up kick drives the loop, and the mean over one chop period of 16 µs is within 1 % of its final value 17.2 µs later. The run is `signoff sim signoff/ondie_thermo.toml bias_startup --corner tt --out build/runs/bias_startup_tt`, which writes the waveform into its run folder, and `python3 doc/curves.py bias_startup build/runs/bias_startup_tt/spec/bias_startup/tt doc/bias_startup.png` draws it. The small dips every 8 µs are the chop toggles.
+
+## Trim
+
+The trim sets the unit current of bjt_core through a 6-bit DAC, Iu·(35 + code)/64, so code 29 gives about 1.0 Iu and one step moves VBE by about 0.4 mV (0.11 °C at 27 °C). The DAC covers −15.7 to +11.2 mV of VBE, against −8.6 to +10.7 mV that the process and passive corners need. ΔVBE does not depend on the unit current, so one reading at a known temperature fixes the shift of VBE and with it the code.
+
+1. Hold the die at a known temperature near 27 °C and set the nominal code 29.
+2. Run one accurate conversion and read D.
+3. Compute the code with `thermo.trim.code_for(mu, reference, 29, coefficients)`, where mu = D/65536 and the coefficients come from `thermo.reading.load()`.
+4. Store the code and drive it onto trim[5:0] in every later conversion.
+
+As an example, the model at ss_cold reads D = 26247 at 27 °C with code 29, which is μ = 0.40050 and a reading of 25.69 °C. The trim tool gives code 18:
+
+```python
+from thermo import reading, trim
+
+coefficients = reading.load()
+density = reading.mu(26247, "accurate")
+code = trim.code_for(density, 27.0, trim.NOMINAL_CODE, coefficients)   # 18
+```
+
+After the trim the model at ss_cold reads within −0.131 to +0.105 °C over temperature and supply (run A).
+
+## Using the IP
+
+xschem/ondie_thermo_tb.sch places the macro symbol with the co-simulated controller (xschem/thermo_controller.sym), the eleven kit buffers, ramped supplies, a 250 kHz clock, rst_n, en, mode and the trim pins, each fed through 1 kΩ with 5 ns edges. Its code blocks load the kit's models, the netlists of the leaf cells from build/xschem, spice/ondie_thermo.sp and build/cosim/thermo_cosim.so, so it needs `make netlists cosim` first. `make netlists` also netlists the testbench into build/xschem/ondie_thermo_tb.spice, with the project's xschem/ folder added to the library path. Outside the Makefile, add that folder to XSCHEM_LIBRARY_PATH so that xschem finds both symbols.
+
+The testbench runs one fast conversion at tt and writes the result word and drdy with `eprint`. Its netlist loads and simulates in ngspice, which was checked with a run of the first 1 µs. A full run was not made. Since it holds the same circuit and controller as the conversion bench, it is expected to stop in the same way before data-ready. It uses the schematic of bias_core, not its layout.
+
+## Known limits
+
+- The whole-sensor conversion on transistors stops at a rising clock edge before the window ends, at every corner (doc/notes/stall.md). Fast-mode timing, fast-mode readings, the model agreement, the supply current during conversion and the largest npn13G2 VCE have no transistor-level figure. Its CPU time is also about 41 to 45 minutes a corner, against a target of 20 (doc/runs.md).
+- At ff_hot, 14 of the 30 mismatch samples of the bias offset bench stop in their dc operating point, so the offset row has no figure there (doc/notes/bias_offset_ff_hot.md). The transient start-up at that corner passes.
+- The controller's standby leakage (above) is not part of the power-down row and exceeds the macro's power-down current.
+- There is no curvature correction in this release. The curvature left after the linear fit is within −0.022 to +0.015 °C in the fit of thermo/coefficients.toml (bias and core, tt).
+- At two crossings outside the locked corners (ff with wcs passives at 3.6 V, and ff with bcs passives at 3.0 V), the dc operating point that some benches start from fails with NaN in an npn13G2. The bias does start in a transient at both, in 19.8 µs with wcs passives and in 17.3 µs in a copy of the bench started with `uic` at 3.0 V (doc/notes/crossings.md).
+- The model leaves out the bias settling after a chop toggle, the supply and trim code in integrator1, noise and comparator metastability (doc/notes/model.md). ngspice gives no noise in a transient, so any noise figure would be an estimate from `.noise`.
+- The residual offset of the bias and the capacitor ratio of α are not drawn in the model's mismatch sweep.
+- The ota1_loop bench does not see the 4 pF hold capacitors of bjt_core (signoff/pending, ota1_loop_hold_caps).
