@@ -141,6 +141,12 @@ Fast mode is limited by the quantization of a 63-sample sinc² window, which rea
 
 The figure is the ibc output of ptat_bias, loaded by the bjt_core input diode, from the bias_startup bench at tt and 3.3 V with the chop clock running (extracted bias_core, bias_amp schematic). pwr rises at 4 µs, the start-up kick drives the loop, and the mean over one chop period of 16 µs is within 1 % of its final value 17.2 µs later. The run is `signoff sim signoff/ondie_thermo.toml bias_startup --corner tt --out build/runs/bias_startup_tt`, which writes the waveform into its run folder, and `python3 doc/curves.py bias_startup build/runs/bias_startup_tt/spec/bias_startup/tt doc/bias_startup.png` draws it. The small dips every 8 µs are the chop toggles.
 
+## Bias core layout
+
+![bias_core layout](bias_core_layout.png)
+
+bias_core is the only drawn block. It holds the eight unit npn13G2 of the bias pair in a common-centroid array inside a ring of 16 dummies, the two rppd halves interdigitated in ten segments each with a dummy strip at either end, and the eight chopping switches in mirrored pairs. The cell is 73.3 µm × 43.5 µm. It passes the kit's KLayout DRC and netgen LVS, and its capacitance-only extraction is what the "extracted" rows above simulate (doc/notes/bias_core_layout.md). The picture is drawn from the GDS of `make layout` by `$PYTHON_EXE layout/render.py build/layout/bias_core.gds doc/bias_core_layout.png`.
+
 ## Trim
 
 The trim sets the unit current of bjt_core through a 6-bit DAC, Iu·(35 + code)/64, so code 29 gives about 1.0 Iu and one step moves VBE by about 0.4 mV (0.11 °C at 27 °C). The DAC covers −15.7 to +11.2 mV of VBE, against −8.6 to +10.7 mV that the process and passive corners need. ΔVBE does not depend on the unit current, so one reading at a known temperature fixes the shift of VBE and with it the code.
