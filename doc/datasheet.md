@@ -37,7 +37,7 @@ These are the pins of the whole IP, controller included.
 | result[16:0] | out | VDDD | sinc² result D, held until the next rising edge of en |
 | drdy | out | VDDD | high from the end of a conversion until the next rising edge of en |
 
-The analog macro has the pins below, in the order of its subcircuit and symbol. Each controller output reaches the macro through a kit buffer (sg13g2_buf_1), as in the testbench.
+The analog macro has the pins below, in the order of its subcircuit and symbol. In the testbench and in the conversion bench a kit buffer (sg13g2_buf_1) drives each controller output into the macro, in place of the controller's own output cells.
 
 | Macro pin | Direction | Driven by | Function |
 |---|---|---|---|
@@ -54,7 +54,7 @@ The analog macro has the pins below, in the order of its subcircuit and symbol. 
 
 ## Modes and conversion timing
 
-The controller samples `mode` when it sees the rising edge of `en`. Every step counts clock cycles of 4 µs.
+The controller samples `mode` when the rising edge of `en` reaches its clock domain. Every step counts clock cycles of 4 µs.
 
 | Step | Fast | Accurate |
 |---|---|---|
@@ -145,7 +145,7 @@ The figure is the ibc output of ptat_bias, loaded by the bjt_core input diode, f
 
 ![bias_core layout](bias_core_layout.png)
 
-bias_core is the only drawn block. It holds the eight unit npn13G2 of the bias pair in a common-centroid array inside a ring of 16 dummies, the two rppd halves interdigitated in ten segments each with a dummy strip at either end, and the eight chopping switches in mirrored pairs. The cell is 73.3 µm × 43.5 µm. It passes the kit's KLayout DRC and netgen LVS, and its capacitance-only extraction is what the "extracted" rows above simulate (doc/notes/bias_core_layout.md). The picture is drawn from the GDS of `make layout` by `$PYTHON_EXE layout/render.py build/layout/bias_core.gds doc/bias_core_layout.png`.
+bias_core is the only drawn block. It holds the eight unit npn13G2 of the bias pair in a common-centroid array inside a ring of 16 dummies, the two rppd halves interdigitated in ten segments each with a dummy strip at either end, and the eight chopping switches in mirrored pairs. The cell is 73.3 µm × 43.5 µm. `signoff run signoff/bias_core.toml` at commit 3319275 ends SIGNOFF PASS, with no DRC violation on the kit's KLayout deck, a netgen LVS match and the core's own two-phase offset row at −7.0 µV (3σ of 30 samples, limit ±100 µV). Its capacitance-only extraction is what the "extracted" rows above simulate (doc/notes/bias_core_layout.md). The picture is drawn from the GDS of `make layout` by `$PYTHON_EXE layout/render.py build/layout/bias_core.gds doc/bias_core_layout.png`.
 
 ## Trim
 
