@@ -30,7 +30,7 @@ C {lab_pin.sym} 40 -210 3 0 {name=l21 lab=VDDD}
 C {gnd.sym} -40 210 0 0 {name=l22 lab=GND}
 C {gnd.sym} 40 210 0 0 {name=l23 lab=GND}
 T {Supplies ramp up from zero, since the run starts from uic} -1160 -480 0 0 0.25 0.25 {}
-T {Bench pins through 1 kOhm with 5 ns edges, trim code 29} -1160 -100 0 0 0.25 0.25 {}
+T {Bench pins through 1 kOhm, trim code 29} -1160 -100 0 0 0.25 0.25 {}
 C {vsource.sym} -1100 -380 0 0 {name=VDDA value="pwl(0 0 3u 3.3)" savecurrent=false}
 C {gnd.sym} -1100 -350 0 0 {name=l24 lab=GND}
 C {lab_pin.sym} -1100 -410 3 0 {name=l25 lab=VDDA}
