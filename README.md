@@ -82,6 +82,6 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its d_co
 | flow/ | OpenROAD flow configuration, SDC and run script of the controller |
 | model/ | real-number SystemVerilog model of the front end, run with the controller in Icarus |
 | thermo/ | reading, error and trim tools, the fit of A and B, the model bench pieces and the reader of the flow's reports |
-| tests/ | pytest |
+| tests/ | pytest, and the planted faults of the sign-off under tests/faults |
 | signoff/ | configuration, locked limits, open items |
 | doc/ | block interfaces, design review, design notes and failure notes |
