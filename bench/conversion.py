@@ -2,6 +2,7 @@
 """Fast conversion of the whole sensor, with the controller co-simulated."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,7 +19,9 @@ RESET_RELEASE = 1e-6
 ENABLE = 10e-6
 # 77 cycles from en to data-ready, two more for the synchroniser and two spare
 CYCLES = 81
-MAX_STEP = 100e-9
+# With 100 ns a step through the bias start-up at ss_cold failed its Newton iterations
+# and no shorter retry recovered (doc/notes/stall.md).
+MAX_STEP = 50e-9
 PHASE = f"(time - {CLOCK_START} - {PERIOD}*floor((time - {CLOCK_START})/{PERIOD}))"
 
 CONTROLLER_OUT = ["pwr_on", "run", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(5, -1, -1)), "chop"]
@@ -48,6 +51,17 @@ def trim_code(where, coefficients):
     return trim.code_for(density, 27.0, trim.NOMINAL_CODE, coefficients), density
 
 
+def without_self_heating(netlist):
+    """The cells with every npn13G2 at selft=0, for this run only.
+
+    Near zero current and cold, the kit's self-heating model returns NaN (QR of the core
+    at power-up at ss_cold), and one NaN stops a run of 330 us. Every other bench keeps
+    self-heating. It lowers the core's dVBE by about 0.1 %, which moved the reading at tt
+    by one count (doc/notes/stall.md).
+    """
+    return re.sub(r"(?im)^(x\S*\s.*\snpn13G2\b.*)$", r"\1 selft=0", netlist)
+
+
 def marks(cycles):
     """PWL corners around every clock edge of the run."""
     times = sorted(edge + offset for n in range(cycles + 4) for edge in (CLOCK_START + n * PERIOD, CLOCK_START + (n + 0.5) * PERIOD)
@@ -60,7 +74,7 @@ def deck(where, code, npn, cycles=CYCLES):
     lines = [
         "* fast conversion of ondie_thermo",
         f".include {where['header']}",
-        f".include {where['netlist']}",
+        f".include {where['cells']}",
         f".include {TOP}",
         "",
         "* Supplies ramp up from zero, because the run starts from uic: with every",
@@ -157,6 +171,9 @@ def main():
         raise SystemExit("conversion: found no npn13G2 to watch")
 
     folder = Path(where["dir"]) / "conversion"
+    folder.mkdir(parents=True, exist_ok=True)
+    where["cells"] = folder / "cells_without_self_heating.spice"
+    where["cells"].write_text(without_self_heating(Path(where["netlist"]).read_text()))
     log = spice.run(deck(where, code, npn), folder, "conversion", minutes=85)
     figures = ("ready_us", "idd_ua", "cm1_v", "cm2_v")
     for name, value in zip(figures, measures.require(log, figures)):
