@@ -50,3 +50,5 @@ The target of 20 minutes a corner is missed (conversion_cpu on `signoff/pending`
 
 The model bench's CPU time is its own count of ngspice, Icarus and itself, printed as cpu_s. Of the 236 s at ss_cold, the nine core runs took 8 to 10 s each, and the charge runs 92 s at −40 °C and 27 to 29 s at 27 and 125 °C (times of the run folders, at one full core). The comparator offset run, the compilation and the 37 accurate conversions of the model (about 30 ms each) take a few seconds together.
 
+
+Hand runs of the conversion deck with the behavioural clock and the marks around its edges (the bias before its split, 100 ns limit, eight runs sharing the machine) finished at every corner. The trim codes came from the trim tool on the ideal density at 27 °C: 18 at ss_cold (μ = 0.400446 on the split bias at commit a8da20a) and 36 at ff_hot, with the nominal 29 at tt. Their readings are in `doc/notes/stall.md`. The run at tt took 3,026 s of CPU for 65,151 accepted and 25,687 rejected points, about 775 points a cycle at 46 ms a point.

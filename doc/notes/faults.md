@@ -30,7 +30,7 @@ The layout fault ran through the faults check itself and passed (the fault was c
 
     signoff run signoff/bias_core.toml --only faults -j 2
 
-For ondie_thermo, `signoff run signoff/ondie_thermo.toml --only faults -j 2` first starts a clean copy with `--only =spec --items=` (an empty list), which runs every bench of the configuration, the conversion bench included, at about 45 minutes of CPU a corner. That run was stopped at the conversion bench, so the check gave no verdict (signoff/pending). Before it was stopped, the fault runs of the logic and integrator1 faults had finished, each with `--items=` naming its row, and each missed that row with the figures above. The comparator fault did not start. It was shown on a copy with its patch applied and `make netlists`:
+For ondie_thermo, `signoff run signoff/ondie_thermo.toml --only faults -j 2` first starts a clean copy with `--only =spec --items=` (an empty list), which runs every bench of the configuration, the conversion bench included, at about 45 minutes of CPU a corner. That run was stopped at the conversion bench, so the check gave no verdict by hand. The faults check's verdict for ondie_thermo is therefore the one of the CI run, which runs `signoff run` whole. Before it was stopped, the fault runs of the logic and integrator1 faults had finished, each with `--items=` naming its row, and each missed that row with the figures above. The comparator fault did not start. It was shown on a copy with its patch applied and `make netlists`:
 
     signoff sim -j 2 signoff/ondie_thermo.toml comparator
 

@@ -10,7 +10,7 @@ Both whole-sensor benches start from `uic` with the supplies ramping up from zer
 
 The conversion's target is 20 minutes of CPU a corner on one core, its own bias and core run for the trim code included. Its cost is time points times CPU a point. The whole sensor (about 600 MOS and 11 npn13G2 on the schematic) costs 37 to 40 ms of CPU an accepted point, and a plateau of either phase needs only about 25 points. Nearly all the points of a cycle fall in the 20 ns after each clock edge, where the gate transitions of switch_drivers, the select latches and the comparator follow one another and each holds the step at 3 to 20 ps while it moves.
 
-ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device, and the controller and its bridges are XSPICE devices. The deck takes trtol back with `set xtrtol`. At 7 the run at ss_cold stopped at power-up (22.8 µs, QR, "temperature limiting function received NaN" while vl discharged towards zero current before the bias had started), so the deck uses 4, which passed that point with the pulse clock. With a behavioural clock every corner stopped at power-up again, so the deck keeps the pulse clock (see `doc/notes/stall.md`).
+ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device, and the controller and its bridges are XSPICE devices. The deck takes trtol back with `set xtrtol`. At 7 the run at ss_cold stopped at power-up (22.8 µs, QR, "temperature limiting function received NaN" while vl discharged towards zero current before the bias had started), so the deck uses 4, which passed that point with the pulse clock. The deck now drives the clock from a behavioural trapezoid with forced time points around each edge, a 50 ns step limit, and every npn13G2 without self-heating (see `doc/notes/stall.md`).
 
 These are hand runs of the conversion deck on the schematic (a scratch copy that stops after N cycles and writes the waveforms), at tt unless said otherwise. A cycle is 4 µs, and the window opens in cycle 17.
 
@@ -25,6 +25,7 @@ These are hand runs of the conversion deck on the schematic (a scratch copy that
 | reltol 1e-3 and xtrtol 3, 22 cycles; method=trap and xtrtol 7 | | | both stopped below 0.5 µs in QR during the supply ramp |
 | reltol 1e-4 and xtrtol 7, ss_cold, 9 cycles | | | stopped at 22.8 µs in QR at power-up |
 | reltol 1e-4 and xtrtol 4, ss_cold, 9 cycles | about 590 in wake-up | 47 ms | passed power-up; taken for the bench |
+| reltol 1e-4 and xtrtol 4, behavioural clock with marks around the edges, 100 ns limit, 81 cycles, tt, on a machine running eight such runs | 775 over the whole run (65,151 accepted, 25,687 rejected) | 46 ms | finished; about 50 minutes of CPU |
 
 The figures of the bench's own runs at each corner are in `doc/runs.md`. The 20-minute target is missed: the points a cycle follow the number of separate gate transitions at the clock edges, and the remaining way down is fewer of them in switch_drivers (for example the select latches written only when their input changes, and fewer inverters behind each phase) or a looser tolerance that survives the power-up.
 
@@ -40,7 +41,7 @@ The figures of the bench's own runs at each corner are in `doc/runs.md`. The 20-
 | The whole-sensor conversion stopped at 126 µs (cycle 26, in the conversion window) at tt and ff_hot with "timestep too small" in QR of bjt_core, after about 50 minutes of CPU | vl and vr were dragged by integrator1's summing nodes through the 3.2 pF ΔVBE groups until QR carried almost nothing | see `doc/notes/stall.md`: the VBE groups gated by `p1d` and `p2d` with 400 kΩ in series, 4 pF on vl and vr, and gaps of a few ns |
 | vl fell by 92 mV (QL at 3 % of its current) 5 ns into φ1 of every ΔVBE cycle that followed a VBE cycle, in the first whole-sensor runs with the gate-delay drivers | `vbe` and `vbe_b` overlapped for a few ns while `sel_vbe` was written, and integrator1's VBE switches then joined vl to VSSA | `vbe` and `vbe_b` break before make in switch_drivers |
 | The trim run of the conversion bench failed its operating point at ff, 27 °C, 3.6 V ("timestep too small" in the bias pair), once bjt_core had its hold capacitors | the power-down operating point of the self-biased bias is fragile, and a new node order was enough to lose it | the bias and core runs start with pwr high from `.nodeset` values near the running bias, as bench/core.sp does |
-| With the gate-delay drivers and the mended front end, the conversion stopped at a rising clock edge (126 µs at ss_cold and ff_hot, 138 µs at tt, CI at 09e6ac7) | a time step of one unit in the last place at the pulse source's edge, after which QR's self-heating node read NaN; the source of that step in ngspice is not found | open: a behavioural bench clock with no breakpoints stopped every corner at the first falling edge after power-up instead, so the pulse clock stays (`doc/notes/stall.md`) |
+| With the gate-delay drivers and the mended front end, the conversion stopped at a rising clock edge (126 µs at ss_cold and ff_hot, 138 µs at tt, CI at 09e6ac7) | a Newton attempt that failed at the edge was never recovered by a shorter retry; the same edge failed with the co-simulated controller replaced by PWL sources, and with self-heating off | a behavioural clock with forced time points 2 ns before and 2 and 12 ns after each edge, a 50 ns step limit, and every npn13G2 without self-heating in this run (`doc/notes/stall.md`) |
 | KLU made the front end three times slower (7 min 22 s against 2 min 20 s for 60 µs) | | the default sparse solver is kept |
 
 ## Front end with ideal drivers

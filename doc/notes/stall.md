@@ -109,3 +109,29 @@ What this shows:
 - It is not the step control or the solver. Neither a looser truncation test (newtrunc), more Newton iterations (itl4 100), trapezoidal integration nor KLU gets past the edge.
 - At 126 µs every node of the run with all nodes saved is within its rails and nothing moves, and the accepted point lands exactly on the pulse source's breakpoint. The step after it fails at every size down to the minimum, which points at the Newton iterations of a retried step starting from the failed iterate: the PSP models (OSDI) take their voltages from the last iterate without prediction, and the VBIC model takes its terminal voltages from it too, so one failed attempt is never recovered by a smaller step.
 - Which edge fails depends on the time points before it, not on the corner: the same option set stops at the same edge at all three corners, with different bitstreams.
+
+## What got the run through
+
+Two changes to the bench and none to the circuit. Both take away the long steps after which a failed Newton attempt could not be recovered.
+- The clock is a behavioural trapezoid again, with the same 5 ns edges through 1 kΩ, and a separate PWL source (vmark, 1 MΩ to ground) puts a breakpoint 2 ns before and 2 ns and 12 ns after every clock edge. No source breakpoint falls on an edge, and no step crosses an edge whole.
+- The step limit is 50 ns. With 100 ns the run at ss_cold on the split bias (commit a8da20a) stopped at power-up, at 23.0 µs in an npn13G2 of the extracted bias core, without any NaN. Hand runs of that deck to 30 µs: xtrtol 4 and 7 stopped there, a 50 ns limit passed.
+
+Every npn13G2 of this run is also without self-heating (selft=0 given by the bench to a copy of the netlist), because near zero current and cold the kit's self-heating model returns NaN, and one NaN ends a run of 330 µs. The core bench with and without self-heating on QL gives the dVBE that this leaves out, at trim code 29 (hand runs of the bench's deck):
+
+| Corner | dVBE with self-heating | without | difference |
+|---|---|---|---|
+| tt | 42.7199 mV | 42.7617 mV | +41.8 µV (0.098 %) |
+| ss_cold | 32.8303 mV | 32.8622 mV | +31.9 µV (0.097 %) |
+| ff_hot | 57.5840 mV | 57.6374 mV | +53.4 µV (0.093 %) |
+
+Full hand runs of the scratch deck with the behavioural clock, the marks and the 100 ns limit (the bias before its split, 81 cycles) finished at every corner:
+
+| Corner | Self-heating | ready_us | idd_ua | Result D | Reading | Error |
+|---|---|---|---|---|---|---|
+| tt | on | 316.0 | 53.91 | 411 | 26.35 °C | −0.65 °C |
+| tt | off | 316.0 | 53.92 | 412 | 27.09 °C | +0.09 °C |
+| ss_cold, code 18 | on | 316.0 | 37.36 | 322 | −39.66 °C | +0.34 °C |
+| ff_hot, code 36 | on | 316.0 | 79.93 | 543 | 124.25 °C | −0.75 °C |
+| ff_hot, code 36 | off | 316.0 | 79.94 | 544 | 124.99 °C | −0.01 °C |
+
+So self-heating moved the reading by one count (0.74 °C) at tt and at ff_hot. The bench's figures are those of the CI run on the committed design.
