@@ -166,7 +166,8 @@ def main():
 
     connections = {pin: ("0" if pin in ("VSSA", "VSSD") else pin) for pin in TOP_PINS}
     netlist = Path(where["netlist"]).read_text() + "".join((TOP.parent / name).read_text() for name in (TOP.name, "sensor_frontend.sp", "ptat_bias.sp"))
-    npn = probes.npn_terminals(netlist, "ondie_thermo", "xdut", connections)
+    # the dummies of the drawn bias core have collector and emitter on VSSA
+    npn = [pair for pair in probes.npn_terminals(netlist, "ondie_thermo", "xdut", connections) if pair[0] != pair[1]]
     if not npn:
         raise SystemExit("conversion: found no npn13G2 to watch")
 
