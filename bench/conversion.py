@@ -194,8 +194,9 @@ def main():
     print(f"error_c = {error.error(temperature, float(where['temp'])):.4f}")
 
     # The transistors here carry no mismatch, and the comparator_offset bench reads
-    # -8 uV on the nominal comparator, so the model runs with no offset.
-    model_result, model_reading = model.fast_reading(where["header"], where["netlist"], float(where["temp"]),
+    # -8 uV on the nominal comparator, so the model runs with no offset. Its own runs
+    # take the same cells without self-heating as the conversion above.
+    model_result, model_reading = model.fast_reading(where["header"], str(where["cells"]), float(where["temp"]),
                                                      float(where["vdd"]), code, Path(where["dir"]) / "model",
                                                      comparator_offset_v=0.0, coefficients=coefficients)
     print(f"model_result = {model_result}")
