@@ -165,7 +165,8 @@ def main():
         print(f"ideal_mu_27c = {density:.6f}")
 
     connections = {pin: ("0" if pin in ("VSSA", "VSSD") else pin) for pin in TOP_PINS}
-    netlist = Path(where["netlist"]).read_text() + "".join((TOP.parent / name).read_text() for name in (TOP.name, "sensor_frontend.sp", "ptat_bias.sp"))
+    cells = Path(where["netlist"]).read_text()
+    netlist = cells + "".join((TOP.parent / name).read_text() for name in (TOP.name, "sensor_frontend.sp", "ptat_bias.sp"))
     # the dummies of the drawn bias core have collector and emitter on VSSA
     npn = [pair for pair in probes.npn_terminals(netlist, "ondie_thermo", "xdut", connections) if pair[0] != pair[1]]
     if not npn:
@@ -174,7 +175,7 @@ def main():
     folder = Path(where["dir"]) / "conversion"
     folder.mkdir(parents=True, exist_ok=True)
     where["cells"] = folder / "cells_without_self_heating.spice"
-    where["cells"].write_text(without_self_heating(Path(where["netlist"]).read_text()))
+    where["cells"].write_text(without_self_heating(cells))
     log = spice.run(deck(where, code, npn), folder, "conversion", minutes=85)
     figures = ("ready_us", "idd_ua", "cm1_v", "cm2_v")
     for name, value in zip(figures, measures.require(log, figures)):
