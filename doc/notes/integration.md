@@ -42,6 +42,8 @@ The figures of the bench's own runs at each corner are in `doc/runs.md`. The 20-
 | vl fell by 92 mV (QL at 3 % of its current) 5 ns into φ1 of every ΔVBE cycle that followed a VBE cycle, in the first whole-sensor runs with the gate-delay drivers | `vbe` and `vbe_b` overlapped for a few ns while `sel_vbe` was written, and integrator1's VBE switches then joined vl to VSSA | `vbe` and `vbe_b` break before make in switch_drivers |
 | The trim run of the conversion bench failed its operating point at ff, 27 °C, 3.6 V ("timestep too small" in the bias pair), once bjt_core had its hold capacitors | the power-down operating point of the self-biased bias is fragile, and a new node order was enough to lose it | the bias and core runs start with pwr high from `.nodeset` values near the running bias, as bench/core.sp does |
 | With the gate-delay drivers and the mended front end, the conversion stopped at a rising clock edge (126 µs at ss_cold and ff_hot, 138 µs at tt, CI at 09e6ac7) | a Newton attempt that failed at the edge was never recovered by a shorter retry; the same edge failed with the co-simulated controller replaced by PWL sources, and with self-heating off | a behavioural clock with forced time points 2 ns before and 2 and 12 ns after each edge, a 50 ns step limit, and every npn13G2 without self-heating in this run (`doc/notes/stall.md`) |
+| In the CI run at 7ce7c20 the conversion reached data-ready at every corner, but the bench exited 1 | its VCE measures named the 16 dummy npn13G2 of the drawn bias core, whose collector is VSSA, and ngspice rejected `v(0)` | the VCE list leaves out npn13G2 whose collector and emitter share a net (add430a) |
+| In the conversion bench at add430a the model's charge run at ff_hot stopped in its operating point at a dummy npn13G2 | it took the netlist with self-heating, whose model returns NaN at zero current | the model's runs take the same cells without self-heating as the conversion (a519b85); its ff_hot reading was then run by hand |
 | KLU made the front end three times slower (7 min 22 s against 2 min 20 s for 60 µs) | | the default sparse solver is kept |
 
 ## Front end with ideal drivers
