@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from thermo import core, error, events, measures, model, probes, reading, spice, trim  # noqa: E402
+from thermo import error, events, measures, model, probes, reading, spice, trim  # noqa: E402
 
 COSIM = ROOT / "build/cosim/thermo_cosim.so"
 TOP = ROOT / "spice/ondie_thermo.sp"
@@ -22,6 +22,10 @@ CYCLES = 81
 # With 100 ns a step through the bias start-up at ss_cold failed its Newton iterations
 # and no shorter retry recovered (doc/notes/stall.md).
 MAX_STEP = 50e-9
+# pwr_on rises at the clock edge at 22 us, and the bias amplifier slews through its
+# start-up kick in the next microseconds. At ss_cold a step there failed its Newton
+# iterations with limits of 50 and 20 ns alike, so the run takes a time point every 10 ns.
+START_UP = (22e-6, 26e-6, 10e-9)
 PHASE = f"(time - {CLOCK_START} - {PERIOD}*floor((time - {CLOCK_START})/{PERIOD}))"
 
 CONTROLLER_OUT = ["pwr_on", "run", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(5, -1, -1)), "chop"]
@@ -38,17 +42,20 @@ def corner():
     return {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
 
 
-def trim_code(where, coefficients):
-    """Nominal code at typical; elsewhere the code that the trim tool finds from the
-    ideal density of this process's bias and core at 27 C."""
+def trim_code(where, coefficients, cells):
+    """Nominal code at typical; elsewhere the code that the trim tool takes from the
+    model's accurate reading at 27 C, with the bias, core and integrator1 of this
+    process run there at the nominal code."""
     if where["corner"] == "tt":
         return trim.NOMINAL_CODE, None
-    deck = core.deck([where["netlist"]], trim.NOMINAL_CODE, 27, float(where["vdd"]), f".include {where['header']}")
-    log = spice.run(deck, Path(where["dir"]) / "trim", "core_27c")
-    if "Doing analysis at TEMP = 27.000000" not in log:
-        raise SystemExit("conversion: the trim run did not run at 27 C")
-    density = core.point(log, 27.0).mu(coefficients.alpha)
-    return trim.code_for(density, 27.0, trim.NOMINAL_CODE, coefficients), density
+    folder = Path(where["dir"]) / "trim"
+    includes, header = [str(cells)], f".include {where['header']}"
+    phases = model.core_run(includes, header, model.TRIM_TEMP, model.TRIM_SUPPLY, trim.NOMINAL_CODE, folder / "core")
+    terms = model.charge_run(includes, header, model.TRIM_TEMP, model.TRIM_SUPPLY, trim.NOMINAL_CODE, phases,
+                             folder / "charge")
+    table = model.Table(trim.NOMINAL_CODE, {(model.TRIM_SUPPLY, model.TRIM_TEMP): phases}, {model.TRIM_TEMP: terms})
+    program = model.build(folder)
+    return model.trim_code(program, table, coefficients, folder, model.TRIM_TEMP, model.TRIM_SUPPLY)
 
 
 def without_self_heating(netlist):
@@ -63,9 +70,15 @@ def without_self_heating(netlist):
 
 
 def marks(cycles):
-    """PWL corners around every clock edge of the run."""
-    times = sorted(edge + offset for n in range(cycles + 4) for edge in (CLOCK_START + n * PERIOD, CLOCK_START + (n + 0.5) * PERIOD)
-                   for offset in (-2e-9, 2e-9, 12e-9))
+    """PWL corners around every clock edge of the run, and every 10 ns of the bias start-up."""
+    edges = {edge + offset for n in range(cycles + 4) for edge in (CLOCK_START + n * PERIOD, CLOCK_START + (n + 0.5) * PERIOD)
+             for offset in (-2e-9, 2e-9, 12e-9)}
+    start, stop, step = START_UP
+    dense = {start + k * step for k in range(round((stop - start) / step) + 1)}
+    times = []
+    for time in sorted(edges | dense):
+        if not times or time - times[-1] > 1e-9:
+            times.append(time)
     return " ".join(f"{time:.12e} {index % 2}" for index, time in enumerate(times))
 
 
@@ -159,23 +172,24 @@ def deck(where, code, npn, cycles=CYCLES):
 def main():
     where = corner()
     coefficients = reading.load()
-    code, density = trim_code(where, coefficients)
+    folder = Path(where["dir"]) / "conversion"
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = Path(where["netlist"]).read_text()
+    where["cells"] = folder / "cells_without_self_heating.spice"
+    where["cells"].write_text(without_self_heating(cells))
+
+    code, trim_result = trim_code(where, coefficients, where["cells"])
     print(f"trim_code = {code}")
-    if density is not None:
-        print(f"ideal_mu_27c = {density:.6f}")
+    if trim_result is not None:
+        print(f"trim_result = {trim_result}")
 
     connections = {pin: ("0" if pin in ("VSSA", "VSSD") else pin) for pin in TOP_PINS}
-    cells = Path(where["netlist"]).read_text()
     netlist = cells + "".join((TOP.parent / name).read_text() for name in (TOP.name, "sensor_frontend.sp", "ptat_bias.sp"))
     # the dummies of the drawn bias core have collector and emitter on VSSA
     npn = [pair for pair in probes.npn_terminals(netlist, "ondie_thermo", "xdut", connections) if pair[0] != pair[1]]
     if not npn:
         raise SystemExit("conversion: found no npn13G2 to watch")
 
-    folder = Path(where["dir"]) / "conversion"
-    folder.mkdir(parents=True, exist_ok=True)
-    where["cells"] = folder / "cells_without_self_heating.spice"
-    where["cells"].write_text(without_self_heating(cells))
     log = spice.run(deck(where, code, npn), folder, "conversion", minutes=85)
     figures = ("ready_us", "idd_ua", "cm1_v", "cm2_v")
     for name, value in zip(figures, measures.require(log, figures)):

@@ -26,6 +26,7 @@ These are hand runs of the conversion deck on the schematic (a scratch copy that
 | reltol 1e-4 and xtrtol 7, ss_cold, 9 cycles | | | stopped at 22.8 µs in QR at power-up |
 | reltol 1e-4 and xtrtol 4, ss_cold, 9 cycles | about 590 in wake-up | 47 ms | passed power-up; taken for the bench |
 | reltol 1e-4 and xtrtol 4, behavioural clock with marks around the edges, 100 ns limit, 81 cycles, tt, on a machine running eight such runs | 775 over the whole run (65,151 accepted, 25,687 rejected) | 46 ms | finished; about 50 minutes of CPU |
+| reltol 1e-3 and xtrtol 7 with the committed bench of dfaf06b (behavioural clock and marks, 50 ns limit, no self-heating), tt, `signoff sim signoff/ondie_thermo.toml conversion --corner tt` on a copy | 847 points in the first 22.9 µs | | stopped at 22.9 µs in QR of the core during the bias start-up, so the looser tolerance still does not survive the power-up |
 
 The figures of the bench's own runs at each corner are in `doc/runs.md`. The 20-minute target is missed: the points a cycle follow the number of separate gate transitions at the clock edges, and the remaining way down is fewer of them in switch_drivers (for example the select latches written only when their input changes, and fewer inverters behind each phase) or a looser tolerance that survives the power-up.
 
@@ -44,6 +45,7 @@ The figures of the bench's own runs at each corner are in `doc/runs.md`. The 20-
 | With the gate-delay drivers and the mended front end, the conversion stopped at a rising clock edge (126 µs at ss_cold and ff_hot, 138 µs at tt, CI at 09e6ac7) | a Newton attempt that failed at the edge was never recovered by a shorter retry; the same edge failed with the co-simulated controller replaced by PWL sources, and with self-heating off | a behavioural clock with forced time points 2 ns before and 2 and 12 ns after each edge, a 50 ns step limit, and every npn13G2 without self-heating in this run (`doc/notes/stall.md`) |
 | In the CI run at 7ce7c20 the conversion reached data-ready at every corner, but the bench exited 1 | its VCE measures named the 16 dummy npn13G2 of the drawn bias core, whose collector is VSSA, and ngspice rejected `v(0)` | the VCE list leaves out npn13G2 whose collector and emitter share a net (add430a) |
 | In the conversion bench at add430a the model's charge run at ff_hot stopped in its operating point at a dummy npn13G2 | it took the netlist with self-heating, whose model returns NaN at zero current | the model's runs take the same cells without self-heating as the conversion (a519b85); its ff_hot reading was then run by hand |
+| With the trim code taken from the model (19 at ss_cold instead of 18), the conversion at ss_cold stopped at 23.0 µs in an npn13G2 of the extracted bias core | a Newton failure in the bias amplifier's slew about 1 µs after pwr_on rises, which a 20 ns step limit did not avoid | a forced time point every 10 ns from 22 to 26 µs (`doc/notes/stall.md`) |
 | KLU made the front end three times slower (7 min 22 s against 2 min 20 s for 60 µs) | | the default sparse solver is kept |
 
 ## Front end with ideal drivers

@@ -135,3 +135,22 @@ Full hand runs of the scratch deck with the behavioural clock, the marks and the
 | ff_hot, code 36 | off | 316.0 | 79.94 | 544 | 124.99 °C | −0.01 °C |
 
 So self-heating moved the reading by one count (0.74 °C) at tt and at ff_hot. The bench's figures are those of the CI run on the committed design.
+
+## Start-up at ss_cold with the model's trim code
+
+Once the conversion bench took its trim code from the model (code 19 at ss_cold, where the ideal density had given 18), the run at ss_cold stopped again at 23.0 µs ("timestep too small" at x46, an npn13G2 of the extracted bias core, no NaN). pwr_on rises at the clock edge at 22 µs, and about 1 µs later the bias amplifier's second stage (o2) slews from 0.3 to 1.4 V while the collector node c10 of the pair falls from 2.7 V, on its way back from the overshoot of the start-up kick. The waveforms of both codes are the same to 1 mV up to that point, so the circuit did nothing new. The step there failed its Newton iterations and, as before, no shorter retry recovered.
+
+Hand runs of the bench's deck to 30 µs at ss_cold, with every node written (scratch copies, not committed):
+
+| Copy | Result |
+|---|---|
+| code 18, as committed | passes |
+| code 19, as committed (50 ns limit) | stops at 23.009 µs, x46 |
+| code 19, 20 ns limit | stops at 23.010 µs, x46 |
+| code 19, gmin 1e-11 | passes |
+| code 17, gmin 1e-11 | stops at 23.008 µs |
+| code 19, a forced time point every 10 ns from 22 to 25 µs | passes |
+| the same at codes 17, 20 and 21 | pass |
+
+A shorter step limit is not enough, because ngspice can still take one 20 ns step across the slew. A forced time point is also a breakpoint, after which ngspice restarts with a short first order step, and every one of the runs with them passed. The bench now forces a time point every 10 ns from 22 to 26 µs, about 400 points a run.
+
