@@ -4,6 +4,8 @@
 VDD1 vdda1 0 {vdd}
 VDD2 vdda2 0 {vdd}
 VDDC vddc 0 {vdd}
+VDDCMP vddcmp 0 {vdd}
+VDDD vddd 0 {vddd}
 Vcm vcm0 0 1.2
 Rcm vcm0 vcm 1k
 
@@ -15,6 +17,8 @@ Ib1 s1 0 pwl(0 1u 40015n 1u 40016n 0)
 Xc1 ibi1 cas s1 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 Ib2 s2 0 pwl(0 1u 40015n 1u 40016n 0)
 Xc2 ibi2 cas s2 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
+Ib3 s3 0 pwl(0 1u 40015n 1u 40016n 0)
+Xc3 ibcmp cas s3 0 sg13_hv_nmos w=2u l=1u ng=1 m=1
 
 * Phases as the switch drivers make them, 1 ns edges through 1 kOhm. The run
 * starts in phase 1, because several switched-capacitor nodes have no dc path
@@ -108,10 +112,19 @@ vsl5b sl5_b_source 0 pwl(0n {vdd} 2007n {vdd} 2008n 0 4003n 0 4004n {vdd} 6007n 
 + 30008n {vdd} 32003n {vdd} 32004n 0 32015n 0 32016n {vdd} 34007n {vdd} 34008n 0 36003n 0
 + 36004n {vdd} 42007n {vdd} 42008n 0)
 
+* The strobe rises once p2 has fallen, from the first cycle out of reset, and
+* falls at the falling clock edge and in power-down.
+vstrb strb_source 0 pwl(0n 0 8016n 0 8017n {vdd} 10000n {vdd} 10001n 0 12003n 0 12004n {vdd}
++ 14000n {vdd} 14001n 0 16003n 0 16004n {vdd} 18000n {vdd} 18001n 0 20003n 0 20004n {vdd}
++ 22000n {vdd} 22001n 0 24003n 0 24004n {vdd} 26000n {vdd} 26001n 0 28003n 0 28004n {vdd}
++ 30000n {vdd} 30001n 0 32003n 0 32004n {vdd} 34000n {vdd} 34001n 0 36003n 0 36004n {vdd}
++ 38000n {vdd} 38001n 0 40003n 0 40004n {vdd} 40016n {vdd} 40017n 0)
+
 rpwr pwr_source pwr 1k
 rpwr_b pwr_b_source pwr_b 1k
 rrst rst_source rst 1k
 rrst_b rst_b_source rst_b 1k
+rstrb strb_source strb 1k
 rvbe vbe_source vbe 1k
 rvbe_b vbe_b_source vbe_b 1k
 rsl0 sl0_source sl0 1k
@@ -147,12 +160,26 @@ Xcore vddc 0 pwr pwr_b ibc sl0 sl1 sl2 sl3 sl4 sl5 sl0_b sl1_b sl2_b sl3_b sl4_b
 Xi1 vdda1 0 pwr pwr_b rst rst_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b vbe vbe_b vl vr vcm ibi1 y1p y1n integrator1
 Xi2 vdda2 0 pwr pwr_b rst rst_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b y1p y1n vcm ibi2 y2p y2n sump sumn integrator2
 
-* comparator inputs
-Xcp sump 0 cparasitic C=20f
-Xcn sumn 0 cparasitic C=20f
+* comparator
+Xcmp vddcmp 0 vddd 0 pwr pwr_b strb sump sumn ibcmp comp comparator
+Xcomp comp 0 cparasitic C=5f
+
+* wire loads between the blocks, as in sensor_frontend
+Xw_vl vl 0 cparasitic C=20f
+Xw_vr vr 0 cparasitic C=20f
+Xw_y1p y1p 0 cparasitic C=15f
+Xw_y1n y1n 0 cparasitic C=15f
+Xw_sump sump 0 cparasitic C=10f
+Xw_sumn sumn 0 cparasitic C=10f
+Xw_vcm vcm 0 cparasitic C=30f
+Xw_ibc ibc 0 cparasitic C=15f
+Xw_ibi1 ibi1 0 cparasitic C=15f
+Xw_ibi2 ibi2 0 cparasitic C=15f
+Xw_ibcmp ibcmp 0 cparasitic C=15f
 
 .nodeset v(y1p)=1.2 v(y1n)=1.2 v(xi1.sa)=1.2 v(xi1.sb)=1.2 v(xi1.ctl)=0.72 v(xi1.tail)=2.0
 .nodeset v(y2p)=1.2 v(y2n)=1.2 v(xi2.s2a)=1.2 v(xi2.s2b)=1.2 v(xi2.ctl)=0.72 v(xi2.tail)=2.0
+.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd}
 .control
 save y1p y1n y2p y2n sump sumn vl vdd1#branch vdd2#branch
 tran 2n 44u 0 20n
