@@ -21,7 +21,7 @@ The plan was reviewed before any design work by readers who had only the require
      - serious
      - Integrator2 sampling in φ1 saw OTA1 in unity gain and integrated its offset (2 mV gives about 4 °C).
      - Integrator2 tracks OTA1 in φ2, opens with it and transfers in φ1. Its sampling capacitors are part of OTA1's φ2 load.
-     - ``ota1_loop`` with integrator2's capacitors attached (90.5° worst, schematic); ``conversion`` at tt (row reading_typical), which does not finish yet
+     - ``ota1_loop`` with integrator2, the comparator and bjt_core attached (98.0° worst, at ss_cold, schematic, run D of doc/notes/integrator1.md); ``conversion`` at tt (row reading_typical), which does not finish yet
    * - R3
      - serious
      - Chopping every 8 cycles gave a 64 µs period, so a two-phase mean could never settle within 1 % by 50 µs.

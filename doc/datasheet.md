@@ -83,7 +83,7 @@ The corners are those of the specification: tt (27 °C, VDDA 3.3 V, VDDD 1.2 V),
 | Bias start-up, enable to the two-phase mean within 1 % | ≤ 50 µs | 17.20 µs | 17.32 µs | 17.56 µs | extracted | B |
 | Residual bias offset, two-phase mean, before trim, 3σ of 30 samples | ≤ 100 µV | −22.6 to +21.0 µV | −23.2 to +20.7 µV | 14 of 30 samples failed their operating point | extracted, mismatch | B |
 | Fast mode, enable to data-ready | ≤ 400 µs | 316.0 µs | 316.0 µs | 316.0 µs | transistors (extracted) | C |
-| First-integrator OTA phase margin with its real loads | ≥ 55° | 92.5° | 92.7° | 92.2° | schematic | B |
+| First-integrator OTA phase margin with its real loads | ≥ 55° | 98.7° | 98.0° | 99.3° | schematic | D |
 | Analog supply current during conversion, tt, 3.3 V | ≤ 80 µA | 54.98 µA | 38.14 µA | 81.48 µA | transistors (extracted) | C |
 | Power-down current, ff, 125 °C, 3.6 V | ≤ 200 nA | 0.07 nA | 0.03 nA | 29.4 nA | extracted | B |
 | Power-down current, stretch | ≤ 50 nA | | | 29.4 nA | extracted | B |
@@ -94,8 +94,8 @@ The locked limits add these rows on stability and on the whole sensor:
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
 | Bias loop phase margin, worst chop phase | ≥ 45° | 78.7° | 79.0° | 78.5° | extracted | B |
-| First-integrator CMFB phase margin | ≥ 45° | 94.3° | 95.1° | 94.1° | schematic | B |
-| Second-integrator OTA phase margin | ≥ 45° | 86.5° | 86.8° | 86.5° | schematic | B |
+| First-integrator CMFB phase margin | ≥ 45° | 97.7° | 98.1° | 97.4° | schematic | D |
+| Second-integrator OTA phase margin | ≥ 45° | 86.5° | 86.8° | 86.4° | schematic | D |
 | Fast-mode reading minus die temperature at 27 °C, nominal trim | ±2.5 °C | −0.65 °C | | | transistors (extracted) | C |
 | Fast-mode reading minus die temperature, trimmed for the process | ±3.5 °C | −0.65 °C | −0.41 °C (code 18) | −0.01 °C (code 36) | transistors (extracted) | C |
 | Largest npn13G2 VCE over wake-up, conversion and power-down | ≤ 1.5 V | 0.735 V | 0.810 V | 0.631 V | transistors (extracted) | C |
@@ -105,6 +105,7 @@ The locked limits add these rows on stability and on the whole sensor:
 | A | `signoff sim signoff/ondie_thermo.toml model --corner C --out build/runs/model_C` for C = tt, ss_cold, ff_hot | 6534e48 |
 | B | `signoff sim signoff/ondie_thermo.toml bias_startup bias_offset bias_loop ota1_loop ota1_cm_loop ota2_loop powerdown --corner tt,ss_cold,ff_hot -j 2` | c946c61 |
 | C | `signoff sim signoff/ondie_thermo.toml conversion -j 3` | add430a |
+| D | `signoff sim signoff/ondie_thermo.toml ota1_loop ota1_cm_loop ota2_loop integ --corner tt,ss_cold,ff_hot -j 2 --out build/runs/loads_D` | 15fe225 |
 
 The residual offset is given as the mean ± 3σ of 30 mismatch samples (seed 1), computed from the offset_uv that each sample of run B printed, since signoff gives the row no figure while one corner fails. At tt the samples span −16.8 to +12.6 µV (σ 7.28 µV) and at ss_cold −17.1 to +10.3 µV (σ 7.31 µV). At ff_hot, 14 of the 30 samples stop in their operating point with "timestep too small", so the row has no figure there (doc/notes/bias_offset_ff_hot.md). The 16 samples that ran span −14.7 to +16.4 µV. The power-down row is set at ff_hot only, and the figures at tt and ss_cold are given for reference.
 
@@ -184,4 +185,4 @@ The testbench runs one fast conversion at tt and writes the result word and drdy
 - At two crossings outside the locked corners (ff with wcs passives at 3.6 V, and ff with bcs passives at 3.0 V), the dc operating point that some benches start from fails with NaN in an npn13G2. The bias does start in a transient at both, in 19.8 µs with wcs passives and in 17.3 µs in a copy of the bench started with `uic` at 3.0 V (doc/notes/crossings.md).
 - The model leaves out the bias settling after a chop toggle, the supply and trim code in integrator1, noise and comparator metastability (doc/notes/model.md). ngspice gives no noise in a transient, so any noise figure would be an estimate from `.noise`.
 - The residual offset of the bias and the capacitor ratio of α are not drawn in the model's mismatch sweep.
-- The ota1_loop bench does not see the 4 pF hold capacitors of bjt_core (signoff/pending, ota1_loop_hold_caps).
+- The loop benches of the integrators take the bias of the OTAs from ideal 1 µA sinks, not from the PTAT bias, so the OTA currents do not follow temperature there. Their loads are the sensor's own: bjt_core with its hold capacitors, the comparator and the wire loads (doc/notes/integrator1.md).

@@ -121,9 +121,9 @@ The same copies with a constant input and five strobes show the memory of the pr
 
 In the loop the comparator decides on k1·y1 + k2·y2, so an input offset Vos acts exactly like a shift of y2 by Vos/k2. Each cycle moves y1 by Δ·(μ − bs), where Δ is the y1 step between a ΔVBE and a VBE cycle (b_dvbe·ΔVBE + b_vbe·VBE), and integrator2 adds c·y1 to y2 each cycle. So μ − bs is the second difference of y2 divided by c·Δ, and summing it with the triangular sinc² weights leaves only three states of y2: the sinc² result D differs from OSR²·μ by (y2 at the window start − 2·y2 at its middle + y2 at its end)/(c·Δ). A steady shift of y2 cancels in that sum. The offset is the exception, because y2 starts the window from reset and only settles around Vos/k2 afterwards, so D moves by Vos/(k2·c·Δ) counts.
 
-Δ hardly changes with temperature, since it is bV times VBE + α·ΔVBE, and integ gives 220.5 mV at ss_cold, 221.8 mV at tt and 222.8 mV at ff_hot. With k2 = 0.312 and c = 0.999 one count of fast mode (0.74 °C) is 0.312 × 0.999 × 220.5 mV = 68.7 mV of offset. Below that an offset moves a reading by one count at most, and above it by two for some inputs. The sum also jumps by up to 10.6 mV when the `p2` switches open (integ, ff_hot), which acts on the decision like offset, so we hold the comparator's own offset to 58 mV at 3σ about the mean (row comparator_offset).
+Δ hardly changes with temperature, since it is bV times VBE + α·ΔVBE, and integ gives 220.5 mV at ss_cold, 221.8 mV at tt and 222.8 mV at ff_hot. With the comparator itself on the sum, integ gives k2 = 0.302 at ss_cold (0.303 at tt, 0.305 at ff_hot) and c = 0.999, so one count of fast mode (0.74 °C) is 0.302 × 0.999 × 220.5 mV = 66.4 mV of offset at ss_cold, 67.1 mV at tt and 67.9 mV at ff_hot. Below that an offset moves a reading by one count at most, and above it by two for some inputs. The sum also jumps when the `p2` switches open and the latch kicks (integ, sum_kick_mv: 4.6 mV at ss_cold, 7.8 mV at tt, 8.8 mV at ff_hot), which acts on the decision like offset. Taken at the same corner, that leaves at least 59.1 mV (ff_hot), so we hold the comparator's own offset to 58 mV at 3σ about the mean (row comparator_offset). Note that the smallest count (ss_cold) less the largest jump (ff_hot) would leave 57.7 mV. The figures are from the schematic, run D of doc/notes/integrator1.md. With 20 fF in place of the comparator the bench gave k2 = 0.312 and a jump of up to 10.6 mV, which is where 58 mV came from (68.7 mV less 10.6 mV).
 
-A behavioural run of the ideal loop in Python (2,501 values of μ from 0.30 to 0.55, forced first decision, not committed) agrees. The mean error moves by 0.0145 counts per mV of offset (1/68.7 mV), and the worst error over all μ grows by one count at 65 to 70 mV.
+A behavioural run of the ideal loop in Python (2,501 values of μ from 0.30 to 0.55, forced first decision, not committed) agrees. With k2 = 0.312, the mean error moved by 0.0145 counts per mV of offset (1/68.7 mV), and the worst error over all μ grows by one count at 65 to 70 mV.
 
 ### Testbench
 
@@ -153,5 +153,4 @@ The model takes the comparator offset of its corner from this bench. About 3.8 m
 
 ## Open points
 
-- The input capacitance is about 28 fF per side for a differential signal, against 20 fF assumed in integrator2.
 - The held node of 60 fF is an estimate of a floating summing node. A bench with the real summing network of integrator2 would replace it.

@@ -74,47 +74,78 @@ The phases come from a non-overlap generator of gate delays. A cycle starts when
 
 ## Testbenches
 
-The loop benches break the loop at a switch inside the cell. The bench holds that switch open and closes a replica of it (same kit device and size) in series with a Tian probe: a 0 V source for voltage injection and a current source for current injection. Two ac runs give the return ratio. Nodes that only hold charge in φ2 (the summing nodes, ctl, the sum nodes of integrator2) get their operating point through 1 GH inductors, and ctl gets the level an SC CMFB settles to (vcm − vbn below the output common mode), so the operating point is that of a settled φ2. integrator2 is attached in φ2 with its sampling and summing capacitors and 20 fF per side for the comparator input.
+The loop benches break the loop at a switch inside the cell. The bench holds that switch open and closes a replica of it (same kit device and size) in series with a Tian probe: a 0 V source for voltage injection and a current source for current injection. Two ac runs give the return ratio. Nodes that only hold charge in φ2 (the summing nodes, ctl, the sum nodes of integrator2) get their operating point through 1 GH inductors, and ctl gets the level an SC CMFB settles to (vcm − vbn below the output common mode), so the operating point is that of a settled φ2.
+
+Around integrator1 the benches place what it sees in the sensor. bjt_core at trim code 29 drives vl and vr, so the dVBE groups see the hold capacitors (C5, C6, cap_cmim 51.6 × 51.6 µm) in parallel with the diodes. integrator2 is attached in φ2, and the comparator sits on sump and sumn with its strobe low, as it is while the sum tracks. The wire loads are those of sensor_frontend. The core's 1 µA sink scales with absolute temperature, as ptat_bias does, because the diode resistance follows the unit current (VT/Iu, about 26 kΩ for one unit and 5.2 kΩ for five at tt). Only the probe, the inductors and the sources are ideal (supplies, vcm, gate levels, bias sinks, and the E sources that set the dc level of ctl).
+
+In φ2 one side of the core always carries five units and the other one. In a dVBE cycle vl has five and vr one, and in a VBE cycle it is the reverse, with bvn on vl as well. ota1_loop and ota1_cm_loop run both cases, one after the other, and pm_deg is the smaller of the two. The two sides then differ, so the return ratio is taken from the differential half of the probe voltages and currents (the common-mode mean in ota1_cm_loop). At the loop's UGF a hold capacitor is about 10 kΩ, less than the 26 kΩ of one diode and about twice the 5.2 kΩ of five, so each dVBE group sees part of its hold capacitor in series. β and the UGF are therefore higher than with vl and vr held stiffly.
+
+Every loop bench sets rshunt to 10 GΩ. Without it the dc operating point at tt failed gmin and source stepping, and ngspice went on from a transient operating point, which the inductors never let settle (y1 sat near 1.0 V instead of 1.2 V). The benches print the output common mode (cm1_v) from an operating point of their own, so such a fallback shows. The shunt is far above the OTA's output resistance and every capacitor's impedance at the UGF.
 
 | Bench | Break | Prints |
 |---|---|---|
-| ota1_loop.sp | Cint1 output switch, p2 held low, differential injection | pm_deg, ugf_mhz, a0_db (OTA gain at 10 Hz with its loads) |
-| ota1_cm_loop.sp | CMFB sense switches, rst and rst_b held low, common-mode injection | pm_deg, ugf_mhz |
-| integ.sp | transient, bjt_core and both integrators, 11 cycles | step sizes, gains, common mode, currents |
+| ota1_loop.sp | Cint1 output switch, p2 held low, differential injection | pm_deg, pm_dvbe_deg, pm_vbe_deg, ugf_dvbe_mhz, ugf_vbe_mhz, a0_db (OTA gain at 10 Hz with its loads), cm1_v |
+| ota1_cm_loop.sp | CMFB sense switches, rst and rst_b held low, common-mode injection | pm_deg, pm_dvbe_deg, pm_vbe_deg, ugf_dvbe_mhz, ugf_vbe_mhz, cm1_v |
+| integ.sp | transient, bjt_core, both integrators and comparator, 11 cycles | step sizes, gains, common mode, currents |
 | frontend.sp | transient, bias, core, both integrators and comparator, 8 cycles | excursions of vl, vr, sa, sb and the current share of QL and QR (see bjt_core.md) |
 
-integ.sp runs two reset cycles, then dVBE, dVBE, VBE, dVBE, VBE, dVBE, dVBE, VBE, then power-down, in the phase timing above with 1 ns edges through 1 kΩ. Reset, vbe and the DEM unit change 15 ns into φ1, as they would through the select latches. The core is the real bjt_core at trim code 29, with a 1 µA cascoded sink for its bias, steered by the bench in the pattern that switch_drivers decodes. The run starts in φ1, because with every phase low several capacitor nodes have no dc path and the operating point fails.
+integ.sp runs two reset cycles, then dVBE, dVBE, VBE, dVBE, VBE, dVBE, dVBE, VBE, then power-down, in the phase timing above with 1 ns edges through 1 kΩ. Reset, vbe and the DEM unit change 15 ns into φ1, as they would through the select latches. The core is the real bjt_core at trim code 29, with a 1 µA cascoded sink for its bias, steered by the bench in the pattern that switch_drivers decodes. The comparator is strobed as in the sensor: the strobe rises 2 ns after p2 falls and falls at the falling clock edge, and it stays low in reset and power-down. The comparator has a supply of its own, so i1_ua and i2_ua stay the integrators' currents. The run starts in φ1, because with every phase low several capacitor nodes have no dc path and the operating point fails.
 
 ## Results
 
-All figures are from the schematic, each from `signoff sim signoff/ondie_thermo.toml BENCH --corner CORNER` with the bench and corner of its row and column.
+All figures are from the schematic. The loop and integ figures are from one run, `signoff sim signoff/ondie_thermo.toml ota1_loop ota1_cm_loop ota2_loop integ --corner tt,ss_cold,ff_hot -j 2 --out build/runs/loads_D` at commit 15fe225 (run D), and the frontend figures from `signoff sim signoff/ondie_thermo.toml frontend --corner CORNER`.
 
 | Figure | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pm_deg, limit 55 | ota1_loop | 92.5 | 92.7 | 92.2 |
-| ugf_mhz | ota1_loop | 2.90 | 3.10 | 2.55 |
-| a0_db | ota1_loop | 75.9 | 76.5 | 76.6 |
-| pm_deg, limit 45 | ota1_cm_loop | 94.3 | 95.1 | 94.1 |
-| ugf_mhz | ota1_cm_loop | 3.60 | 3.79 | 3.18 |
+| pm_deg, limit 55 | ota1_loop | 98.7 | 98.0 | 99.3 |
+| pm_dvbe_deg | ota1_loop | 98.7 | 98.0 | 99.3 |
+| pm_vbe_deg | ota1_loop | 99.3 | 98.6 | 100.0 |
+| ugf_dvbe_mhz | ota1_loop | 3.83 | 4.19 | 3.27 |
+| ugf_vbe_mhz | ota1_loop | 3.77 | 4.14 | 3.19 |
+| a0_db | ota1_loop | 76.5 | 76.5 | 76.1 |
+| pm_deg, limit 45 | ota1_cm_loop | 97.7 | 98.1 | 97.4 |
+| ugf_dvbe_mhz | ota1_cm_loop | 4.11 | 4.37 | 3.56 |
+| ugf_vbe_mhz | ota1_cm_loop | 4.12 | 4.38 | 3.57 |
 | dy_dvbe_mv | integ | 89.4 | 68.7 | 120.6 |
 | dy_vbe_mv | integ | −132.4 | −151.8 | −102.2 |
-| cm1_v | integ | 1.279 | 1.253 | 1.317 |
+| cm1_v | integ | 1.277 | 1.252 | 1.315 |
 | i1_ua | integ | 20.1 | 20.0 | 20.1 |
-| pd1_na | integ | 3.0 | 2.5 | 4.1 |
+| pd1_na | integ | 3.0 | 2.6 | 4.1 |
 | sa_exc_mv | frontend | 18.9 | 13.7 | 26.8 |
 | sb_exc_mv | frontend | 22.8 | 27.8 | 20.1 |
 
-A loop UGF of 2.9 MHz with β of about 0.45 is a GBW of about 6 MHz, and its time constant of 55 ns gives 35 time constants in 1.9 µs. ota1_loop holds vl and vr through 1 kΩ to fixed sources, so the dVBE groups load the summing nodes with their full 3.2 pF. In the sensor they see the 4 pF hold capacitors of bjt_core in series, which raises β. A hand run of a copy of the deck at tt with 4 pF from vl and vr to ground and the diode resistances (5.2 kΩ and 26 kΩ) in place of 1 kΩ gave pm_deg 97.0 and ugf_mhz 4.16. The copy was not committed.
+The dVBE cycle gives the lower phase margin of ota1_loop at every corner, by about 0.6°. A loop UGF of 3.8 MHz is a time constant of 42 ns, or 45 time constants in 1.9 µs. The loop benches print cm1_v between 1.202 and 1.204 V, so their operating points converged.
+
+OTA1 in φ1 (unity gain, driving the dVBE groups against the core) is not in a bench. A hand run of a copy of ota1_loop at tt (not committed), with the unity-gain switches broken in place of Cint1's, the CMFB share switches closed and integrator2 and the comparator in φ1, gave 97.4° at a UGF of 5.5 MHz, so φ2 is the tighter case.
+
+### Effect of the real loads
+
+Before, the loop benches held vl and vr through 1 kΩ to fixed sources and loaded the sum with 20 fF per side, and integ loaded the sum with 20 fF per side of cparasitic. The figures before are from `signoff sim signoff/ondie_thermo.toml BENCH --corner CORNER` at commit dfaf06b, and the figures after are from run D. Both are from the schematic.
+
+| Figure | Bench | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|---|
+| pm_deg | ota1_loop | 92.5 | 98.7 | 92.7 | 98.0 | 92.2 | 99.3 |
+| ugf_mhz (dVBE cycle after) | ota1_loop | 2.90 | 3.83 | 3.10 | 4.19 | 2.55 | 3.27 |
+| a0_db | ota1_loop | 75.9 | 76.5 | 76.5 | 76.5 | 76.6 | 76.1 |
+| pm_deg | ota1_cm_loop | 94.3 | 97.7 | 95.1 | 98.1 | 94.1 | 97.4 |
+| ugf_mhz (dVBE cycle after) | ota1_cm_loop | 3.60 | 4.11 | 3.79 | 4.37 | 3.18 | 3.56 |
+| dy_dvbe_mv | integ | 89.4 | 89.4 | 68.7 | 68.7 | 120.6 | 120.6 |
+| dy_vbe_mv | integ | −132.4 | −132.4 | −151.8 | −151.8 | −102.2 | −102.2 |
+| cm1_v | integ | 1.279 | 1.277 | 1.253 | 1.252 | 1.317 | 1.315 |
+
+The hold capacitors in series with the dVBE groups raise β, which raises the UGF by about a third. The phase margin rises too, by 5 to 7°, because β rises with frequency. Below about 1.5 MHz (26 kΩ with 4 pF) the diode holds vl or vr, and above it the hold capacitor takes over, which gives the loop some phase lead near its UGF. The integrator steps do not move, because the core was already the real bjt_core in integ.
+
+The old deck's operating point at tt was a transient one, with y1 near 1.0 V (see Failures met). A hand run of the old deck at tt with a 1 TΩ shunt, whose operating point converged, gave 92.4° and 2.90 MHz, so that error was small.
 
 The summing nodes still move by up to 28 mV outside their settled levels (frontend, ss_cold). Most of it is the charge shared between y1 and sa or sb when p1 or p2 closes the loop on an output that holds the last integrator state, so it grows with that state and returns within the loop's time constant.
 
 | Bench | CPU time, tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ota1_loop | 16 s | 16 s | 4 s |
-| ota1_cm_loop | 13 s | 15 s | 5 s |
-| integ | 41 s | 50 s | 34 s |
+| ota1_loop | 34 s | 45 s | 14 s |
+| ota1_cm_loop | 39 s | 38 s | 14 s |
+| integ | 28 s | 55 s | 37 s |
 
-The CPU times were taken with a second run on the same machine.
+The CPU times are of single runs with `signoff sim ... --corner CORNER -j 1`, two at a time on the same machine, and include the model load.
 
 ## Residual offset
 
@@ -144,11 +175,14 @@ The row integ_offset is printed and gates nothing (stretch = true), because the 
 | 1 µA of power-down current | the bench kept its ideal 1 µA bias sink on after pwr fell | the bench sinks follow pwr, as ptat_bias will |
 | The whole-sensor run stopped at 126 µs in QR of bjt_core, and vl fell from 0.667 to 0.39 V when a VBE group moved | the VBE bottom plates moved in the gaps (through vbe_b alone) while OTA1's inputs floated, and vl and vr had almost no capacitance of their own, so they followed sa and sb through the dVBE groups | the VBE bottom plates move only with p1d or p2d, see doc/notes/stall.md |
 | With every move gated, vl still dipped 0.35 V at the start of φ2 in a VBE cycle (frontend, tt) | a bottom-plate step of 0.67 V lands on sb within the 1 ns edge, and OTA1, whose output slews at 3 µA, answers only after tens of ns | 400 kΩ in series with each VBE group, and 4 pF on vl and vr in bjt_core |
+| The loop benches' operating point at tt failed gmin and source stepping, and ngspice went on from a transient operating point with y1 near 1.0 V | the dc solution is marginal, and in a transient the 1 GH inductors never settle | rshunt of 10 GΩ, and the benches print cm1_v (cm2_phase1_v, cm2_phase2_v in ota2_loop) from their own operating point |
 
 ## Open points
 
 - The output common mode is within 2 mV of vcm in reset. It sits about 35 mV higher in φ2 than in φ1 and walks up to 82 mV above vcm at the end of φ2 over the first eight cycles (integ.sp, tt). Most of the shift is charge injection onto ctl when the CMFB switches open, which the sense capacitors turn into a common-mode step. It does not touch the differential result, but less injection on ctl (smaller ctl-side switches, or larger sense capacitors) would bring it down.
 - The residual offset over mismatch is above. Before it, the offset cancellation was checked by one hand run of integ.sp at tt with M14 widened to 48 µm in a copy of the netlist, which gave 10 mV of input offset and left dy_dvbe_mv and dy_vbe_mv unchanged to within 0.02 mV.
 - No noise estimate was made.
+- The OTA bias sinks of the loop benches and integ.sp are ideal 1 µA sources, not ptat_bias, so the OTA currents do not follow temperature there.
+- integ_offset.sp still holds vl and vr through 26 kΩ resistors and loads the sum with 20 fF of cparasitic per side in place of the comparator.
 - The loop benches, integ.sp and frontend.sp were run at tt, ss_cold and ff_hot. Supply and temperature sweeps were not run.
 - OTA1's output slews at only 3 µA upwards (the output branch current) and 5 µA downwards. The series resistors of the VBE groups keep the steps it has to follow slow, but any new charge step on the summing nodes should be checked against that.

@@ -26,18 +26,18 @@ The sum is passive. In φ1, sump and the bottom plates ka and kb are held at vcm
 
 With integrator1 gain b, the noise transfer is (1 − z⁻¹)² when k1 = 2·k2·c. We take c = 1 and make the k1 branch twice the k2 branch. The scale of the sum is set by the total capacitance on sump, which includes the comparator input, and only the ratio matters for the loop.
 
-| Coefficient | Design | integ.sp, tt, schematic |
-|---|---|---|
-| c | 1 | 0.999 |
-| k1 | 2·k2 | 0.625 |
-| k2 | 152 fF over the total on sump | 0.312 |
-| Sum scale | sump − sumn = k2·(2·y1 + y2) | with 20 fF of comparator input per side |
+| Coefficient | Design | integ, tt | integ, ss_cold | integ, ff_hot |
+|---|---|---|---|---|
+| c | 1 | 0.999 | 0.999 | 0.999 |
+| k1 | 2·k2 | 0.609 | 0.607 | 0.609 |
+| k2 | 152 fF over the total on sump | 0.303 | 0.302 | 0.305 |
+| Sum scale | sump − sumn = k2·(2·y1 + y2) | | | |
 
-The coefficients are from `signoff sim signoff/ondie_thermo.toml integ --corner tt`, and ss_cold and ff_hot give the same values to within 0.0003.
+The coefficients are from the schematic, run D of doc/notes/integrator1.md (`signoff sim signoff/ondie_thermo.toml ota1_loop ota1_cm_loop ota2_loop integ --corner tt,ss_cold,ff_hot -j 2 --out build/runs/loads_D` at commit 15fe225), with the comparator itself on sump and sumn. k1/k2 is 2.01 at tt. The comparator's input, about 28 fF per side for a differential signal (doc/notes/comparator.md), and 10 fF of wiring lower the scale of the sum against the 20 fF that the bench used before, which gave k1 = 0.625 and k2 = 0.312 at every corner.
 
-The real-number model should take b = 2.09 for dVBE cycles and 0.199 for VBE cycles (from integrator1), c = 1, k1 = 0.625 and k2 = 0.312.
+The real-number model takes its coefficients from its own run of the front end at its corner. For reference, they are b = 2.09 for dVBE cycles and 0.199 for VBE cycles (from integrator1), c = 1, k1 = 0.609 and k2 = 0.303 at tt.
 
-The sum jumps by up to 11 mV when the p2 switches open (integ, sum_kick_mv: 8.0 mV at tt, 5.2 mV at ss_cold, 10.6 mV at ff_hot). That error enters where the quantization error does, so the loop shapes it like comparator offset.
+The sum jumps by up to 9 mV when the p2 switches open, and the latch's kick while it regenerates is in this figure too, since the strobe rises before it is read (integ, sum_kick_mv: 7.8 mV at tt, 4.6 mV at ss_cold, 8.8 mV at ff_hot, against 8.0, 5.2 and 10.6 mV with 20 fF in place of the comparator). That error enters where the quantization error does, so the loop shapes it like comparator offset.
 
 ### Swing
 
@@ -65,21 +65,41 @@ The OTA is integrator1's at lower current: a 4 µA tail, 20/0.6 µm input device
 
 ota2_loop.sp holds rst and rst_b low, which opens Cint2 and the CMFB sense switches, closes replicas of them in the bench, and puts a Tian probe between the Cint2 replica and Cint2. It runs two copies at once, one in φ2 (OTA2 holding, feedback factor near 1, sum capacitors on y2) and one in φ1 (transferring from Cs2, feedback factor about 0.45), each with integrator1 attached in the same phase. It prints the phase margin of each and their minimum as pm_deg.
 
+Each copy carries the loads of the sensor, as in the integrator1 loop benches: bjt_core on vl and vr with its hold capacitors and diodes, the comparator on the sum and the wire loads of sensor_frontend. In the φ2 copy the comparator's strobe is low and it tracks the sum. In the φ1 copy the strobe is high and the latch holds a decision, while p1d ties the sum to vcm. Both copies are in a dVBE cycle (five units on vl in φ2, on vr in φ1). OTA1 holds y1 in closed loop, so the state of the core reaches OTA2 only weakly, and we do not run the VBE cycle here. The return ratios are taken from the differential halves of the probe voltages and currents, the bench sets rshunt to 10 GΩ so that its operating point converges, and it prints the common mode of y2 in both copies (cm2_phase2_v, cm2_phase1_v) from that operating point. Only the probes, the inductors and the sources are ideal.
+
 ## Results
 
-All figures are from the schematic, each from `signoff sim signoff/ondie_thermo.toml BENCH --corner CORNER` with the bench and corner of its row and column.
+All figures are from the schematic, from run D (see above).
 
 | Figure | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pm_deg, limit 45 | ota2_loop | 86.5 | 86.8 | 86.5 |
-| pm1_deg (φ1) | ota2_loop | 89.7 | 90.1 | 89.4 |
-| pm2_deg (φ2) | ota2_loop | 86.5 | 86.8 | 86.5 |
+| pm_deg, limit 45 | ota2_loop | 86.5 | 86.8 | 86.4 |
+| pm1_deg (φ1) | ota2_loop | 89.8 | 90.3 | 89.4 |
+| pm2_deg (φ2) | ota2_loop | 86.5 | 86.8 | 86.4 |
+| cm2_phase2_v | ota2_loop | 1.208 | 1.211 | 1.206 |
 | c_gain | integ | 0.999 | 0.999 | 0.999 |
-| cm2_v | integ | 1.255 | 1.239 | 1.278 |
+| cm2_v | integ | 1.256 | 1.240 | 1.279 |
 | i2_ua | integ | 8.6 | 8.6 | 8.6 |
 | pd2_na | integ | 0.07 | 0.14 | 0.39 |
 
-The loop UGF is 12.6 MHz in φ2 and 7.2 MHz in φ1 at tt. ota2_loop takes 37 s of CPU at tt, 52 s at ss_cold and 20 s at ff_hot, with a second run on the same machine.
+The loop UGF is 13.0 MHz in φ2 and 7.2 MHz in φ1 at tt. ota2_loop takes 52 s of CPU at tt, 41 s at ss_cold and 17 s at ff_hot, in single runs two at a time on the same machine.
+
+### Effect of the real loads
+
+Before, ota2_loop held vl and vr through 1 kΩ and loaded each sum with 20 fF. The figures before are from `signoff sim signoff/ondie_thermo.toml BENCH --corner CORNER` at commit dfaf06b, those after from run D, all from the schematic.
+
+| Figure | Bench | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|---|
+| pm_deg | ota2_loop | 86.5 | 86.5 | 86.8 | 86.8 | 86.5 | 86.4 |
+| pm1_deg | ota2_loop | 89.7 | 89.8 | 90.1 | 90.3 | 89.4 | 89.4 |
+| UGF in φ2, MHz | ota2_loop | 12.6 | 13.0 | 14.0 | 14.4 | 10.7 | 11.0 |
+| UGF in φ1, MHz | ota2_loop | 7.17 | 7.21 | 7.86 | 7.88 | 6.17 | 6.18 |
+| k1 | integ | 0.625 | 0.609 | 0.625 | 0.607 | 0.625 | 0.609 |
+| k2 | integ | 0.312 | 0.303 | 0.312 | 0.302 | 0.312 | 0.305 |
+| sum_kick_mv | integ | 8.0 | 7.8 | 5.2 | 4.6 | 10.6 | 8.8 |
+| cm2_v | integ | 1.255 | 1.256 | 1.239 | 1.240 | 1.278 | 1.279 |
+
+The phase margin of OTA2 moves by less than 0.2° and its UGF by about 3 %. The sum scale drops by 2 to 3 %, and k1/k2 stays within 0.7 % of 2 (2.01, 2.01 and 2.00).
 
 ## Failures met
 
@@ -89,5 +109,4 @@ The loop UGF is 12.6 MHz in φ2 and 7.2 MHz in φ1 at tt. ota2_loop takes 37 s o
 
 ## Open points
 
-- The comparator input capacitance is taken as 20 fF per side. The sum scale follows it, and k1/k2 does not.
 - No mismatch or noise run was made.
