@@ -44,9 +44,11 @@ Xa2 VDDA 0 hi 0 0 0 0 hi 0 hi hi 0 hi 0 y1p y1n vcm ibi2 y2p y2n sump sumn integ
 Xb1 VDDA 0 hi 0 0 hi hi 0 hi 0 0 hi 0 hi 0 hi wl wr vcm ibi1b z1p z1n integrator1
 Xb2 VDDA 0 hi 0 0 0 hi 0 hi 0 0 hi 0 hi z1p z1n vcm ibi2b z2p z2n zump zumn integrator2
 
-* comparators, tracking with the strobe low in phase 2, decided with it high in phase 1
+* Comparators with the strobe low. In phase 1 the strobe is high in the sensor,
+* but p1d ties the sum to vcm, which leaves the latch no dc solution except its
+* balanced point, and the sum network is cut off from y2 then in any case.
 Xcmp VDDA 0 VDDD 0 hi 0 0 sump sumn ibcmp comp comparator
-Xcmpb VDDA 0 VDDD 0 hi 0 hi zump zumn ibcmpb compb comparator
+Xcmpb VDDA 0 VDDD 0 hi 0 0 zump zumn ibcmpb compb comparator
 Xcomp comp 0 cparasitic C=5f
 Xcompb compb 0 cparasitic C=5f
 
@@ -120,12 +122,12 @@ Lb6 cb2 xb2.ctl 1e9
 * let settle.
 .option rshunt=1e10
 
-.nodeset v(y1p)=1.2 v(y1n)=1.2 v(xa1.sa)=1.2 v(xa1.sb)=1.2 v(xa1.ctl)=0.72 v(xa1.tail)=2.0
-.nodeset v(y2p)=1.2 v(y2n)=1.2 v(xa2.s2a)=1.2 v(xa2.s2b)=1.2 v(xa2.ctl)=0.72 v(xa2.tail)=2.0
-.nodeset v(z1p)=1.2 v(z1n)=1.2 v(xb1.sa)=1.2 v(xb1.sb)=1.2 v(xb1.ctl)=0.72 v(xb1.tail)=2.0
-.nodeset v(z2p)=1.2 v(z2n)=1.2 v(xb2.s2a)=1.2 v(xb2.s2b)=1.2 v(xb2.ctl)=0.72 v(xb2.tail)=2.0
+.nodeset v(y1p)=1.2 v(y1n)=1.2 v(xa1.sa)=1.2 v(xa1.sb)=1.2 v(xa1.ctl)=0.72 v(xa1.tail)=1.85
+.nodeset v(y2p)=1.2 v(y2n)=1.2 v(xa2.s2a)=1.2 v(xa2.s2b)=1.2 v(xa2.ctl)=0.72 v(xa2.tail)=1.85
+.nodeset v(z1p)=1.2 v(z1n)=1.2 v(xb1.sa)=1.2 v(xb1.sb)=1.2 v(xb1.ctl)=0.72 v(xb1.tail)=1.85
+.nodeset v(z2p)=1.2 v(z2n)=1.2 v(xb2.s2a)=1.2 v(xb2.s2b)=1.2 v(xb2.ctl)=0.72 v(xb2.tail)=1.85
 
-.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd} v(xcmpb.q)={vdd} v(xcmpb.qb)=0 v(xcmpb.lp)={vdd} v(xcmpb.ln)=0
+.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd} v(xcmpb.q)=0 v(xcmpb.qb)={vdd}
 
 .control
 save xa2.e2a xa2.e2b xb2.e2a xb2.e2b vap#branch van#branch vbp#branch vbn#branch y2p y2n z2p z2n
