@@ -105,7 +105,7 @@ The locked limits add these rows on stability and on the whole sensor:
 | A | `signoff sim signoff/ondie_thermo.toml model --corner C --out build/runs/model_C` for C = tt, ss_cold, ff_hot | 6534e48 |
 | B | `signoff sim signoff/ondie_thermo.toml bias_startup bias_offset bias_loop ota1_loop ota1_cm_loop ota2_loop powerdown --corner tt,ss_cold,ff_hot -j 2` | c946c61 |
 | C | `signoff sim signoff/ondie_thermo.toml conversion -j 3` | add430a |
-| D | `signoff sim signoff/ondie_thermo.toml ota1_loop ota1_cm_loop ota2_loop integ --corner tt,ss_cold,ff_hot -j 2 --out build/runs/loads_D` | 15fe225 |
+| D | `signoff sim signoff/ondie_thermo.toml ota1_loop ota1_cm_loop ota2_loop integ --corner tt,ss_cold,ff_hot -j 2 --out build/runs/loads_D` | acd1ae9 |
 
 The residual offset is given as the mean ± 3σ of 30 mismatch samples (seed 1), computed from the offset_uv that each sample of run B printed, since signoff gives the row no figure while one corner fails. At tt the samples span −16.8 to +12.6 µV (σ 7.28 µV) and at ss_cold −17.1 to +10.3 µV (σ 7.31 µV). At ff_hot, 14 of the 30 samples stop in their operating point with "timestep too small", so the row has no figure there (doc/notes/bias_offset_ff_hot.md). The 16 samples that ran span −14.7 to +16.4 µV. The power-down row is set at ff_hot only, and the figures at tt and ss_cold are given for reference.
 

@@ -93,7 +93,7 @@ integ.sp runs two reset cycles, then dVBE, dVBE, VBE, dVBE, VBE, dVBE, dVBE, VBE
 
 ## Results
 
-All figures are from the schematic. The loop and integ figures are from one run, `signoff sim signoff/ondie_thermo.toml ota1_loop ota1_cm_loop ota2_loop integ --corner tt,ss_cold,ff_hot -j 2 --out build/runs/loads_D` at commit 15fe225 (run D), and the frontend figures from `signoff sim signoff/ondie_thermo.toml frontend --corner CORNER`.
+All figures are from the schematic. The loop and integ figures are from one run, `signoff sim signoff/ondie_thermo.toml ota1_loop ota1_cm_loop ota2_loop integ --corner tt,ss_cold,ff_hot -j 2 --out build/runs/loads_D` at commit acd1ae9 (run D), and the frontend figures from `signoff sim signoff/ondie_thermo.toml frontend --corner CORNER`.
 
 | Figure | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -141,8 +141,8 @@ The summing nodes still move by up to 28 mV outside their settled levels (fronte
 
 | Bench | CPU time, tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ota1_loop | 34 s | 45 s | 14 s |
-| ota1_cm_loop | 39 s | 38 s | 14 s |
+| ota1_loop | 38 s | 37 s | 11 s |
+| ota1_cm_loop | 32 s | 27 s | 9 s |
 | integ | 28 s | 55 s | 37 s |
 
 The CPU times are of single runs with `signoff sim ... --corner CORNER -j 1`, two at a time on the same machine, and include the model load.

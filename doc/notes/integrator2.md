@@ -33,7 +33,7 @@ With integrator1 gain b, the noise transfer is (1 − z⁻¹)² when k1 = 2·k2�
 | k2 | 152 fF over the total on sump | 0.303 | 0.302 | 0.305 |
 | Sum scale | sump − sumn = k2·(2·y1 + y2) | | | |
 
-The coefficients are from the schematic, run D of doc/notes/integrator1.md (`signoff sim signoff/ondie_thermo.toml ota1_loop ota1_cm_loop ota2_loop integ --corner tt,ss_cold,ff_hot -j 2 --out build/runs/loads_D` at commit 15fe225), with the comparator itself on sump and sumn. k1/k2 is 2.01 at tt. The comparator's input, about 28 fF per side for a differential signal (doc/notes/comparator.md), and 10 fF of wiring lower the scale of the sum against the 20 fF that the bench used before, which gave k1 = 0.625 and k2 = 0.312 at every corner.
+The coefficients are from the schematic, run D of doc/notes/integrator1.md (`signoff sim signoff/ondie_thermo.toml ota1_loop ota1_cm_loop ota2_loop integ --corner tt,ss_cold,ff_hot -j 2 --out build/runs/loads_D` at commit acd1ae9), with the comparator itself on sump and sumn. k1/k2 is 2.01 at tt. The comparator's input, about 28 fF per side for a differential signal (doc/notes/comparator.md), and 10 fF of wiring lower the scale of the sum against the 20 fF that the bench used before, which gave k1 = 0.625 and k2 = 0.312 at every corner.
 
 The real-number model takes its coefficients from its own run of the front end at its corner. For reference, they are b = 2.09 for dVBE cycles and 0.199 for VBE cycles (from integrator1), c = 1, k1 = 0.609 and k2 = 0.303 at tt.
 
@@ -65,7 +65,7 @@ The OTA is integrator1's at lower current: a 4 µA tail, 20/0.6 µm input device
 
 ota2_loop.sp holds rst and rst_b low, which opens Cint2 and the CMFB sense switches, closes replicas of them in the bench, and puts a Tian probe between the Cint2 replica and Cint2. It runs two copies at once, one in φ2 (OTA2 holding, feedback factor near 1, sum capacitors on y2) and one in φ1 (transferring from Cs2, feedback factor about 0.45), each with integrator1 attached in the same phase. It prints the phase margin of each and their minimum as pm_deg.
 
-Each copy carries the loads of the sensor, as in the integrator1 loop benches: bjt_core on vl and vr with its hold capacitors and diodes, the comparator on the sum and the wire loads of sensor_frontend. In the φ2 copy the comparator's strobe is low and it tracks the sum. In the φ1 copy the strobe is high and the latch holds a decision, while p1d ties the sum to vcm. Both copies are in a dVBE cycle (five units on vl in φ2, on vr in φ1). OTA1 holds y1 in closed loop, so the state of the core reaches OTA2 only weakly, and we do not run the VBE cycle here. The return ratios are taken from the differential halves of the probe voltages and currents, the bench sets rshunt to 10 GΩ so that its operating point converges, and it prints the common mode of y2 in both copies (cm2_phase2_v, cm2_phase1_v) from that operating point. Only the probes, the inductors and the sources are ideal.
+Each copy carries the loads of the sensor, as in the integrator1 loop benches: bjt_core on vl and vr with its hold capacitors and diodes, the comparator on the sum and the wire loads of sensor_frontend. The comparator's strobe is low in both copies. In φ2 that is the sensor's own state, and the comparator tracks the sum. In φ1 the strobe is high in the sensor, but p1d ties the sum to vcm, so at dc the latch has no state but its balanced point, and the sum network is cut off from y2 then anyway. Both copies are in a dVBE cycle (five units on vl in φ2, on vr in φ1). OTA1 holds y1 in closed loop, so the state of the core reaches OTA2 only weakly, and we do not run the VBE cycle here. The return ratios are taken from the differential halves of the probe voltages and currents, the bench sets rshunt to 10 GΩ so that its operating point converges, and it prints the common mode of y2 in both copies (cm2_phase2_v, cm2_phase1_v) from that operating point. Only the probes, the inductors and the sources are ideal.
 
 ## Results
 
@@ -82,7 +82,7 @@ All figures are from the schematic, from run D (see above).
 | i2_ua | integ | 8.6 | 8.6 | 8.6 |
 | pd2_na | integ | 0.07 | 0.14 | 0.39 |
 
-The loop UGF is 13.0 MHz in φ2 and 7.2 MHz in φ1 at tt. ota2_loop takes 52 s of CPU at tt, 41 s at ss_cold and 17 s at ff_hot, in single runs two at a time on the same machine.
+The loop UGF is 13.0 MHz in φ2 and 7.2 MHz in φ1 at tt. ota2_loop takes 70 s of CPU at tt, 18 s at ss_cold and 21 s at ff_hot, in single runs two at a time on the same machine. At tt its operating point needs source stepping, which takes most of that time.
 
 ### Effect of the real loads
 
