@@ -161,7 +161,7 @@ integ_offset.sp runs integrator1 with integrator2 and 20 fF of comparator input 
 
 These are 30 mismatch samples (seeds 1 to 30) at each corner, schematic, from `signoff sim signoff/ondie_thermo.toml integ_offset --corner CORNER`. The nominal run at tt gives 0.00001 mV. A sample takes about 6 s of CPU. The model takes offset_mv (or step_mv per cycle) of its corner.
 
-The row integ_offset is printed and gates nothing (stretch = true), because the budget gives no limit on this offset alone. It lumps OTA1's finite gain, charge injection and leakage at 125 °C into ±0.3 °C. For scale, a step e in every cycle moves μ by e/Δ, where Δ is about 0.22 V (see doc/notes/comparator.md), so the 3σ step at tt (76 µV) is 3.5e-4 of μ, or 0.26 °C before the trim. The trim at 27 °C removes a constant error of μ only at μ0 and leaves (1 − μ²/μ0²) of it elsewhere, 0.76 at 125 °C. That is about 0.2 °C, two thirds of the budget row, and it is part of what the model must carry (model_charge_errors in signoff/pending).
+The row integ_offset is printed and gates nothing (stretch = true), because the budget gives no limit on this offset alone. It lumps OTA1's finite gain, charge injection and leakage at 125 °C into ±0.3 °C. For scale, a step e in every cycle moves μ by e/Δ, where Δ is about 0.22 V (see doc/notes/comparator.md), so the 3σ step at tt (76 µV) is 3.5e-4 of μ, or 0.26 °C before the trim. The trim at 27 °C removes a constant error of μ only at μ0 and leaves (1 − μ²/μ0²) of it elsewhere, 0.76 at 125 °C. That is about 0.2 °C, two thirds of the budget row, and the model carries it: `make sweep` draws the residual step of every cycle from this spread (bench/sweep.py, doc/sweep.md).
 
 ## Failures met
 
