@@ -28,7 +28,7 @@ LIMIT, STRETCH = 2.0, 1.0
 # (126 to 440 uV, a range of 2.5 sigma of 1.2 VT times the unit error), the chop-phase
 # bias current from its 9 % at 3 sigma, QL's emitter area from the kit's 10 %,
 # comparator_offset, integ_offset (step_mv) and the reset release of integ_offset.
-SIGMA = {"unit": 0.0036, "chop": 0.03, "area": 0.10, "comparator_v": 3.76e-3, "residual_v": 0.025e-3, "release_v": 2e-3}
+SIGMA = {"unit": 0.0036, "chop": 0.03, "area": 0.10, "comparator_v": 3.76e-3, "residual_v": 0.024e-3, "release_v": 2e-3}
 
 
 def transistor_runs(folder, workers):

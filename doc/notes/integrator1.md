@@ -88,6 +88,7 @@ Every loop bench sets rshunt to 10 GΩ. Without it the dc operating point at tt 
 | ota1_cm_loop.sp | CMFB sense switches, rst and rst_b held low, common-mode injection | pm_deg, pm_dvbe_deg, pm_vbe_deg, ugf_dvbe_mhz, ugf_vbe_mhz, cm1_v |
 | integ.sp | transient, bjt_core, both integrators and comparator, 11 cycles | step sizes, gains, common mode, currents |
 | frontend.sp | transient, bias, core, both integrators and comparator, 8 cycles | excursions of vl, vr, sa, sb and the current share of QL and QR (see bjt_core.md) |
+| integ_offset.sp | transient, bjt_core held still, both integrators and comparator, reset and 3 cycles | step_mv, offset_mv (see Residual offset) |
 
 integ.sp runs two reset cycles, then dVBE, dVBE, VBE, dVBE, VBE, dVBE, dVBE, VBE, then power-down, in the phase timing above with 1 ns edges through 1 kΩ. Reset, vbe and the DEM unit change 15 ns into φ1, as they would through the select latches. The core is the real bjt_core at trim code 29, with a 1 µA cascoded sink for its bias, steered by the bench in the pattern that switch_drivers decodes. The comparator is strobed as in the sensor: the strobe rises 2 ns after p2 falls and falls at the falling clock edge, and it stays low in reset and power-down. The comparator has a supply of its own, so i1_ua and i2_ua stay the integrators' currents. The run starts in φ1, because with every phase low several capacitor nodes have no dc path and the operating point fails.
 
@@ -151,17 +152,24 @@ The CPU times are of single runs with `signoff sim ... --corner CORNER -j 1`, tw
 
 OTA1 stores its offset on the input capacitors in φ1, and what reaches y1 in φ2 is the part that changes between the phases: the charge that the `p1` switches leave as they open, which differs from side to side with mismatch, and the offset's own change with the output level through the finite gain. We call it the residual offset.
 
-integ_offset.sp runs integrator1 with integrator2 and 20 fF of comparator input attached, in the phase timing of integ.sp. After one reset cycle it runs ΔVBE cycles with vl and vr held still (0.68 V through 26 kΩ, with the 4 pF hold capacitors of bjt_core), so no input charge moves. step_mv is the change of y1p − y1n per cycle, taken at the end of φ2 from cycle 2 to cycle 4. offset_mv is that step referred to OTA1's differential input through Cint1 over the 23 sampling units on a summing node, so offset_mv = −0.873·step_mv. The first cycle is left out, because it also holds the charge of the reset release, about 2 mV of y1 (σ) in the samples.
+integ_offset.sp runs integrator1 with the loads it has in the sensor, placed as in integ.sp: bjt_core at trim code 29 on vl and vr with its hold capacitors, integrator2, the comparator on the sum and the wire loads of sensor_frontend. The comparator is strobed as in integ.sp, from the reset release on. After one reset cycle the bench runs cycles with vbe low and the core held still, so no input charge moves. In a running ΔVBE cycle the core swaps its 1:5 split between the phases, and that swap is the input charge we must keep out. The bench therefore ties the steering inputs to fixed levels in the state of a VBE cycle, with unit 0 alone on QL (vl at 0.666 V) and the other five units on QR (vr at 0.709 V). With vbe low both VBE groups stay on VSSA in both phases.
 
-| Corner | offset_mv, least to greatest | σ | Mean ± 3σ | step_mv σ |
-|---|---|---|---|---|
-| tt | −0.039 to +0.037 | 0.022 | −0.065 to +0.067 | 0.025 |
-| ss_cold | −0.024 to +0.029 | 0.014 | −0.042 to +0.043 | 0.016 |
-| ff_hot | −0.049 to +0.045 | 0.028 | −0.081 to +0.085 | 0.032 |
+step_mv is the change of y1p − y1n per cycle, taken at the end of φ2 from cycle 2 to cycle 4. offset_mv is that step referred to OTA1's differential input through Cint1 over the 23 sampling units on a summing node, so offset_mv = −0.873·step_mv. The real loads leave this factor as it was. It is the capacitor ratio 3.045 pF / (23 × 151.6 fF), and it holds as long as the bottom plates of the sampling units sit at the same voltage at every sampling edge. vl and vr settle back through the diodes within a few hundred ns of any kick (C·VT/Iu is about 180 ns on the one-unit side at tt), well inside a phase. The first cycle is left out, because it also holds the charge of the reset release, about 2.3 mV of y1 (σ) in the samples.
 
-These are 30 mismatch samples (seeds 1 to 30) at each corner, schematic, from `signoff sim signoff/ondie_thermo.toml integ_offset --corner CORNER`. The nominal run at tt gives 0.00001 mV. A sample takes about 6 s of CPU. The model takes offset_mv (or step_mv per cycle) of its corner.
+| Loads | Corner | offset_mv, least to greatest | σ | Mean ± 3σ | step_mv σ | Nominal offset_mv |
+|---|---|---|---|---|---|---|
+| Real | tt | −0.057 to +0.033 | 0.021 | −0.073 to +0.053 | 0.024 | −0.0004 |
+| Stand-in | tt | −0.039 to +0.037 | 0.022 | −0.065 to +0.067 | 0.025 | 0.00001 |
+| Stand-in | ss_cold | −0.024 to +0.029 | 0.014 | −0.042 to +0.043 | 0.016 | |
+| Stand-in | ff_hot | −0.049 to +0.045 | 0.028 | −0.081 to +0.085 | 0.032 | |
 
-The row integ_offset is printed and gates nothing (stretch = true), because the budget gives no limit on this offset alone. It lumps OTA1's finite gain, charge injection and leakage at 125 °C into ±0.3 °C. For scale, a step e in every cycle moves μ by e/Δ, where Δ is about 0.22 V (see doc/notes/comparator.md), so the 3σ step at tt (76 µV) is 3.5e-4 of μ, or 0.26 °C before the trim. The trim at 27 °C removes a constant error of μ only at μ0 and leaves (1 − μ²/μ0²) of it elsewhere, 0.76 at 125 °C. That is about 0.2 °C, two thirds of the budget row, and the model carries it: `make sweep` draws the residual step of every cycle from this spread (bench/sweep.py, doc/sweep.md).
+Every figure is from the schematic, 30 mismatch samples (seed 1) and a nominal run. The real loads at tt are from `signoff sim signoff/ondie_thermo.toml integ_offset --corner tt -j 2` at commit 9b3dae1, and the stand-in loads at tt from the same command at commit 3636e71, which repeated the earlier figures exactly. The stand-in loads held vl and vr at 0.68 V through 26 kΩ with the 4 pF hold capacitors and put 20 fF of cparasitic on each sum node. The ss_cold and ff_hot rows are the earlier runs with the stand-in loads and were not repeated. The nominal runs add `--samples 0`. The model takes offset_mv (or step_mv per cycle) of its corner.
+
+With the real loads σ is about 5 % lower than it was, which is well within the spread of a σ taken from 30 samples (about 13 %). Note that a seed does not give a device the same draw in both decks, because bjt_core and the comparator now come first in the netlist, so the two sets of samples are independent (their offsets correlate by 0.02). The mean of −0.010 mV is most likely chance, since the nominal run gives −0.0004 mV and a second set (`--seed 2`) gave a mean of +0.007 mV, offset_mv from −0.024 to +0.053 mV, σ 0.018 mV and step_mv σ 0.021 mV. Nor does the held state matter. A hand copy of the 30 sample decks with the split reversed (five units on vl, not committed) moved each sample's offset_mv by +0.0009 mV (σ 0.0003 mV).
+
+A sample takes about 11 s of CPU with the real loads against 4.1 s with the stand-in loads (325 s and 124 s of user time for the 30 samples, model load included, with other runs on the machine). bjt_core and the comparator raise the bench from 122 to 206 MOS and add two npn13G2, so each iteration costs 1.6 ms instead of 0.94 ms. The transient iterations rise from 3,959 to 5,717 (1,404 accepted and 301 rejected points against 1,117 and 176), most of the extra points falling at the comparator's strobe edges, and the operating point takes 1.7 s instead of 0.5 s. These counts come from `rusage all` in a copy of the nominal deck. A .nodeset on vl, vr and the comparator's tail did not shorten the operating point.
+
+The row integ_offset is printed and gates nothing (stretch = true), because the budget gives no limit on this offset alone. It lumps OTA1's finite gain, charge injection and leakage at 125 °C into ±0.3 °C. For scale, a step e in every cycle moves μ by e/Δ, where Δ is about 0.22 V (see doc/notes/comparator.md), so the 3σ step at tt (72 µV) is 3.3e-4 of μ, or 0.24 °C before the trim. The trim at 27 °C removes a constant error of μ only at μ0 and leaves (1 − μ²/μ0²) of it elsewhere, 0.76 at 125 °C. That is about 0.2 °C, two thirds of the budget row, and the model carries it: `make sweep` draws the residual step of every cycle from this spread (bench/sweep.py, doc/sweep.md). bench/sweep.py now takes σ = 0.024 mV from the real loads. doc/sweep.md was written with 0.025 mV and has not been run again.
 
 ## Failures met
 
@@ -183,6 +191,7 @@ The row integ_offset is printed and gates nothing (stretch = true), because the 
 - The residual offset over mismatch is above. Before it, the offset cancellation was checked by one hand run of integ.sp at tt with M14 widened to 48 µm in a copy of the netlist, which gave 10 mV of input offset and left dy_dvbe_mv and dy_vbe_mv unchanged to within 0.02 mV.
 - No noise estimate was made.
 - The OTA bias sinks of the loop benches and integ.sp are ideal 1 µA sources, not ptat_bias, so the OTA currents do not follow temperature there.
-- integ_offset.sp still holds vl and vr through 26 kΩ resistors and loads the sum with 20 fF of cparasitic per side in place of the comparator.
+- integ_offset.sp has the real loads at tt only. Its figures at ss_cold and ff_hot are still those of the stand-in loads.
+- The model's step at the reset release (bench/sweep.py) is still drawn with σ = 2 mV. With the real loads the samples give 2.3 mV (seed 1) and 1.8 mV (seed 2).
 - The loop benches, integ.sp and frontend.sp were run at tt, ss_cold and ff_hot. Supply and temperature sweeps were not run.
 - OTA1's output slews at only 3 µA upwards (the output branch current) and 5 µA downwards. The series resistors of the VBE groups keep the steps it has to follow slow, but any new charge step on the summing nodes should be checked against that.
