@@ -84,10 +84,10 @@ The corners are those of the specification: tt (27 °C, VDDA 3.3 V, VDDD 1.2 V),
 | Residual bias offset, two-phase mean, before trim, 3σ of 30 samples | ≤ 100 µV | −22.6 to +21.0 µV | −23.2 to +20.7 µV | 14 of 30 samples failed their operating point | extracted, mismatch | B |
 | Fast mode, enable to data-ready | ≤ 400 µs | 316.0 µs | 316.0 µs | 316.0 µs | transistors (extracted) | C |
 | First-integrator OTA phase margin with its real loads | ≥ 55° | 98.7° | 98.0° | 99.3° | schematic | D |
-| Analog supply current during conversion, tt, 3.3 V | ≤ 80 µA | 54.98 µA | 38.14 µA | 81.48 µA | transistors (extracted) | C |
+| Analog supply current during conversion, tt, 3.3 V | ≤ 80 µA | 54.98 µA | 38.21 µA | 81.79 µA | transistors (extracted) | C |
 | Power-down current, ff, 125 °C, 3.6 V | ≤ 200 nA | 0.07 nA | 0.03 nA | 29.4 nA | extracted | B |
 | Power-down current, stretch | ≤ 50 nA | | | 29.4 nA | extracted | B |
-| Model's fast reading minus the transistors' reading | ±1.5 °C | 0.000 °C | 0.000 °C | 0.000 (by hand) °C | model and transistors (extracted) | C |
+| Model's fast reading minus the transistors' reading | ±1.5 °C | +0.742 °C | 0.000 °C | −1.483 °C | model and transistors (extracted) | C |
 
 The locked limits add these rows on stability and on the whole sensor:
 
@@ -97,19 +97,19 @@ The locked limits add these rows on stability and on the whole sensor:
 | First-integrator CMFB phase margin | ≥ 45° | 97.7° | 98.1° | 97.4° | schematic | D |
 | Second-integrator OTA phase margin | ≥ 45° | 86.5° | 86.8° | 86.4° | schematic | D |
 | Fast-mode reading minus die temperature at 27 °C, nominal trim | ±2.5 °C | −0.65 °C | | | transistors (extracted) | C |
-| Fast-mode reading minus die temperature, trimmed for the process | ±3.5 °C | −0.65 °C | −0.41 °C (code 18) | −0.01 °C (code 36) | transistors (extracted) | C |
+| Fast-mode reading minus die temperature, trimmed for the process | ±3.5 °C | −0.65 °C | −0.41 °C (code 19) | +0.73 °C (code 38) | transistors (extracted) | C |
 | Largest npn13G2 VCE over wake-up, conversion and power-down | ≤ 1.5 V | 0.735 V | 0.810 V | 0.631 V | transistors (extracted) | C |
 
 | Run | Command | Commit |
 |---|---|---|
 | A | `signoff sim signoff/ondie_thermo.toml model --corner C --out build/runs/model_C` for C = tt, ss_cold, ff_hot | 6534e48 |
 | B | `signoff sim signoff/ondie_thermo.toml bias_startup bias_offset bias_loop ota1_loop ota1_cm_loop ota2_loop powerdown --corner tt,ss_cold,ff_hot -j 2` | c946c61 |
-| C | `signoff sim signoff/ondie_thermo.toml conversion -j 3` | add430a |
+| C | `signoff sim signoff/ondie_thermo.toml conversion -j 3` | 87e43e0 |
 | D | `signoff sim signoff/ondie_thermo.toml ota1_loop ota1_cm_loop ota2_loop integ --corner tt,ss_cold,ff_hot -j 2 --out build/runs/loads_D` | acd1ae9 |
 
 The residual offset is given as the mean ± 3σ of 30 mismatch samples (seed 1), computed from the offset_uv that each sample of run B printed, since signoff gives the row no figure while one corner fails. At tt the samples span −16.8 to +12.6 µV (σ 7.28 µV) and at ss_cold −17.1 to +10.3 µV (σ 7.31 µV). At ff_hot, 14 of the 30 samples stop in their operating point with "timestep too small", so the row has no figure there (doc/notes/bias_offset_ff_hot.md). The 16 samples that ran span −14.7 to +16.4 µV. The power-down row is set at ff_hot only, and the figures at tt and ss_cold are given for reference.
 
-Run C is one fast conversion of the whole sensor on transistors at each corner, bias_core extracted and the other blocks on their schematics, with the controller co-simulated through d_cosim and Verilator. In that run every npn13G2 is simulated without self-heating, which ngspice needs to finish it (doc/notes/stall.md). The core bench shows that self-heating lowers the core's ΔVBE by about 0.1 %, which moved the fast reading by one count (0.74 °C) in hand runs. The supply current at ss_cold and ff_hot is given for reference. The trim codes at ss_cold and ff_hot come from the trim tool on the ideal μ of the bias and core at 27 °C.
+Run C is one fast conversion of the whole sensor on transistors at each corner, bias_core extracted and the other blocks on their schematics, with the controller co-simulated through d_cosim and Verilator. In that run every npn13G2 is simulated without self-heating, which ngspice needs to finish it (doc/notes/stall.md). The core bench shows that self-heating lowers the core's ΔVBE by about 0.1 %, which moved the fast reading by one count (0.74 °C) in hand runs. The supply current at ss_cold and ff_hot is given for reference. The trim codes at ss_cold and ff_hot come from the trim tool on the model's accurate reading at 27 °C and 3.3 V, with the model's bias, core and integrator1 runs made on the same cells without self-heating (D = 26260 at ss_cold and 26445 at ff_hot). That is 13 and 16 counts (0.16 and 0.19 °C) above the model bench, whose runs keep self-heating, so the codes are one and two steps above those of the trim example below. The transistors and the model read D = 411 and 412 at tt, 321 and 321 at ss_cold, and 545 and 543 at ff_hot. A fast result moves by a count whenever one decision of the 63-sample window resolves the other way, so the agreement row holds one count for that and the rest for the model's own error. At ff_hot the two counts use nearly all of it.
 
 ### Power-down and the controller's leakage
 
@@ -178,7 +178,7 @@ The testbench runs one fast conversion at tt and writes the result word and drdy
 
 ## Known limits
 
-- The whole-sensor conversion on transistors runs every npn13G2 without self-heating, since ngspice does not finish it otherwise (doc/notes/stall.md), and it takes about 33 to 37 minutes of CPU a corner against a target of 20. At ff_hot the agreement with the model was run by hand after the bench was mended (run C).
+- The whole-sensor conversion on transistors runs every npn13G2 without self-heating, since ngspice does not finish it otherwise (doc/notes/stall.md), and it takes about 38 to 41 minutes of CPU a corner against a target of 20 (run C, with eight to ten runs sharing the machine).
 - At ff_hot, 14 of the 30 mismatch samples of the bias offset bench stop in their dc operating point in a hand run (doc/notes/bias_offset_ff_hot.md). signoff takes the samples at tt, where all 30 run. The transient start-up at ff_hot passes.
 - The controller's standby leakage (above) is not part of the power-down row and exceeds the macro's power-down current.
 - There is no curvature correction in this release. The curvature left after the linear fit is within −0.022 to +0.015 °C in the fit of thermo/coefficients.toml (bias and core, tt).

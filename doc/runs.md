@@ -54,3 +54,5 @@ The model bench's CPU time is its own count of ngspice, Icarus and itself, print
 Hand runs of the conversion deck with the behavioural clock and the marks around its edges (the bias before its split, 100 ns limit, eight runs sharing the machine) finished at every corner. The trim codes came from the trim tool on the ideal density at 27 °C: 18 at ss_cold (μ = 0.400446 on the split bias at commit a8da20a) and 36 at ff_hot, with the nominal 29 at tt. Their readings are in `doc/notes/stall.md`. The run at tt took 3,026 s of CPU for 65,151 accepted and 25,687 rejected points, about 775 points a cycle at 46 ms a point.
 
 The conversion bench alone at commit add430a (`signoff sim signoff/ondie_thermo.toml conversion -j 3`, three corners sharing the machine, bias_core extracted, 50 ns limit, no self-heating) printed 812 points a cycle at tt and 830 at ss_cold, 308 and 322 rejected, at 31.5 ms a point, about 36 and 37 minutes of CPU; ff_hot took 1,977 s (65,148 accepted points). The CI run on a clean clone of 7ce7c20 gave 2,147 s (tt), 2,176 s (ss_cold) and 2,097 s (ff_hot) for the transient.
+
+With the trim code taken from the model and a time point every 10 ns from 22 to 26 µs, the conversion bench at commit 87e43e0 (`signoff sim signoff/ondie_thermo.toml conversion -j 3`, with three to seven other runs on the machine) took 2,454 s (tt), 2,483 s (ss_cold) and 2,296 s (ff_hot) for the transient, at 830, 849 and 796 accepted points a cycle and 35.4, 35.0 and 34.5 ms a point. The trim and model runs of its own (bias and core, integrator1's charge, and the Icarus model) add about 1.5 minutes each. Its figures are in the datasheet's run C.
