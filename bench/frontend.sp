@@ -1,128 +1,68 @@
-* frontend: bias, core, integrators and comparator over six modulator cycles
+* frontend: switch drivers, bias, core, integrators and comparator over six modulator cycles
 
-.include ../spice/sensor_frontend.sp
+.include ../spice/ondie_thermo.sp
 
-* supplies
+* supplies, the kit buffers on the logic supply as in the sensor
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
+vddd_logic VDDD_LOGIC 0 {vddd}
 
-* powered, trim code 29
-vhi hi 0 {vdd}
-rpwr hi pwr 1k
-rpwrb 0 pwr_b 1k
-rtr0 hi tr0 1k
-rtr1 0 tr1 1k
-rtr2 hi tr2 1k
-rtr3 hi tr3 1k
-rtr4 hi tr4 1k
-rtr5 0 tr5 1k
-rtr0b 0 tr0_b 1k
-rtr1b hi tr1_b 1k
-rtr2b 0 tr2_b 1k
-rtr3b 0 tr3_b 1k
-rtr4b 0 tr4_b 1k
-rtr5b hi tr5_b 1k
+* clock, 5 ns edges through 1 kOhm, high at the operating point
+* The clock is a behavioural trapezoid so that no source breakpoint falls on its
+* edges, and vmark forces time points 2 ns before and 2 and 12 ns after each
+* edge, as in the conversion bench (doc/notes/stall.md). A plain pulse clock
+* stopped this run at tt with "timestep too small" in the bias pair 8 ns after
+* the edge at 32 us.
+bclk clk_source 0 v = {vddd} * max(time < 1u, max(0, min(1, min((time - 4u*floor(time/4u))/5n, (2.005u - time + 4u*floor(time/4u))/5n))))
+rclk clk_source clk 1k
+vmark mark 0 pwl(0 0 1998n 0 2002n 1 2012n 0 3998n 1 4002n 0 4012n 1 5998n 0 6002n 1 6012n 0 7998n 1 8002n 0
++ 8012n 1 9998n 0 10002n 1 10012n 0 11998n 1 12002n 0 12012n 1 13998n 0 14002n 1 14012n 0 15998n 1 16002n 0
++ 16012n 1 17998n 0 18002n 1 18012n 0 19998n 1 20002n 0 20012n 1 21998n 0 22002n 1 22012n 0 23998n 1 24002n 0
++ 24012n 1 25998n 0 26002n 1 26012n 0 27998n 1 28002n 0 28012n 1 29998n 0 30002n 1 30012n 0 31998n 1)
+rmark mark 0 1meg
 
-* Phases as the switch drivers make them, cycle k starting at 4k us. The run
-* starts from an operating point in phase 1 of the first reset cycle, because
-* the bias start-up would cost more CPU than the six cycles, and with every
-* phase low several capacitor nodes have no dc path.
-vp1 p1_source 0 pulse({vdd} 0 2001n 1n 1n 2003n 4u)
-vp1b p1_b_source 0 pulse(0 {vdd} 2001n 1n 1n 2003n 4u)
-vp1d p1d_source 0 pulse({vdd} 0 2003n 1n 1n 2003n 4u)
-vp1db p1d_b_source 0 pulse(0 {vdd} 2003n 1n 1n 2003n 4u)
-vp2 p2_source 0 pulse(0 {vdd} 2005n 1n 1n 1995n 4u)
-vp2b p2_b_source 0 pulse({vdd} 0 2005n 1n 1n 1995n 4u)
-vp2d p2d_source 0 pulse(0 {vdd} 2007n 1n 1n 1995n 4u)
-vp2db p2d_b_source 0 pulse({vdd} 0 2007n 1n 1n 1995n 4u)
+* Controller outputs at VDDD, cycle k starting at the rising clock edge at 4k us.
+* The run starts from an operating point in phase 1 of the first of two reset
+* cycles, because the bias start-up would cost more CPU than the six cycles,
+* and with every phase low several capacitor nodes have no dc path. Then come
+* dVBE, dVBE, VBE, dVBE, VBE, VBE. Reset, unit and chop move 3 ns after the
+* rising edge like the controller's flip-flops, and sel_vbe 15 ns after it like
+* a decision through the comparator. The DEM unit moves on after every dVBE
+* cycle and chop toggles every second cycle. The edges are those of the
+* controller's output bridges, 150 ps, and each output passes a kit buffer.
+vhigh high 0 {vddd}
+vint_rst int_rst_source 0 pwl(0 {vddd} 8003n {vddd} 8003.15n 0)
+vsel_vbe sel_vbe_source 0 pwl(0 0 16015n 0 16015.15n {vddd} 20015n {vddd} 20015.15n 0 24015n 0 24015.15n {vddd})
+vchop chop_source 0 pwl(0 0 8003n 0 8003.15n {vddd} 16003n {vddd} 16003.15n 0 24003n 0 24003.15n {vddd})
+vunit0 unit0_source 0 pwl(0 {vddd} 4003n {vddd} 4003.15n 0)
+vunit1 unit1_source 0 pwl(0 0 4003n 0 4003.15n {vddd} 8003n {vddd} 8003.15n 0)
+vunit2 unit2_source 0 pwl(0 0 8003n 0 8003.15n {vddd} 12003n {vddd} 12003.15n 0)
+vunit3 unit3_source 0 pwl(0 0 12003n 0 12003.15n {vddd} 16003n {vddd} 16003.15n 0)
+vunit4 unit4_source 0 pwl(0 0 16003n 0 16003.15n {vddd} 24003n {vddd} 24003.15n 0)
+vunit5 unit5_source 0 pwl(0 0 24003n 0 24003.15n {vddd})
 
-* Two reset cycles, then dVBE, dVBE, VBE, dVBE, VBE, VBE. Reset, vbe, chop and
-* the unit pass their latches 15 ns into phase 1. The DEM unit moves on after
-* every dVBE cycle, whose split swaps with p2d, and chop toggles every second
-* cycle. The strobe rises once p2 has fallen, from the first cycle out of reset.
-vrst rst_source 0 pwl(0n {vdd} 8015n {vdd} 8016n 0)
-vrstb rst_b_source 0 pwl(0n 0 8015n 0 8016n {vdd})
-vstrb strb_source 0 pwl(0n 0 8016n 0 8017n {vdd} 10000n {vdd} 10001n 0 12003n 0 12004n {vdd}
-+ 14000n {vdd} 14001n 0 16003n 0 16004n {vdd} 18000n {vdd} 18001n 0 20003n 0 20004n {vdd}
-+ 22000n {vdd} 22001n 0 24003n 0 24004n {vdd} 26000n {vdd} 26001n 0 28003n 0 28004n {vdd}
-+ 30000n {vdd} 30001n 0)
-vvbe vbe_source 0 pwl(0n 0 16015n 0 16016n {vdd} 20015n {vdd} 20016n 0 24015n 0 24016n {vdd})
-vvbeb vbe_b_source 0 pwl(0n {vdd} 16015n {vdd} 16016n 0 20015n 0 20016n {vdd} 24015n {vdd} 24016n 0)
-vchp chp_source 0 pwl(0n 0 8015n 0 8016n {vdd} 16015n {vdd} 16016n 0 24015n 0 24016n {vdd})
-vchpb chp_b_source 0 pwl(0n {vdd} 8015n {vdd} 8016n 0 16015n 0 16016n {vdd} 24015n {vdd} 24016n 0)
-vsl0 sl0_source 0 pwl(0n {vdd} 2007n {vdd} 2008n 0 4003n 0 4004n {vdd} 4015n {vdd} 4016n 0 6007n 0
-+ 6008n {vdd} 8003n {vdd} 8004n 0 10007n 0 10008n {vdd} 12003n {vdd} 12004n 0 14007n 0 14008n {vdd}
-+ 16003n {vdd} 16004n 0 22007n 0 22008n {vdd} 24003n {vdd} 24004n 0)
-vsl0b sl0_b_source 0 pwl(0n 0 2007n 0 2008n {vdd} 4003n {vdd} 4004n 0 4015n 0 4016n {vdd}
-+ 6007n {vdd} 6008n 0 8003n 0 8004n {vdd} 10007n {vdd} 10008n 0 12003n 0 12004n {vdd} 14007n {vdd}
-+ 14008n 0 16003n 0 16004n {vdd} 22007n {vdd} 22008n 0 24003n 0 24004n {vdd})
-vsl1 sl1_source 0 pwl(0n 0 2007n 0 2008n {vdd} 4003n {vdd} 4004n 0 4015n 0 4016n {vdd} 6007n {vdd}
-+ 6008n 0 8003n 0 8004n {vdd} 8015n {vdd} 8016n 0 10007n 0 10008n {vdd} 12003n {vdd} 12004n 0
-+ 14007n 0 14008n {vdd} 16003n {vdd} 16004n 0 22007n 0 22008n {vdd} 24003n {vdd} 24004n 0)
-vsl1b sl1_b_source 0 pwl(0n {vdd} 2007n {vdd} 2008n 0 4003n 0 4004n {vdd} 4015n {vdd} 4016n 0
-+ 6007n 0 6008n {vdd} 8003n {vdd} 8004n 0 8015n 0 8016n {vdd} 10007n {vdd} 10008n 0 12003n 0
-+ 12004n {vdd} 14007n {vdd} 14008n 0 16003n 0 16004n {vdd} 22007n {vdd} 22008n 0 24003n 0
-+ 24004n {vdd})
-vsl2 sl2_source 0 pwl(0n 0 2007n 0 2008n {vdd} 4003n {vdd} 4004n 0 6007n 0 6008n {vdd} 8003n {vdd}
-+ 8004n 0 8015n 0 8016n {vdd} 10007n {vdd} 10008n 0 12003n 0 12004n {vdd} 12015n {vdd} 12016n 0
-+ 14007n 0 14008n {vdd} 16003n {vdd} 16004n 0 22007n 0 22008n {vdd} 24003n {vdd} 24004n 0)
-vsl2b sl2_b_source 0 pwl(0n {vdd} 2007n {vdd} 2008n 0 4003n 0 4004n {vdd} 6007n {vdd} 6008n 0
-+ 8003n 0 8004n {vdd} 8015n {vdd} 8016n 0 10007n 0 10008n {vdd} 12003n {vdd} 12004n 0 12015n 0
-+ 12016n {vdd} 14007n {vdd} 14008n 0 16003n 0 16004n {vdd} 22007n {vdd} 22008n 0 24003n 0
-+ 24004n {vdd})
-vsl3 sl3_source 0 pwl(0n 0 2007n 0 2008n {vdd} 4003n {vdd} 4004n 0 6007n 0 6008n {vdd} 8003n {vdd}
-+ 8004n 0 10007n 0 10008n {vdd} 12003n {vdd} 12004n 0 12015n 0 12016n {vdd} 14007n {vdd} 14008n 0
-+ 16003n 0 16004n {vdd} 16015n {vdd} 16016n 0 22007n 0 22008n {vdd} 24003n {vdd} 24004n 0)
-vsl3b sl3_b_source 0 pwl(0n {vdd} 2007n {vdd} 2008n 0 4003n 0 4004n {vdd} 6007n {vdd} 6008n 0
-+ 8003n 0 8004n {vdd} 10007n {vdd} 10008n 0 12003n 0 12004n {vdd} 12015n {vdd} 12016n 0 14007n 0
-+ 14008n {vdd} 16003n {vdd} 16004n 0 16015n 0 16016n {vdd} 22007n {vdd} 22008n 0 24003n 0
-+ 24004n {vdd})
-vsl4 sl4_source 0 pwl(0n 0 2007n 0 2008n {vdd} 4003n {vdd} 4004n 0 6007n 0 6008n {vdd} 8003n {vdd}
-+ 8004n 0 10007n 0 10008n {vdd} 12003n {vdd} 12004n 0 14007n 0 14008n {vdd} 16003n {vdd} 16004n 0
-+ 16015n 0 16016n {vdd} 22007n {vdd} 22008n 0 24003n 0 24004n {vdd} 24015n {vdd} 24016n 0)
-vsl4b sl4_b_source 0 pwl(0n {vdd} 2007n {vdd} 2008n 0 4003n 0 4004n {vdd} 6007n {vdd} 6008n 0
-+ 8003n 0 8004n {vdd} 10007n {vdd} 10008n 0 12003n 0 12004n {vdd} 14007n {vdd} 14008n 0 16003n 0
-+ 16004n {vdd} 16015n {vdd} 16016n 0 22007n 0 22008n {vdd} 24003n {vdd} 24004n 0 24015n 0
-+ 24016n {vdd})
-vsl5 sl5_source 0 pwl(0n 0 2007n 0 2008n {vdd} 4003n {vdd} 4004n 0 6007n 0 6008n {vdd} 8003n {vdd}
-+ 8004n 0 10007n 0 10008n {vdd} 12003n {vdd} 12004n 0 14007n 0 14008n {vdd} 16003n {vdd} 16004n 0
-+ 22007n 0 22008n {vdd} 24003n {vdd} 24004n 0 24015n 0 24016n {vdd})
-vsl5b sl5_b_source 0 pwl(0n {vdd} 2007n {vdd} 2008n 0 4003n 0 4004n {vdd} 6007n {vdd} 6008n 0
-+ 8003n 0 8004n {vdd} 10007n {vdd} 10008n 0 12003n 0 12004n {vdd} 14007n {vdd} 14008n 0 16003n 0
-+ 16004n {vdd} 22007n {vdd} 22008n 0 24003n 0 24004n {vdd} 24015n {vdd} 24016n 0)
+xbuf_pwr_on pwr_on high VDDD_LOGIC 0 sg13g2_buf_1
+xbuf_run run high VDDD_LOGIC 0 sg13g2_buf_1
+xbuf_int_rst int_rst int_rst_source VDDD_LOGIC 0 sg13g2_buf_1
+xbuf_sel_vbe sel_vbe sel_vbe_source VDDD_LOGIC 0 sg13g2_buf_1
+xbuf_unit0 unit0 unit0_source VDDD_LOGIC 0 sg13g2_buf_1
+xbuf_unit1 unit1 unit1_source VDDD_LOGIC 0 sg13g2_buf_1
+xbuf_unit2 unit2 unit2_source VDDD_LOGIC 0 sg13g2_buf_1
+xbuf_unit3 unit3 unit3_source VDDD_LOGIC 0 sg13g2_buf_1
+xbuf_unit4 unit4 unit4_source VDDD_LOGIC 0 sg13g2_buf_1
+xbuf_unit5 unit5 unit5_source VDDD_LOGIC 0 sg13g2_buf_1
+xbuf_chop chop chop_source VDDD_LOGIC 0 sg13g2_buf_1
 
+* trim code 29 from the pins, as in the conversion bench
+rtrim0 trim0 VDDD_LOGIC 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 VDDD_LOGIC 1k
+rtrim3 trim3 VDDD_LOGIC 1k
+rtrim4 trim4 VDDD_LOGIC 1k
+rtrim5 trim5 0 1k
 
-rp1 p1_source p1 1k
-rp1_b p1_b_source p1_b 1k
-rp1d p1d_source p1d 1k
-rp1d_b p1d_b_source p1d_b 1k
-rp2 p2_source p2 1k
-rp2_b p2_b_source p2_b 1k
-rp2d p2d_source p2d 1k
-rp2d_b p2d_b_source p2d_b 1k
-rrst rst_source rst 1k
-rrst_b rst_b_source rst_b 1k
-rstrb strb_source strb 1k
-rvbe vbe_source vbe 1k
-rvbe_b vbe_b_source vbe_b 1k
-rchp chp_source chp 1k
-rchp_b chp_b_source chp_b 1k
-rsl0 sl0_source sl0 1k
-rsl1 sl1_source sl1 1k
-rsl2 sl2_source sl2 1k
-rsl3 sl3_source sl3 1k
-rsl4 sl4_source sl4 1k
-rsl5 sl5_source sl5 1k
-rsl0_b sl0_b_source sl0_b 1k
-rsl1_b sl1_b_source sl1_b 1k
-rsl2_b sl2_b_source sl2_b 1k
-rsl3_b sl3_b_source sl3_b 1k
-rsl4_b sl4_b_source sl4_b 1k
-rsl5_b sl5_b_source sl5_b 1k
-
-xfe VDDA 0 VDDD 0 pwr pwr_b rst rst_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strb
-+ vbe vbe_b chp chp_b sl0 sl1 sl2 sl3 sl4 sl5 sl0_b sl1_b sl2_b sl3_b sl4_b sl5_b
-+ tr0 tr1 tr2 tr3 tr4 tr5 tr0_b tr1_b tr2_b tr3_b tr4_b tr5_b comp sensor_frontend
+xdut VDDA 0 VDDD 0 clk run pwr_on int_rst sel_vbe unit0 unit1 unit2 unit3 unit4 unit5 chop
++ trim0 trim1 trim2 trim3 trim4 trim5 comp ondie_thermo
 
 * controller input
 xcomp comp 0 cparasitic C=5f
@@ -130,26 +70,36 @@ xcomp comp 0 cparasitic C=5f
 * die temperature, for the thermal voltage
 btemp tdie 0 V=temper
 
-.nodeset v(xfe.xbias.xamp.vp)={vdd-1.09} v(xfe.xbias.xamp.vpc)={vdd-1.8} v(xfe.xbias.xamp.nb)=0.93 v(xfe.xbias.xamp.nbc)=1.2
-.nodeset v(xfe.xbias.xamp.sense)={vdd} v(xfe.xbias.xamp.kick)=0 v(xfe.xbias.xamp.follow)=2.1
-.nodeset v(xfe.y1p)=1.2 v(xfe.y1n)=1.2 v(xfe.xint1.sa)=1.2 v(xfe.xint1.sb)=1.2 v(xfe.xint1.ctl)=0.72 v(xfe.xint1.tail)=2.0
-.nodeset v(xfe.y2p)=1.2 v(xfe.y2n)=1.2 v(xfe.xint2.s2a)=1.2 v(xfe.xint2.s2b)=1.2 v(xfe.xint2.ctl)=0.72 v(xfe.xint2.tail)=2.0
-.nodeset v(xfe.xcmp.q)=0 v(xfe.xcmp.qb)={vdd}
+.nodeset v(xdut.xfrontend.xbias.xamp.vp)={vdd-1.09} v(xdut.xfrontend.xbias.xamp.vpc)={vdd-1.8} v(xdut.xfrontend.xbias.xamp.nb)=0.93 v(xdut.xfrontend.xbias.xamp.nbc)=1.2
+.nodeset v(xdut.xfrontend.xbias.xamp.sense)={vdd} v(xdut.xfrontend.xbias.xamp.kick)=0 v(xdut.xfrontend.xbias.xamp.follow)=2.1
+.nodeset v(xdut.xfrontend.y1p)=1.2 v(xdut.xfrontend.y1n)=1.2 v(xdut.xfrontend.xint1.sa)=1.2 v(xdut.xfrontend.xint1.sb)=1.2 v(xdut.xfrontend.xint1.ctl)=0.72 v(xdut.xfrontend.xint1.tail)=2.0
+.nodeset v(xdut.xfrontend.y2p)=1.2 v(xdut.xfrontend.y2n)=1.2 v(xdut.xfrontend.xint2.s2a)=1.2 v(xdut.xfrontend.xint2.s2b)=1.2 v(xdut.xfrontend.xint2.ctl)=0.72 v(xdut.xfrontend.xint2.tail)=2.0
+.nodeset v(xdut.xfrontend.xcmp.q)=0 v(xdut.xfrontend.xcmp.qb)={vdd}
+
+* Go straight to gmin stepping, because with the switch drivers' latches the plain
+* Newton start wandered for about 2,000 iterations at ss_cold.
+.option noopiter
+
+* The run latch of the clock gate is closed while the clock is high, so the
+* operating point holds it set, as if run had been taken in the cycle before.
+* Given as a nodeset, it fell to reset at ff_hot, and with no phase high the
+* operating point failed.
+.ic v(xdut.xdrivers.phi1_en)={vdd} v(xdut.xdrivers.phi1_en_b)=0
 
 .control
-save xfe.vl xfe.vr xfe.xint1.sa xfe.xint1.sb tdie
-tran 1n 32.05u 0 100n
+save xdut.xfrontend.vl xdut.xfrontend.vr xdut.xfrontend.xint1.sa xdut.xfrontend.xint1.sb tdie
+tran 1n 32.001u 0 100n
 
 let finished = time[length(time) - 1] ge 32u
 let vt = 8.617333e-5*(v(tdie)[0] + 273.15)
 let index = vector(length(time))
-let vln = v(xfe.vl)
-let vrn = v(xfe.vr)
-let san = v(xfe.xint1.sa)
-let sbn = v(xfe.xint1.sb)
+let vln = v(xdut.xfrontend.vl)
+let vrn = v(xdut.xfrontend.vr)
+let san = v(xdut.xfrontend.xint1.sa)
+let sbn = v(xdut.xfrontend.xint1.sb)
 
-* Each phase from the release on runs from the end of the phase before to its
-* own end, 1 ns before the next top-plate switch opens. A node's settled levels
+* Each phase from the release on runs from one clock edge to the next, about
+* 5 ns before the drivers open its top-plate switches. A node's settled levels
 * are its values at those two ends. Its excursion is how far it goes outside
 * the range they span, and its dip how far it falls below the lower one.
 let excursion = vector(4)*0

@@ -18,9 +18,30 @@ With pwr low, ibc and pu are pulled to VDDA, trim to VSSA, and vl and vr to VSSA
 
 vl and vr each carry a 4 pF MIM capacitor to VSSA (C5, C6). Without them the only thing holding vl is the unit current through QL, and the 21-unit dVBE group of integrator1 (3.2 pF) ties vl to OTA1's input sb. vl then follows every step of sb almost in full, and any charge that a VBE group of integrator1 draws from vl comes out of about 3.5 pF. With the hold capacitor the coupling from sb falls to 0.44, and the 250 fC that a VBE group draws at ss, −40 °C (0.76 V on 333 fF) costs about 30 mV of VBE instead of 65 mV. The unit current returns that charge within a few hundred ns.
 
-The size is set by the settling of the one-unit side. In φ2 of a dVBE cycle vr falls from the five-unit level to the one-unit level, and in φ1 vl does, so each node must settle at one unit current with the hold capacitor, the dVBE group and its wiring (about 7.3 pF, 8 pF in the wcs capacitor models). For a diode fed by a current source the step starts large-signal and ends as an exponential with τ = C·VT/Iu, which is 215 ns at ss, −40 °C (Iu 0.74 µA). A hand run at ss_cold of a copy of the frontend deck that also wrote out vl and vr (schematic, not committed) showed this time constant, and a fit of the last 600 ns of each phase left about 7e-5 of dVBE (2.3 µV) at the sampling edges. Larger capacitors would cut the VBE dip further, but 8 pF would leave 0.1 % of dVBE.
+The size is set by the settling of the one-unit side. In φ2 of a dVBE cycle vr falls from the five-unit level to the one-unit level, and in φ1 vl does, so each node must settle at one unit current with the hold capacitor, the dVBE group and its wiring (about 7.3 pF, 8 pF in the wcs capacitor models). For a diode fed by a current source the step starts large-signal and ends as an exponential with τ = C·VT/Iu, which is 215 ns at ss, −40 °C and code 29 (Iu 0.74 µA). Larger capacitors would cut the VBE dip further, but 8 pF would leave 0.1 % of dVBE at code 29.
 
-Because Iu is PTAT, τ = C·VT/Iu hardly changes with temperature, so what is left acts as a fixed gain error on dVBE. It does depend on the trim code. Code 16, about what the ss corner's VBE shift of +5 mV calls for, gives 0.59 µA at −40 °C, τ = 275 ns and about 5e-4 of dVBE. Near code 0 (0.41 µA) it would be about 0.4 %.
+### Settling of the one-unit side
+
+Because Iu is PTAT, τ = C·VT/Iu hardly changes with temperature, so what the one-unit side leaves at the sampling edge acts as a fixed gain error on dVBE. It does depend on the trim code, since the code sets Iu. We measured it on the schematic at ss_cold (−40 °C, 3.0 V) with a hand copy of the old frontend deck (phases through 1 kΩ with 1 ns edges, not committed) whose last dVBE cycle, a dVBE cycle after a dVBE cycle, has phases of 20 µs instead of 2 µs. Up to the normal sampling edge such a cycle runs exactly like a normal one, so the value at 2 µs against the value at 20 µs is what is left at the edge. Between 10 and 20 µs neither node moved by the 0.1 µV that the measures resolve.
+
+| Trim code | Iu at −40 °C | Left on vl at the φ1 edge | Left on vr at the φ2 edge | Sampled dVBE short, mean of both phases |
+|---|---|---|---|---|
+| 0 | 0.41 µA | 4.0e-3 | 2.7e-3 | 3.4e-3 |
+| 18 (the ss_cold trim) | 0.61 µA | 3.7e-4 | 1.7e-4 | 2.8e-4 |
+| 29 (nominal) | 0.74 µA | 8.5e-5 | 2.4e-5 | 5.6e-5 |
+| 63 | 1.13 µA | below 3e-6 | below 3e-6 | below 3e-6 |
+
+The figures are fractions of the settled dVBE (32.78 to 32.89 mV). vl settles more slowly than vr because in φ1 its dVBE group goes to OTA1's input in unity gain. A dVBE cycle that follows a VBE cycle starts from the dip that the VBE group left on vl, so its residue differs. The model's charge runs hold that case in their after_vbe term.
+
+The charge runs of the model see the same error. integrator1's step per dVBE cycle over the settled dVBE of the core run (gain_dvbe of thermo/charge.py), from hand calls of `model.core_run` and `model.charge_run` at ss_cold, −40 °C and 3.3 V on the schematic, falls with the code by about as much as the table says:
+
+| Trim code | gain_dvbe | Against code 29 | gain_vbe | Against code 29 |
+|---|---|---|---|---|
+| 29 | 2.088844 | | 0.198830 | |
+| 18 | 2.088303 | −2.6e-4 | 0.198662 | −8.4e-4 |
+| 0 | 2.081239 | −3.6e-3 | 0.197781 | −5.3e-3 |
+
+The VBE step loses more than the dVBE step, because a VBE group draws its charge from vl and the unit current returns it more slowly at a lower code. Both gains are therefore taken from charge runs at the trimmed code (doc/notes/model.md). At the codes that the corners need (18 at ss_cold, 29 at tt and 36 at ff_hot) the settling costs at most 3e-4 of dVBE, well below the 1.9e-3 that the core ratio is allowed, so C5 and C6 stay at 4 pF.
 
 ## Sizes
 
@@ -52,19 +73,31 @@ The bench runs five operating points and takes 8 s of CPU at tt. vbe_mv is vl wi
 
 ### Core in the running front end
 
-The frontend bench runs ptat_bias, bjt_core, both integrators and the comparator in the phase timing of the switch drivers (1 ns edges through 1 kΩ) at trim code 29. It starts from an operating point in φ1 of the first of two reset cycles, because a start-up of the bias from power-down would cost more CPU than the six cycles that follow. Those run dVBE, dVBE, VBE, dVBE, VBE, VBE, which holds both kinds of cycle and both transitions, with the DEM unit moving after each dVBE cycle and chop toggling every second cycle.
+The frontend bench runs the analog part of the sensor as spice/ondie_thermo.sp wires it: switch_drivers, ptat_bias, bjt_core, both integrators and the comparator, with the wire loads of the phase lines, at trim code 29. The controller is not in the run. Its outputs (pwr_on, run, int_rst, sel_vbe, unit0 to unit5 and chop) come from PWL sources at VDDD with 150 ps edges, like the output bridges of the co-simulated controller, and each passes a kit buffer (sg13g2_buf_1) on its way to switch_drivers, as in the conversion bench. Reset, unit and chop move 3 ns after the rising clock edge and sel_vbe 15 ns after it. So every phase, the strobe, the core steering and vbe and vbe_b reach the front end with the drivers' own edges, skews and gaps.
 
-Every phase is taken from the end of the phase before to its own end, 1 ns before the next top-plate switch opens. The values of a node at those two ends are its settled levels, and its excursion is how far it goes outside the range they span. The current share of QL or QR is exp(−dV/VT), where dV is how far vl or vr falls below the lower settled level, so it is the smallest current against the smaller of the settled currents before and after a step. It is an estimate from VBE, because signoff renumbers the devices and their currents can't be probed. Figures are from the schematic, `signoff sim signoff/ondie_thermo.toml frontend --corner tt` (ss_cold, ff_hot).
+The run starts from an operating point in φ1 of the first of two reset cycles, because a start-up of the bias from power-down would cost more CPU than the six cycles that follow. Those run dVBE, dVBE, VBE, dVBE, VBE, VBE, which holds both kinds of cycle and both transitions, with the DEM unit moving after each dVBE cycle and chop toggling every second cycle. Every change of sel_vbe passes the select latch and the vbe and vbe_b gates of switch_drivers, so a vbe_b that overlapped vbe while `p1d` is high would join vl to VSSA through integrator1's VBE switches in φ1 of the cycles at 16, 20 and 24 µs.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| ql_share, limit 0.10 | 0.450 | 0.295 | 0.626 |
-| qr_share, limit 0.10 | 0.841 | 0.835 | 0.837 |
-| vl_exc_mv | 20.6 | 24.6 | 16.1 |
-| vr_exc_mv | 4.5 | 4.7 | 6.1 |
-| CPU time | 44 s | 81 s | 48 s |
+Every phase is taken from one clock edge to the next, which is about 5 ns before the drivers open its top-plate switches. The values of a node at those two ends are its settled levels, and its excursion is how far it goes outside the range they span. The current share of QL or QR is exp(−dV/VT), where dV is how far vl or vr falls below the lower settled level, so it is the smallest current against the smaller of the settled currents before and after a step. It is an estimate from VBE, because signoff renumbers the devices and their currents can't be probed.
 
-The smallest share of QL comes at the start of φ2 in a VBE cycle, when the negative VBE group of integrator1 charges to vl from VSSA. QR dips less, because no VBE group draws charge from vr, which only follows sa. The CPU times were taken with a second run on the same machine.
+Figures are from the schematic, `signoff sim signoff/ondie_thermo.toml frontend --corner tt` (ss_cold, ff_hot). The first columns are the bench before it took switch_drivers, with every phase and select as a clean complementary edge of 1 ns through 1 kΩ, at commit dfaf06b. The others are the bench as it is now. CPU is the time of one corner's ngspice run, with other runs on the machine. The clean-edge CPU at ss_cold and ff_hot is that of the earlier note.
+
+| Figure | tt, clean edges | ss_cold, clean edges | ff_hot, clean edges | tt, drivers | ss_cold, drivers | ff_hot, drivers |
+|---|---|---|---|---|---|---|
+| ql_share, limit 0.10 | 0.451 | 0.295 | 0.627 | 0.451 | 0.295 | 0.627 |
+| qr_share, limit 0.10 | 0.842 | 0.834 | 0.837 | 0.846 | 0.842 | 0.843 |
+| vl_exc_mv | 20.6 | 24.5 | 16.0 | 20.6 | 24.5 | 16.0 |
+| vr_exc_mv | 4.5 | 4.7 | 6.1 | 4.3 | 5.1 | 5.9 |
+| sa_exc_mv | 18.9 | 13.7 | 26.8 | 17.7 | 13.3 | 25.4 |
+| sb_exc_mv | 22.8 | 27.9 | 20.1 | 22.6 | 27.7 | 20.3 |
+| CPU | 39 s | 81 s | 48 s | 178 s | 184 s | 210 s |
+
+The smallest share of QL comes at the start of φ2 in a VBE cycle, when the negative VBE group of integrator1 charges to vl from VSSA. QR dips less, because no VBE group draws charge from vr, which only follows sa. The real drivers change the shares by less than 1 %, so the break-before-make of vbe and vbe_b leaves no overlap that the core sees.
+
+To see that the bench catches the overlap, a hand run at tt took the bench's own netlist with vbe and vbe_b made again by two plain inverters on the select latch nodes (M298 to M301 removed, not committed). vl then fell by 145 mV in φ1 of the ΔVBE cycle at 20 µs, which follows a VBE cycle, and by 61 mV in φ1 of each cycle where sel_vbe rises. ql_share read 0.0037 against the limit of 0.10, with vl_exc_mv 144.8 and sb_exc_mv 122.4.
+
+The drivers cost the bench most of its time. switch_drivers alone takes about 700 time points a running cycle in its own bench (doc/notes/switch_drivers.md), and here its edges hold the step of the whole front end short. The bench therefore takes 3 to 3.5 minutes of CPU a corner, four times as long as with clean edges, against the 2 minutes that the architecture gives a block bench, and its time-out in signoff/ondie_thermo.toml is 10 minutes. Fewer cycles would drop one of the transitions, so we keep all six.
+
+The deck sets `noopiter`, because with the drivers' latches the plain Newton start took about 2,000 iterations at ss_cold before it converged. The run latch of the clock gate (`phi1_en`) is closed while the clock is high, so the operating point holds it set with `.ic`. As a nodeset it fell to reset at ff_hot, every phase stayed low, and the operating point failed in a dummy npn13G2 of the bias core. A plain pulse clock stopped the run at tt with "timestep too small" in the bias pair 8 ns after the rising edge at 32 µs, so the clock is a behavioural trapezoid with forced time points around each edge as in the conversion bench (doc/notes/stall.md), and the run ends 1 ns after 32 µs.
 
 ## Ratio over one DEM rotation
 
