@@ -31,30 +31,41 @@ def main():
     includes = [where["netlist"]]
     coefficients = reading.load()
 
-    # transistor runs: bias and core on a grid, integrator1 at each temperature
+    # bias and core on a grid, integrator1 at the trim point
     points = {}
     for vdd in SUPPLIES:
         for temp in CORE_TEMPS:
             points[vdd, temp] = model.core_run(includes, header, temp, vdd, CODE, folder / f"core_{vdd}v_{temp:g}c")
+    trim_terms = model.charge_run(includes, header, TRIM_TEMP, CHARGE_SUPPLY, CODE, points[CHARGE_SUPPLY, TRIM_TEMP],
+                                  folder / f"charge_{TRIM_TEMP:g}c")
+    offset = model.comparator_offset(where["header"], where["netlist"], folder / "comparator")
+    print(f"comparator_offset_mv = {1e3 * offset:.4f}")
+
+    # trim at 27 C and the nominal code
+    program = model.build(folder / "model")
+    trim_table = model.Table(CODE, points, {TRIM_TEMP: trim_terms})
+    code, result = model.trim_code(program, trim_table, coefficients, folder / "model", TRIM_TEMP, TRIM_SUPPLY, offset)
+    print(f"trim_result = {result}")
+    print(f"trim_code = {code}")
+
+    # Integrator1 runs again at the trimmed code, because the one-unit side of
+    # bjt_core settles more slowly at lower codes and leaves more of dVBE behind.
     terms = {}
     for temp in CORE_TEMPS:
-        terms[temp] = model.charge_run(includes, header, temp, CHARGE_SUPPLY, CODE, points[CHARGE_SUPPLY, temp],
-                                       folder / f"charge_{temp:g}c")
-    offset = model.comparator_offset(where["header"], where["netlist"], folder / "comparator")
+        if code == CODE and temp == TRIM_TEMP:
+            terms[temp] = trim_terms
+        else:
+            terms[temp] = model.charge_run(includes, header, temp, CHARGE_SUPPLY, code, points[CHARGE_SUPPLY, temp],
+                                           folder / f"charge_{temp:g}c_code{code}", CODE)
     table = model.Table(CODE, points, terms)
 
-    print(f"# corner {where['corner']}, transistor runs at trim code {CODE}")
+    print(f"# corner {where['corner']}, core runs at trim code {CODE}, integrator1 at trim code {code}")
     for temp, found in terms.items():
         print(f"# integrator1 at {temp:g} C: gain_dvbe {found.gain_dvbe:.5f}, gain_vbe {found.gain_vbe:.5f}, "
               f"leak {found.leak:.3e}, release {1e3 * found.release:.4f} mV, c {found.c:.5f}, "
               f"k1 {found.k1:.4f}, k2 {found.k2:.4f}, kick {1e3 * found.kick:.2f} mV")
-    print(f"comparator_offset_mv = {1e3 * offset:.4f}")
 
-    # trim at 27 C, then accurate mode over temperature at each supply
-    program = model.build(folder / "model")
-    code, result = model.trim_code(program, table, coefficients, folder / "model", TRIM_TEMP, TRIM_SUPPLY, offset)
-    print(f"trim_result = {result}")
-    print(f"trim_code = {code}")
+    # accurate mode over temperature at each supply
     errors = []
     for vdd in SUPPLIES:
         for temp in READ_TEMPS:

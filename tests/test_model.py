@@ -20,6 +20,15 @@ def test_emission_of_a_known_dvbe():
     assert model.emission(core.Point(27.0, 0.66, 2 * VT27 * math.log(5))) == pytest.approx(2.0, abs=1e-9)
 
 
+def test_vbe_moves_with_the_trim_code_as_the_model_moves_it():
+    phases = (core.Point(27.0, 0.6666, VT27 * math.log(5)), core.Point(27.0, 0.6676, VT27 * math.log(5)))
+    assert model.moved_vbe(phases, 29, 29) == 0.6666
+    assert model.moved_vbe(phases, 18, 29) == pytest.approx(0.6666 + VT27 * math.log(53 / 64), abs=1e-12)
+    assert model.moved_vbe(phases, 29, 18) == pytest.approx(0.6666 + VT27 * math.log(64 / 53), abs=1e-12)
+    with pytest.raises(ValueError):
+        model.moved_vbe(phases, 64, 29)
+
+
 def test_lagrange_through_a_parabola():
     xs, ys = [-40.0, 27.0, 125.0], [x * x - 3 * x + 1 for x in (-40.0, 27.0, 125.0)]
     assert model.lagrange(xs, ys, 60.0) == pytest.approx(60.0 ** 2 - 180.0 + 1.0)

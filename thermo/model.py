@@ -145,12 +145,30 @@ def core_run(includes, header, temp, vdd, code, folder):
     return core.phases(log, temp)
 
 
-def charge_run(includes, header, temp, vdd, code, phases, folder):
-    """Charge terms of integrator1 at one temperature, against chop phase 0 of the core run there."""
+def unit_current(code):
+    """Unit current of the trim DAC in units of Iu, as the model takes it."""
+    trim.scale(code)
+    return (35 + code) / 64
+
+
+def moved_vbe(phases, code, code_sim):
+    """VBE of chop phase 0 of a core run at code_sim, moved to another code as the model moves it."""
+    mean = core.Point(phases[0].temp, sum(point.vbe for point in phases) / 2, sum(point.dvbe for point in phases) / 2)
+    slope = emission(mean) * trim.thermal_voltage(mean.temp)
+    return phases[0].vbe + slope * math.log(unit_current(code) / unit_current(code_sim))
+
+
+def charge_run(includes, header, temp, vdd, code, phases, folder, code_sim=None):
+    """Charge terms of integrator1 at one temperature and trim code, against chop phase 0
+    of the core run there.
+
+    A core run at another code (code_sim) has its VBE moved to this code first, so
+    that the model, which moves VBE the same way, does not count the shift twice."""
     log = spice.run(charge.deck(includes, code, temp, vdd, header), folder, "charge")
     if f"Doing analysis at TEMP = {temp:.6f}" not in log:
         raise RuntimeError(f"the charge run in {folder} did not run at {temp} C")
-    return charge.fit(log, temp, phases[0].vbe, phases[0].dvbe)
+    vbe = phases[0].vbe if code_sim is None else moved_vbe(phases, code, code_sim)
+    return charge.fit(log, temp, vbe, phases[0].dvbe)
 
 
 def comparator_offset(header, netlist, folder):

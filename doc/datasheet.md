@@ -182,6 +182,6 @@ The testbench runs one fast conversion at tt and writes the result word and drdy
 - The controller's standby leakage (above) is not part of the power-down row and exceeds the macro's power-down current.
 - There is no curvature correction in this release. The curvature left after the linear fit is within −0.022 to +0.015 °C in the fit of thermo/coefficients.toml (bias and core, tt).
 - At two crossings outside the locked corners (ff with wcs passives at 3.6 V, and ff with bcs passives at 3.0 V), the dc operating point that some benches start from fails with NaN in an npn13G2. The bias does start in a transient at both, in 19.8 µs with wcs passives and in 17.3 µs in a copy of the bench started with `uic` at 3.0 V (doc/notes/crossings.md).
-- The model leaves out the bias settling after a chop toggle, the supply and trim code in integrator1, noise and comparator metastability (doc/notes/model.md). ngspice gives no noise in a transient, so any noise figure would be an estimate from `.noise`.
+- The model leaves out the bias settling after a chop toggle, the supply in integrator1, noise and comparator metastability (doc/notes/model.md). Its mismatch sweep takes integrator1 at trim code 29 for every draw. ngspice gives no noise in a transient, so any noise figure would be an estimate from `.noise`.
 - The residual offset of the bias and the capacitor ratio of α are not drawn in the model's mismatch sweep.
 - The ota1_loop bench does not see the 4 pF hold capacitors of bjt_core (signoff/pending, ota1_loop_hold_caps).

@@ -31,17 +31,17 @@ Because Iu is PTAT, τ = C·VT/Iu hardly changes with temperature, so what the o
 | 29 (nominal) | 0.74 µA | 8.5e-5 | 2.4e-5 | 5.6e-5 |
 | 63 | 1.13 µA | below 3e-6 | below 3e-6 | below 3e-6 |
 
-The figures are fractions of the settled dVBE (32.78 to 32.89 mV). vl settles more slowly than vr because in φ1 its dVBE group goes to OTA1's input in unity gain. A dVBE cycle that follows a VBE cycle starts from the dip that the VBE group left on vl, so its residue differs. The model's charge runs hold that case in their after_vbe term.
+The figures are fractions of the settled dVBE (32.78 to 32.89 mV). vl, which settles in φ1, keeps more than vr, which settles in φ2. A dVBE cycle that follows a VBE cycle starts from the dip that the VBE group left on vl, so its residue differs. The model's charge runs hold that case in their after_vbe term.
 
-The charge runs of the model see the same error. integrator1's step per dVBE cycle over the settled dVBE of the core run (gain_dvbe of thermo/charge.py), from hand calls of `model.core_run` and `model.charge_run` at ss_cold, −40 °C and 3.3 V on the schematic, falls with the code by about as much as the table says:
+The charge runs of the model see the same error. integrator1's step per cycle over the settled dVBE and VBE of a core run at the same code (gain_dvbe and gain_vbe of thermo/charge.py), from hand calls of `model.core_run` and `model.charge_run` at ss_cold, −40 °C and 3.3 V on the schematic, falls with the code by about as much as the table says:
 
-| Trim code | gain_dvbe | Against code 29 | gain_vbe | Against code 29 |
-|---|---|---|---|---|
-| 29 | 2.088844 | | 0.198830 | |
-| 18 | 2.088303 | −2.6e-4 | 0.198662 | −8.4e-4 |
-| 0 | 2.081239 | −3.6e-3 | 0.197781 | −5.3e-3 |
+| Trim code | dVBE of the core run | gain_dvbe | Against code 29 | gain_vbe | Against code 29 |
+|---|---|---|---|---|---|
+| 29 | 32.831 mV | 2.088844 | | 0.198830 | |
+| 18 | 32.812 mV | 2.088303 | −2.6e-4 | 0.198662 | −8.4e-4 |
+| 0 | 32.782 mV | 2.081239 | −3.6e-3 | 0.197781 | −5.3e-3 |
 
-The VBE step loses more than the dVBE step, because a VBE group draws its charge from vl and the unit current returns it more slowly at a lower code. Both gains are therefore taken from charge runs at the trimmed code (doc/notes/model.md). At the codes that the corners need (18 at ss_cold, 29 at tt and 36 at ff_hot) the settling costs at most 3e-4 of dVBE, well below the 1.9e-3 that the core ratio is allowed, so C5 and C6 stay at 4 pF.
+The VBE step loses more than the dVBE step, because a VBE group draws its charge from vl and the unit current returns it more slowly at a lower code. The settled dVBE of the core also falls a little with the unit current (5.8e-4 from code 29 to 18). A charge run at the code in use therefore holds all of it, so the model bench now takes integrator1 at the trimmed code (doc/notes/model.md). With that, its accurate-mode error at ss_cold (code 18, model, `signoff sim signoff/ondie_thermo.toml model --corner ss_cold`) moved from −0.131 to +0.105 °C to −0.262 to +0.004 °C, which still meets ±2.0 °C and the ±1.0 °C stretch target by a wide margin. The settling part alone is at most 3e-4 of dVBE at the codes that the corners need (18 at ss_cold, 29 at tt and 36 at ff_hot), so C5 and C6 stay at 4 pF.
 
 ## Sizes
 
@@ -135,4 +135,4 @@ The nominal run at tt gives −1.2 µV, which is the drain voltage of the uncasc
 
 ## Not tried
 
-The supply sensitivity of the uncascoded unit sources has not been simulated. The steering and its charge injection have only been run in the frontend bench at code 29, not at the ends of the trim range.
+The supply sensitivity of the uncascoded unit sources has not been simulated. The frontend bench runs at code 29 only. The ends of the trim range were run only at ss_cold, in the settling and charge runs above.

@@ -49,7 +49,7 @@ The core run is the deck of thermo/core.py: ptat_bias and bjt_core from power-up
 
 Three temperatures are enough because the curvature of VBE over this range is close to a parabola. A quadratic through −40, 27 and 125 °C misses the 12-temperature fit in thermo/coefficients.toml by at most 0.06 mV of VBE, or 0.012 °C, while a straight line between the ends misses it by 2.9 mV (1.5 °C). A fourth temperature brings the miss to 0.003 °C, which no row needs. 27 °C is one of the three because the trim is taken there.
 
-Away from code 29 the model moves VBE by n·VT·ln of the DAC ratio. That stands in for a core run at the trimmed code, which would double the runs. The n that ΔVBE gives runs from 1.015 at −40 °C to 1.044 at 125 °C, and the slope of VBE against the unit current over the trim range has not been simulated. If that slope were n = 1.0, the shift to code 18 (the ss_cold trim) would be off by about 4 %, 0.2 mV or about 0.03 °C.
+Away from code 29 the model moves VBE by n·VT·ln of the DAC ratio. That stands in for a core run at the trimmed code, which would double the runs. At 3.3 V the charge runs at the trimmed code (below) take up what this leaves out, because their steps are real and only their scale comes from the moved VBE. The n that ΔVBE gives runs from 1.015 at −40 °C to 1.044 at 125 °C, and the slope of VBE against the unit current over the trim range has not been simulated. If that slope were n = 1.0, the shift to code 18 (the ss_cold trim) would be off by about 4 %, 0.2 mV or about 0.03 °C.
 
 ### Charge runs
 
@@ -57,7 +57,7 @@ The charge run (thermo/charge.py) takes sensor_frontend as it is (bias, core, bo
 
 A least-squares fit over the seven steps after the release gives the step of a ΔVBE cycle and of a VBE cycle at y1 = 0, the leak per volt of y1, and the extra steps after a change of cycle kind. The first cycle gives the release step. The two gains are the fitted steps over ΔVBE and VBE of chop phase 0 from the core run at the same temperature, so they carry everything that separates the charge that moves from the settled core: the capacitor ratio, OTA1's finite gain, charge injection, leakage and the settling of the one-unit side. c, k1 and k2 come from y2 and the tracked sum as in bench/integ.sp, and the sum kick from the held sum.
 
-The bench makes this run at −40, 27 and 125 °C at 3.3 V and trim code 29, and the model takes each term on straight lines between them. The figures at tt (`signoff sim signoff/ondie_thermo.toml model --corner tt`, schematic, bias_core extracted) are:
+The bench makes this run once at 27 °C, 3.3 V and code 29 for the trim, and then at −40, 27 and 125 °C at 3.3 V and the trimmed code, and the model takes each term on straight lines between those three. At tt the trimmed code is 29, so the run at 27 °C serves both. The runs at the trimmed code matter because the charge that integrator1 takes each cycle depends on the unit current. At a lower code the one-unit side settles more slowly, ΔVBE itself is a little smaller, and vl takes longer to return the charge that a VBE group draws from it (doc/notes/bjt_core.md). At ss_cold and −40 °C, code 18 against code 29 lowers the settled ΔVBE of the core run by 5.8e-4, and the settling takes another 2.6e-4 of the dVBE step. Away from code 29 the VBE that a charge run's steps are taken against is that of the core run at code 29 moved to the run's code as the model moves it (`model.moved_vbe`), so the shift is not counted twice. The figures at tt (`signoff sim signoff/ondie_thermo.toml model --corner tt`, schematic, bias_core extracted) are:
 
 | Temperature | gain_dvbe | gain_vbe | leak | release_step | c | k1 | k2 | sum_kick |
 |---|---|---|---|---|---|---|---|---|
@@ -73,17 +73,32 @@ The bench runs bench/comparator_offset.sp through the same header and netlist an
 
 ## The model bench
 
-bench/model.py is the command bench `model` (`signoff sim signoff/ondie_thermo.toml model --corner tt`). At its corner it makes the nine core runs, the three charge runs and the comparator offset run, compiles the model, and reads the model in accurate mode at 27 °C, 3.3 V and code 29. thermo/trim.py turns that reading into the trim code. The bench then reads accurate mode at −40 to 125 °C in 15 °C steps at 3.0, 3.3 and 3.6 V with that code and prints each error as `error_c`, 36 figures that the rows accurate_error (±2.0 °C) and accurate_error_stretch (±1.0 °C) take the worst of. Any failed simulation, measure or model run stops it with a non-zero exit.
+bench/model.py is the command bench `model` (`signoff sim signoff/ondie_thermo.toml model --corner tt`). At its corner it makes the nine core runs, the charge run for the trim and the comparator offset run, compiles the model, and reads the model in accurate mode at 27 °C, 3.3 V and code 29. thermo/trim.py turns that reading into the trim code. The bench then makes the charge runs at that code (two at tt, three elsewhere) and reads accurate mode at −40 to 125 °C in 15 °C steps at 3.0, 3.3 and 3.6 V with that code and prints each error as `error_c`, 36 figures that the rows accurate_error (±2.0 °C) and accurate_error_stretch (±1.0 °C) take the worst of. Any failed simulation, measure or model run stops it with a non-zero exit.
 
 ### Results
 
-All figures are from the model, `signoff sim signoff/ondie_thermo.toml model --corner CORNER`, with the transistor runs on the schematics and the extracted bias_core. CPU is the bench's own count of its children and itself (cpu_s), over two runs at each corner with other runs on the machine. The figures are from the second runs, at the last commit of the model.
+All figures are from the model, `signoff sim signoff/ondie_thermo.toml model --corner CORNER`, with the transistor runs on the schematics and the extracted bias_core. CPU is the bench's own count of its children and itself (cpu_s), with other runs on the machine.
 
 | Corner | Trim code | Reading at 27 °C before the trim | error_c, least to greatest | CPU |
 |---|---|---|---|---|
-| tt | 29 | D = 26362 | −0.088 to +0.051 °C | 198 to 207 s |
-| ss_cold | 18 | D = 26247 | −0.131 to +0.105 °C | 218 to 236 s |
-| ff_hot | 36 | D = 26429 | −0.069 to +0.201 °C | 218 to 239 s |
+| tt | 29 | D = 26362 | −0.088 to +0.051 °C | 222 s |
+| ss_cold | 18 | D = 26247 | −0.262 to +0.004 °C | 291 s |
+| ff_hot | 36 | D = 26429 | −0.011 to +0.306 °C | 279 s |
+
+These are single runs at each corner, the ss_cold and ff_hot ones side by side on a loaded machine. The bench now makes four charge runs at ss_cold and ff_hot instead of three, which brings it to 280 to 290 s of CPU against its budget of 5 minutes.
+
+Before the charge runs followed the trim code they read −0.131 to +0.105 °C at ss_cold and −0.069 to +0.201 °C at ff_hot. A hand run of that older bench (commit dfaf06b) through the same header and netlist as the ss_cold run above gave the same −0.131 to +0.105 °C in 238 s. At every temperature and supply the reading at code 18 moved down by 0.08 to 0.15 °C (7 to 13 counts), nearly an offset, and at code 36 (ff_hot) the range moved up by 0.06 to 0.1 °C. The trim reads at code 29 and takes the code from VBE alone, so it cannot see what the new code does to integrator1's charge. The table below takes the ss_cold run apart at 27 °C and 3.3 V: the model reads at code 18 with the charge terms of code 29, and one term at a time is replaced by its value at code 18 (hand calls of the model on the bench's own runs).
+
+| Charge terms | Error at 27 °C, 3.3 V |
+|---|---|
+| all from code 29 | +0.066 °C |
+| gain_dvbe from code 18 (8.5e-4 lower) | −0.108 °C |
+| gain_vbe from code 18 (6.3e-4 lower) | +0.170 °C |
+| after_vbe from code 18 (+0.030 mV against +0.006 mV) | +0.089 °C |
+| after_dvbe from code 18 (−0.110 mV against −0.022 mV) | −0.038 °C |
+| all from code 18 | −0.062 °C |
+
+The leak, release, c, k1, k2 and the sum kick move the reading by less than one count. So the shift is the sum of several small changes of the charge with the unit current, of both signs, and no single one of them is the settling of the one-unit side. The worst error stays within a third of the stretch target, so the circuit was not changed for it.
 
 Every corner meets the row and its stretch target. These are nominal runs without mismatch, so they hold the curvature left after the linear fit, the process spread that the trim cannot remove, the supply and the charge errors of integrator1, but not the spread of matching.
 
@@ -91,7 +106,7 @@ Every corner meets the row and its stretch target. These are nominal runs withou
 
 ## Fast reading for the conversion bench
 
-`thermo.model.fast_reading(header, netlist, temp, vdd, code, folder)` returns the model's fast-mode result word and reading at one corner, temperature, supply and trim code. header and netlist are the paths that signoff hands the conversion bench ($SIGNOFF_HEADER and $SIGNOFF_NETLIST), and folder is a new folder under $SIGNOFF_DIR. It makes one core run and one charge run at exactly that point, so nothing is interpolated, runs the comparator offset bench unless `comparator_offset_v` is given, and reads with thermo/coefficients.toml unless `coefficients` is given. For example:
+`thermo.model.fast_reading(header, netlist, temp, vdd, code, folder)` returns the model's fast-mode result word and reading at one corner, temperature, supply and trim code. header and netlist are the paths that signoff hands the conversion bench ($SIGNOFF_HEADER and $SIGNOFF_NETLIST), and folder is a new folder under $SIGNOFF_DIR. It makes one core run and one charge run at exactly that point and code, so nothing is interpolated and the settling of bjt_core at that code is in the charge, runs the comparator offset bench unless `comparator_offset_v` is given, and reads with thermo/coefficients.toml unless `coefficients` is given. For example:
 
     result, reading_c = model.fast_reading(where["header"], where["netlist"], float(where["temp"]),
                                            float(where["vdd"]), code, Path(where["dir"]) / "model")
@@ -103,6 +118,6 @@ At ss_cold (−40 °C, 3.0 V, code 18) it took 102 s of CPU, most of it the char
 
 - The bias after a chop toggle. The model takes the settled current of each chop phase, and bias_chop_settling holds the distance at the first sample to 1 % of the step.
 - The supply in integrator1. The charge runs are at 3.3 V only, and the supply reaches the model through the core runs.
-- The trim code in integrator1. The charge runs are at code 29. The settling of the one-unit side depends on the code (doc/notes/bjt_core.md), from 7e-5 of ΔVBE at code 29 to about 5e-4 near code 16 at ss, −40 °C, which is worth about 0.03 °C after the trim.
+- The trim code of each draw in integrator1, in the sweep only. `make sweep` still takes its charge runs at code 29, while its draws trim to codes 10 to 42. At tt the one-unit side leaves less than at ss_cold, where code 0 leaves 3.4e-3 of ΔVBE and code 18 2.8e-4 (doc/notes/bjt_core.md).
 - Noise, which ngspice does not give in a transient, and comparator metastability.
 - Mismatch, except in the sweep, and there only of the inputs listed in doc/sweep.md.
