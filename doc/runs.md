@@ -8,7 +8,7 @@ CPU time of one run on one core (ngspice with one thread), from the schematic. T
 | bias_offset | tt, one sample | 1.6 s (30 samples about 1 min) | 2 min | `signoff sim ... bias_offset` |
 | bias_loop | tt | 4 s | 2 min | `signoff sim ... bias_loop` |
 | core | tt | 8 s | 2 min | `signoff sim ... core` |
-| frontend | tt, ss_cold, ff_hot | 44 s, 81 s, 48 s | 2 min | `signoff sim ... frontend` |
+| frontend, through switch_drivers | tt, ss_cold, ff_hot | 178 s, 184 s, 210 s, over budget (doc/notes/bjt_core.md) | 2 min | `signoff sim ... frontend` |
 | ota1_loop | tt | 14 to 18 s | 2 min | `signoff sim ... ota1_loop` |
 | ota1_cm_loop | tt | 16 s | 2 min | `signoff sim ... ota1_cm_loop` |
 | ota2_loop | tt | 35 to 41 s | 2 min | `signoff sim ... ota2_loop` |
@@ -20,7 +20,7 @@ CPU time of one run on one core (ngspice with one thread), from the schematic. T
 | logic_flow | none | about 3.1 min (OpenROAD on two threads) | 5 min | `signoff sim ... logic_flow` |
 | fit of A and B | tt, 12 temperatures | 11 s each, 36 s on 4 cores | | `make coefficients` |
 | conversion | tt, ss_cold, ff_hot | see below | 20 min | `signoff sim ... conversion` |
-| model | tt, ss_cold, ff_hot | 198 to 207 s, 218 to 236 s, 218 to 239 s | 5 min | `signoff sim ... model`, two runs at each corner |
+| model | tt, ss_cold, ff_hot | 222 s, 291 s, 279 s | 5 min | `signoff sim ... model`, integrator1 at the trimmed code (four charge runs at ss_cold and ff_hot) |
 | model's fast reading for the conversion | ss_cold, −40 °C, 3.0 V | 102 s | part of the conversion's 20 min | hand call of `thermo.model.fast_reading` |
 
 ## Whole sensor

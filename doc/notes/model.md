@@ -53,7 +53,7 @@ Away from code 29 the model moves VBE by n·VT·ln of the DAC ratio. That stands
 
 ### Charge runs
 
-The charge run (thermo/charge.py) takes sensor_frontend as it is (bias, core, both integrators and the comparator with its strobe held low) in the phase timing of the switch drivers, 1 ns edges through 1 kΩ, as bench/frontend.sp drives it. The chop phase is held at 0. After one reset cycle it runs the pattern d d d v v v d d, which walks y1p − y1n from 0 to about +0.27 V, down to −0.13 V and back, with the DEM pointer moving as the controller moves it. Each step of y1 is read at the end of phase 2.
+The charge run (thermo/charge.py) takes sensor_frontend as it is (bias, core, both integrators and the comparator with its strobe held low) in the phase timing of the switch drivers, with clean 1 ns edges through 1 kΩ. The chop phase is held at 0. After one reset cycle it runs the pattern d d d v v v d d, which walks y1p − y1n from 0 to about +0.27 V, down to −0.13 V and back, with the DEM pointer moving as the controller moves it. Each step of y1 is read at the end of phase 2.
 
 A least-squares fit over the seven steps after the release gives the step of a ΔVBE cycle and of a VBE cycle at y1 = 0, the leak per volt of y1, and the extra steps after a change of cycle kind. The first cycle gives the release step. The two gains are the fitted steps over ΔVBE and VBE of chop phase 0 from the core run at the same temperature, so they carry everything that separates the charge that moves from the settled core: the capacitor ratio, OTA1's finite gain, charge injection, leakage and the settling of the one-unit side. c, k1 and k2 come from y2 and the tracked sum as in bench/integ.sp, and the sum kick from the held sum.
 
@@ -119,5 +119,6 @@ At ss_cold (−40 °C, 3.0 V, code 18) it took 102 s of CPU, most of it the char
 - The bias after a chop toggle. The model takes the settled current of each chop phase, and bias_chop_settling holds the distance at the first sample to 1 % of the step.
 - The supply in integrator1. The charge runs are at 3.3 V only, and the supply reaches the model through the core runs.
 - The trim code of each draw in integrator1, in the sweep only. `make sweep` still takes its charge runs at code 29, while its draws trim to codes 10 to 42. At tt the one-unit side leaves less than at ss_cold, where code 0 leaves 3.4e-3 of ΔVBE and code 18 2.8e-4 (doc/notes/bjt_core.md).
+- The edges of the real switch drivers. The charge runs take clean 1 ns edges. The frontend bench, which takes the drivers, gives the same current shares of QL and QR within 1 % (doc/notes/bjt_core.md), but the charge per cycle has not been compared.
 - Noise, which ngspice does not give in a transient, and comparator metastability.
 - Mismatch, except in the sweep, and there only of the inputs listed in doc/sweep.md.
