@@ -48,8 +48,9 @@ def main():
     print(f"trim_result = {result}")
     print(f"trim_code = {code}")
 
-    # Integrator1 runs again at the trimmed code, because the one-unit side of
-    # bjt_core settles more slowly at lower codes and leaves more of dVBE behind.
+    # Integrator1 runs again at the trimmed code, because its charge per cycle
+    # follows the unit current (settling of the one-unit side, dVBE itself and
+    # the return of the VBE groups' charge), which the trim does not see.
     terms = {}
     for temp in CORE_TEMPS:
         if code == CODE and temp == TRIM_TEMP:
