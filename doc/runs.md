@@ -8,7 +8,7 @@ CPU time of one run on one core (ngspice with one thread), from the schematic. T
 | bias_offset | tt, one sample | 1.6 s (30 samples about 1 min) | 2 min | `signoff sim ... bias_offset` |
 | bias_loop | tt | 4 s | 2 min | `signoff sim ... bias_loop` |
 | core | tt | 8 s | 2 min | `signoff sim ... core` |
-| frontend, through switch_drivers | tt, ss_cold, ff_hot | 178 s, 184 s, 210 s, over budget (doc/notes/bjt_core.md) | 2 min | `signoff sim ... frontend` |
+| frontend, through switch_drivers | tt, ss_cold, ff_hot | 178 to 211 s, 184 to 204 s, 189 to 210 s, over budget (doc/notes/bjt_core.md) | 2 min | `signoff sim ... frontend` |
 | ota1_loop | tt | 14 to 18 s | 2 min | `signoff sim ... ota1_loop` |
 | ota1_cm_loop | tt | 16 s | 2 min | `signoff sim ... ota1_cm_loop` |
 | ota2_loop | tt | 35 to 41 s | 2 min | `signoff sim ... ota2_loop` |

@@ -79,7 +79,7 @@ The run starts from an operating point in φ1 of the first of two reset cycles, 
 
 Every phase is taken from one clock edge to the next, which is about 5 ns before the drivers open its top-plate switches. The values of a node at those two ends are its settled levels, and its excursion is how far it goes outside the range they span. The current share of QL or QR is exp(−dV/VT), where dV is how far vl or vr falls below the lower settled level, so it is the smallest current against the smaller of the settled currents before and after a step. It is an estimate from VBE, because signoff renumbers the devices and their currents can't be probed.
 
-Figures are from the schematic, `signoff sim signoff/ondie_thermo.toml frontend --corner tt` (ss_cold, ff_hot). The first columns are the bench before it took switch_drivers, with every phase and select as a clean complementary edge of 1 ns through 1 kΩ, at commit dfaf06b. The others are the bench as it is now. CPU is the time of one corner's ngspice run, with other runs on the machine. The clean-edge CPU at ss_cold and ff_hot is that of the earlier note.
+Figures are from the schematic, `signoff sim signoff/ondie_thermo.toml frontend --corner tt` (ss_cold, ff_hot). The first columns are the bench before it took switch_drivers, with every phase and select as a clean complementary edge of 1 ns through 1 kΩ, at commit dfaf06b. The others are the bench as it is now. CPU is the time of one corner's ngspice run, with other runs on the machine. A second run of the committed deck gave the same figures in 211, 204 and 189 s. The clean-edge CPU at ss_cold and ff_hot is that of the earlier note.
 
 | Figure | tt, clean edges | ss_cold, clean edges | ff_hot, clean edges | tt, drivers | ss_cold, drivers | ff_hot, drivers |
 |---|---|---|---|---|---|---|
