@@ -131,6 +131,8 @@ The nominal run at tt gives −1.2 µV, which is the drain voltage of the uncasc
 |---|---|---|
 | Operating points after the first failed to converge, or fell back to a transient operating point that failed | `alterparam` with `reset` rebuilds the circuit and the solver starts from zero, where the self-biased ptat_bias is hard to find | code and steering are changed with `alter` on the sources, and `.nodeset` starts each point near the running bias |
 | The first DAC with 0.5u cells and a 4u/4u input diode gave 1.47 µA at code 29 | narrow-width effect between cells of different width | input diode and DAC use one cell size |
+| The frontend bench through switch_drivers stopped at tt 8 ns after the rising clock edge at 32 µs with "timestep too small" in the bias pair | the pulse clock put a source breakpoint on the edge, the failure seen in the whole-sensor run (doc/notes/stall.md) | behavioural clock with forced time points around each edge, and the run ends 1 ns after 32 µs |
+| Its operating point failed at ss_cold and ff_hot, at ff_hot in a dummy npn13G2 of the bias core | at ff_hot the run latch of the clock gate, given only as a nodeset, fell to reset, so no phase was high and several capacitor nodes had no dc path. At ss_cold the plain Newton start and the gmin stepping after it did not converge | `.ic` holds the run latch set during the operating point, and `noopiter` goes straight to gmin stepping |
 | QL was cut off in the whole-sensor run, which stopped at 126 µs with "timestep too small" in QR | vl and vr had about 60 fF of their own and followed OTA1's inputs through the 3.2 pF dVBE groups | C5 and C6, 4 pF each, with gated and slowed VBE groups in integrator1 (doc/notes/stall.md) |
 
 ## Not tried
