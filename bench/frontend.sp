@@ -77,7 +77,7 @@ btemp tdie 0 V=temper
 .nodeset v(xdut.xfrontend.xcmp.q)=0 v(xdut.xfrontend.xcmp.qb)={vdd}
 
 * Go straight to gmin stepping, because with the switch drivers' latches the plain
-* Newton start wandered for about 2,000 iterations at ss_cold.
+* Newton start did not converge at ss_cold.
 .option noopiter
 
 * The run latch of the clock gate is closed while the clock is high, so the

@@ -97,7 +97,7 @@ To see that the bench catches the overlap, a hand run at tt took the bench's own
 
 The drivers cost the bench most of its time. switch_drivers alone takes about 700 time points a running cycle in its own bench (doc/notes/switch_drivers.md), and here its edges hold the step of the whole front end short. The bench therefore takes 3 to 3.5 minutes of CPU a corner, four times as long as with clean edges, against the 2 minutes that the architecture gives a block bench, and its time-out in signoff/ondie_thermo.toml is 10 minutes. Fewer cycles would drop one of the transitions, so we keep all six.
 
-The deck sets `noopiter`, because with the drivers' latches the plain Newton start took about 2,000 iterations at ss_cold before it converged. The run latch of the clock gate (`phi1_en`) is closed while the clock is high, so the operating point holds it set with `.ic`. As a nodeset it fell to reset at ff_hot, every phase stayed low, and the operating point failed in a dummy npn13G2 of the bias core. A plain pulse clock stopped the run at tt with "timestep too small" in the bias pair 8 ns after the rising edge at 32 µs, so the clock is a behavioural trapezoid with forced time points around each edge as in the conversion bench (doc/notes/stall.md), and the run ends 1 ns after 32 µs.
+The deck sets `noopiter`, because with the drivers' latches the plain Newton start did not converge at ss_cold, and with a nodeset on every driver output it took about 2,000 iterations. With `noopiter` the operating point takes 14 to 17 s at each corner. The run latch of the clock gate (`phi1_en`) is closed while the clock is high, so the operating point holds it set with `.ic`. As a nodeset it fell to reset at ff_hot, every phase stayed low, and the operating point failed in a dummy npn13G2 of the bias core. A plain pulse clock stopped the run at tt with "timestep too small" in the bias pair 8 ns after the rising edge at 32 µs, so the clock is a behavioural trapezoid with forced time points around each edge as in the conversion bench (doc/notes/stall.md), and the run ends 1 ns after 32 µs.
 
 ## Ratio over one DEM rotation
 
