@@ -3,6 +3,7 @@
 
 import argparse
 import io
+import math
 import re
 import subprocess
 import sys
@@ -84,6 +85,7 @@ def trim_of(log):
 
 def accurate_error(runs, output, command):
     figure, axes = plt.subplots(1, 3, figsize=(7.5, 2.6), sharey=True)
+    span = 0.3
     for axis, corner in zip(axes, CORNERS):
         log = runs / f"model_{corner}" / "spec" / "model" / corner / "command.log"
         points = model_errors(log)
@@ -91,12 +93,13 @@ def accurate_error(runs, output, command):
             temps = [temp for supply, temp, _ in points if supply == vdd]
             errors = [value for supply, _, value in points if supply == vdd]
             axis.plot(temps, errors, style, markersize=3, linewidth=1, label=f"{vdd:.1f} V")
+        span = max(span, 0.1 * math.ceil(10 * max(abs(value) for *_, value in points) + 0.01))
         axis.set_title(f"{corner}, trim code {trim_of(log)}", fontsize=9)
         axis.set_xlabel("temperature (°C)", fontsize=8)
         axis.axhline(0, color="grey", linewidth=0.5)
-        axis.set_ylim(-0.3, 0.3)
         axis.tick_params(labelsize=7)
         axis.grid(linewidth=0.3)
+    axes[0].set_ylim(-span, span)
     axes[0].set_ylabel("error after trim (°C)", fontsize=8)
     axes[0].legend(fontsize=7, loc="lower left")
     figure.suptitle("Accurate mode, real-number model", fontsize=9)

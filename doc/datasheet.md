@@ -78,7 +78,7 @@ The corners are those of the specification: tt (27 °C, VDDA 3.3 V, VDDD 1.2 V),
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Accurate-mode error after trim, −40 to 125 °C, 3.0 to 3.6 V | ±2.0 °C | −0.088 to +0.051 °C | −0.131 to +0.105 °C | −0.069 to +0.201 °C | model | A |
+| Accurate-mode error after trim, −40 to 125 °C, 3.0 to 3.6 V | ±2.0 °C | −0.088 to +0.051 °C | −0.262 to +0.004 °C | −0.011 to +0.306 °C | model | A |
 | Accurate-mode error, stretch | ±1.0 °C | met | met | met | model | A |
 | Bias start-up, enable to the two-phase mean within 1 % | ≤ 50 µs | 17.20 µs | 17.32 µs | 17.56 µs | extracted | B |
 | Residual bias offset, two-phase mean, before trim, 3σ of 30 samples | ≤ 100 µV | −22.6 to +21.0 µV | −23.2 to +20.7 µV | 14 of 30 samples failed their operating point | extracted, mismatch | B |
@@ -102,7 +102,7 @@ The locked limits add these rows on stability and on the whole sensor:
 
 | Run | Command | Commit |
 |---|---|---|
-| A | `signoff sim signoff/ondie_thermo.toml model --corner C --out build/runs/model_C` for C = tt, ss_cold, ff_hot | 6534e48 |
+| A | `signoff sim signoff/ondie_thermo.toml model --corner C --out build/runs/model_C` for C = tt, ss_cold, ff_hot | 2b09138 |
 | B | `signoff sim signoff/ondie_thermo.toml bias_startup bias_offset bias_loop ota1_loop ota1_cm_loop ota2_loop powerdown --corner tt,ss_cold,ff_hot -j 2` | c946c61 |
 | C | `signoff sim signoff/ondie_thermo.toml conversion -j 3` | 87e43e0 |
 | D | `signoff sim signoff/ondie_thermo.toml ota1_loop ota1_cm_loop ota2_loop integ --corner tt,ss_cold,ff_hot -j 2 --out build/runs/loads_D` | acd1ae9 |
@@ -131,9 +131,9 @@ The figure shows the accurate-mode error of the model after a trim at 27 °C and
 
 | Corner | Trim code found | D at 27 °C before the trim | Model bench CPU |
 |---|---|---|---|
-| tt | 29 | 26362 | 235 s |
-| ss_cold | 18 | 26247 | 246 s |
-| ff_hot | 36 | 26429 | 243 s |
+| tt | 29 | 26362 | 231 s |
+| ss_cold | 18 | 26247 | 273 s |
+| ff_hot | 36 | 26429 | 248 s |
 
 Fast mode is limited by the quantization of a 63-sample sinc² window, which reaches about ±1.9 °C for an ideal loop started from reset. Fast readings are therefore held to ±2.5 °C at 27 °C and ±3.5 °C at every corner after trim.
 
