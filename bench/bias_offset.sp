@@ -2,12 +2,15 @@ bias_offset: residual offset of the chopped ptat_bias over both phases
 
 .include ../spice/ptat_bias.sp
 
-* supplies and controls, chop levels set from the control block
-vdda vdda 0 {vdd}
-vpwr pwr_src 0 {vdd}
-vpwrb pwr_b_src 0 0
-vchp chp_src 0 {vdd}
-vchpb chp_b_src 0 0
+* Supplies and controls. Both chop phases are reached in one transient from
+* power-up, with VDDA and pwr ramped in 5 us and chp falling at 15 us, because
+* an operating point from nodesets stopped with NaN in the npn13G2 self-heating
+* model in about half the samples at ff_hot.
+vdda vdda 0 dc {vdd} pwl(0 0 5u {vdd})
+vpwr pwr_src 0 dc {vdd} pwl(0 0 5u {vdd})
+vpwrb pwr_b_src 0 dc 0 pwl(0 0 1 0)
+vchp chp_src 0 dc {vdd} pwl(0 0 5u {vdd} 15u {vdd} 15.005u 0)
+vchpb chp_b_src 0 dc 0 pwl(0 0 15u 0 15.005u {vdd})
 rpwr pwr_src pwr 1k
 rpwrb pwr_b_src pwr_b 1k
 rchp chp_src chp 1k
@@ -27,7 +30,7 @@ btemp kelvin 0 v=temper+273.15
 * Reference side: four unit npn13G2 as in one side of the bias, run at the low
 * and the high current of each phase. Its dVBE is the model's own law at the
 * measured currents, so whatever the loop adds on top of it is offset.
-iref 0 dref 0.5u
+iref 0 dref dc 0.5u pwl(0 0.5u 1 0.5u)
 xqr1 dref dref 0 0 npn13G2 Nx=1
 xqr2 dref dref 0 0 npn13G2 Nx=1
 xqr3 dref dref 0 0 npn13G2 Nx=1
@@ -36,66 +39,70 @@ xqr4 dref dref 0 0 npn13G2 Nx=1
 * a copy of one bias resistor half, to turn its voltage into a current
 irr 0 rtop 0.5u
 xrr rtop 0 0 rppd w=0.5e-6 l=235e-6 m=1 b=0
-.nodeset v(dref)=0.68 v(rtop)=0.06
-.nodeset v(xbias.xamp.vp)={vdd-1.09} v(xbias.xamp.vpc)={vdd-1.8} v(xbias.xamp.nb)=0.93 v(xbias.xamp.nbc)=1.2
-.nodeset v(xbias.xamp.sense)={vdd} v(xbias.xamp.kick)=0 v(xbias.xamp.follow)=2.1
-.nodeset v(xbias.xa)=0.74 v(xbias.ya)=0.68 v(xbias.xb)=1.35 v(xbias.yb)=0.74
 
 .control
-* chp high: side A carries I, side B carries 10 I
-op
-let va0 = v(xbias.xa)-v(xbias.ya)
-let vb0 = v(xbias.xb)-v(xbias.yb)
-let vt = 8.617333e-5*v(kelvin)
-let high = v(vdda)
-
-* chp low: the sides swap
-alter vchp dc=0
-alter vchpb dc=$&high
-op
-let va1 = v(xbias.xa)-v(xbias.ya)
-let vb1 = v(xbias.xb)-v(xbias.yb)
+* chp high to 15 us, then low
+tran 20n 30u 0 20n uic
+let va = v(xbias.xa)-v(xbias.ya)
+let vb = v(xbias.xb)-v(xbias.yb)
+meas tran va0 find va at=14.99u
+meas tran vb0 find vb at=14.99u
+meas tran va1 find va at=29.99u
+meas tran vb1 find vb at=29.99u
+meas tran early0 find va at=9.99u
+meas tran early1 find vb at=24.99u
+meas tran die find v(kelvin) at=29.99u
+meas tran rcopy find v(rtop) at=29.99u
+let vt = 8.617333e-5*die
+let high = v(vdda)[length(time)-1]
 
 * The resistor voltages give I10/I1 in each phase up to the ratio of the
 * two rppd halves, which drops out of the product of the two phases.
 let nf = 1.018
-let lnratio = 0.5*ln((op1.vb0/op1.va0)*(va1/vb1))
-let ideal = 0.5*(op1.va0+vb1) - nf*op1.vt*lnratio
+let lnratio = 0.5*ln((vb0/va0)*(va1/vb1))
+let ideal = 0.5*(va0+vb1) - nf*vt*lnratio
 let ideal_uv = ideal*1e6
 let ratio = exp(lnratio)
-let resistance = v(rtop)/0.5e-6
+let resistance = rcopy/0.5e-6
 
-* reference dVBE at the low current of each phase and ratio times it
-let low0 = op1.va0/resistance
+* reference currents, the low current of each phase and ratio times it
+let low0 = va0/resistance
 let high0 = low0*ratio
 let low1 = vb1/resistance
 let high1 = low1*ratio
-alter iref dc=$&low0
-op
-let ref_low0 = v(dref)
-setplot op2
-alter iref dc=$&high0
-op
-let ref_high0 = v(dref)
-setplot op2
-alter iref dc=$&low1
-op
-let ref_low1 = v(dref)
-setplot op2
-alter iref dc=$&high1
-op
-let ref_high1 = v(dref)
-let reference = 0.5*((op4.ref_high0 - op3.ref_low0) + (ref_high1 - op5.ref_low1))
-let offset = 0.5*(op1.va0 + op2.vb1) - reference
+
+* The reference runs in a second transient, 5 us at each current, with the
+* bias held in power-down.
+alter @vpwr[pwl] = [ 0 0 1 0 ]
+alter @vpwrb[pwl] = [ 0 0 5u $&high ]
+alter @iref[pwl] = [ 0 $&low0 5u $&low0 5.01u $&high0 10u $&high0 10.01u $&low1 15u $&low1 15.01u $&high1 ]
+tran 100n 20u 0 100n uic
+meas tran ref_early find v(dref) at=3.99u
+meas tran ref_low0 find v(dref) at=4.99u
+meas tran ref_high0 find v(dref) at=9.99u
+meas tran ref_low1 find v(dref) at=14.99u
+meas tran ref_high1 find v(dref) at=19.99u
+let reference = 0.5*((ref_high0 - ref_low0) + (ref_high1 - ref_low1))
+let offset = 0.5*(tran1.va0 + tran1.vb1) - reference
 let offset_uv = offset*1e6
-let ideal_uv = op2.ideal_uv
-let ratio = op2.ratio
-let phase0_mv = op1.va0*1e3
-let phase1_mv = op2.vb1*1e3
+let ideal_uv = tran1.ideal_uv
+let ratio = tran1.ratio
+let phase0_mv = tran1.va0*1e3
+let phase1_mv = tran1.vb1*1e3
+
+* largest change over the last 5 us before a reading (the reference's from
+* its start at zero), to show that each phase has settled
+let drift0 = abs(tran1.va0 - tran1.early0)
+let drift1 = abs(tran1.vb1 - tran1.early1)
+let drift2 = abs(ref_low0 - ref_early)
+let drift = 0.5*(drift0 + drift1 + abs(drift0 - drift1))
+let drift = 0.5*(drift + drift2 + abs(drift - drift2))
+let drift_uv = drift*1e6
 echo "offset_uv = $&offset_uv"
 echo "ideal_uv = $&ideal_uv"
 echo "ratio = $&ratio"
 echo "phase0_mv = $&phase0_mv"
 echo "phase1_mv = $&phase1_mv"
+echo "drift_uv = $&drift_uv"
 .endc
 .end

@@ -87,6 +87,13 @@ vforce force_node 0 0.3
 rforce force_node vl 1e12
 
 .control
+* When Newton fails from the nodesets, each operating point is taken from a
+* transient of 30 us with the supplies ramped up in 5 us, so the start-up kicks
+* the bias as it does at power-up. Gmin and source stepping are left out,
+* because they can settle in the bias's zero-current state, where the npn13G2
+* self-heating model returns NaN.
+optran 1 0 0 5n 30u 5u
+
 op
 let vbe = v(vl)
 let high = v(vdda)
