@@ -20,4 +20,32 @@ This is the failure of doc/notes/crossings.md at a locked corner. ptat_bias is s
 
 ## Fix
 
-None yet. Two ways are open, as in the crossings note: the bench reaches each chop phase by a transient from power-up, as bench/bias_core.sp already does for its second phase, or the start-up acts in dc as well, which changes a reviewed circuit and needs its own review. The row stands on signoff/pending until one of them lands.
+bias_offset no longer takes an operating point of the running bias. One transient from power-up gives both chop phases: VDDA and pwr ramp up in 5 µs with chp high, chp falls at 15 µs, and the resistor voltages are read 10 ns before 15 µs and before 30 µs. The start-up kicks the loop as it does in the sensor, so the zero-current state is never a candidate. The reference side (four unit npn13G2 at the low and high current of each phase) then runs in a second transient of 20 µs, 5 µs at each current, with the bias held in power-down, and its VBE is read at the end of each step. The arithmetic of the offset is unchanged. The bench also prints drift_uv, the largest change of any reading over the 5 µs before it, which was 0 in every sample below and at most 0.01 µV in a trial at ss_cold.
+
+The steps are 20 ns in the first transient and 100 ns in the second. 10 ns and 40 µs gave the same figures in every sample we compared, and 5 ns had been needed only where the bias was kicked with a hard pwr edge.
+
+Two attempts came first:
+
+| Attempt | Result | Run |
+|---|---|---|
+| ngspice's transient operating point, `optran 1 0 0 5n 30u 5u`, for every operating point | the two phase operating points ran, but the four reference operating points stopped in each of the first six samples, so it was stopped there | `signoff sim signoff/ondie_thermo.toml bias_offset --corner ff_hot` |
+| phases from the transient above, reference from operating points with the bias powered down | ran, but at ss_cold the power-down operating points failed gmin and source stepping, fell back on ngspice's default transient operating point, and moved the offset by 0.7 to 0.8 µV against main | `signoff sim ... bias_offset --corner tt,ss_cold --samples 2` |
+
+The new bench against main (dfaf06b), sample by sample, from `signoff sim signoff/ondie_thermo.toml bias_offset --corner tt,ss_cold,ff_hot --samples 3 -j 2` (offset_uv, bias_core extracted):
+
+| Sample | tt, main | tt, new | ss_cold, main | ss_cold, new | ff_hot, main | ff_hot, new |
+|---|---|---|---|---|---|---|
+| 1 | −0.260 | −0.260 | 0.354 | 0.330 | 1.195 | 1.170 |
+| 2 | −1.909 | −1.835 | −1.129 | −1.085 | −1.588 | −1.615 |
+| 3 | 5.368 | 5.365 | 4.524 | 4.525 | stopped | 9.320 |
+
+The phase voltages agree to the printed digit (for example 59.8638 and 62.4038 mV in sample 1 at tt), and the offsets agree within 0.08 µV, against a spread of 7 µV.
+
+With 30 samples, from `signoff sim signoff/ondie_thermo.toml bias_offset --corner tt,ff_hot -j 2` at 3ffea33 (extracted core):
+
+| Corner | Samples that ran | offset_uv | σ | Row (mean ± 3σ) |
+|---|---|---|---|---|
+| tt | 30 of 30 | −16.8 to +12.6 µV | 7.28 µV | −22.6 to +21.0 µV |
+| ff_hot | 30 of 30 | −17.7 to +16.4 µV | 7.42 µV | −21.1 to +23.4 µV |
+
+The tt figures are those of main (−16.8 to +12.6 µV, σ 7.28 µV). A sample takes about 4.7 s of CPU, against 1.6 s before, so 30 samples take about 2.4 minutes a corner. The row bias_offset_ff_hot_samples has left signoff/pending.

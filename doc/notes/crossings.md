@@ -22,29 +22,29 @@ A few choices need a word:
 
 ## Results
 
-In the run of `make crossings` at commit e05bc38 (schematics, with bias_core extracted wherever ptat_bias is used), 52 of the 56 rows pass and 4 fail. Nothing that the rows judge comes close to its limit where the bench ran, and no circuit change was made.
+In the run of `make crossings` at commit 3ffea33 (schematics, with bias_core extracted wherever ptat_bias is used), 55 of the 56 rows pass and one fails, bias_loop at ff_hot_wcs, whose operating point ngspice can't find (see Failures). The first run, at e05bc38, had four such failures. Nothing that the rows judge comes close to its limit where the bench ran, and no circuit change was made.
 
 | Figure | Worst at a crossing | Where | tt |
 |---|---|---|---|
 | drivers gap_ns (≥ 1 ns) | 2.50 ns | fs_cold, 3.6/1.32 V | 3.28 ns |
 | comparator wrong (0) | 0 | every crossing | 0 |
 | frontend ql_share (≥ 0.10) | 0.281 | ss_cold_bcs | 0.450 |
-| bias_startup startup_us (≤ 50 µs) | 19.8 µs | ff_hot_wcs | 17.2 µs |
+| bias_startup startup_us (≤ 50 µs) | 17.9 µs | ff_hot_wcs | 17.2 µs |
 | ota1_loop pm_deg (≥ 55°) | 91.9° | ff_hot_3v0 | 92.5° |
-| powerdown idd_na (≤ 200 nA) | 29.3 nA | ff_hot_wcs | 0.07 nA |
+| powerdown idd_na (≤ 200 nA) | 29.4 nA | ff_hot_wcs | 0.07 nA |
 
 The tt column is from `signoff sim signoff/ondie_thermo.toml BENCH --corner tt` on the same netlists. The skewed corners at −40 °C give the smallest non-overlap gap of all, 2.50 ns at fs_cold and 2.52 ns at sf_cold, against 2.75 ns at ss_cold in doc/notes/switch_drivers.md. At 27 °C the skew moves it by less than 0.05 ns. Every level shifter toggled at every crossing and supply point. The power-down current is largest at ff_hot_wcs (29 nA), far inside 200 nA and inside the 50 nA stretch row.
 
 ## Failures
 
-All four failures are the same one: the operating point that a bench starts from does not converge, and ngspice stops with "timestep too small" in an npn13G2 after the model prints "The temperature limiting function received NaN". The device named in the log is one of the dummy npn13G2 of the extracted bias_core (x30, all four terminals on VSSA), because it is the first one evaluated at zero current.
+In the run at e05bc38 four rows failed, and all four failures were the same one: the operating point that a bench starts from does not converge, and ngspice stops with "timestep too small" in an npn13G2 after the model prints "The temperature limiting function received NaN". The device named in the log is one of the dummy npn13G2 of the extracted bias_core (x30, all four terminals on VSSA), because it is the first one evaluated at zero current.
 
-| Bench | Crossing | What stops |
-|---|---|---|
-| bias_startup | ff_hot_3v0 | the power-down operating point before the transient |
-| bias_loop | ff_hot_wcs | the operating point before the ac analysis |
-| core | ff_hot_wcs | the first operating point |
-| frontend | ff_hot_wcs | the initial operating point of the transient |
+| Bench | Crossing | What stopped | At 3ffea33 |
+|---|---|---|---|
+| bias_startup | ff_hot_3v0 | the power-down operating point before the transient | passes, startup_us 17.37, bench unchanged |
+| bias_loop | ff_hot_wcs | the operating point before the ac analysis | fails the same way |
+| core | ff_hot_wcs | the first operating point | passes, dvbe_mv 57.63 |
+| frontend | ff_hot_wcs | the initial operating point of the transient | passes, ql_share 0.631, qr_share 0.826 |
 
 ### Cause
 
@@ -63,9 +63,53 @@ We checked the cause with copies of the failing decks in a scratch folder (not c
 
 The transient bench at ff_hot_wcs itself passes (19.8 µs, ibc 1.23 µA), so the bias does start at this crossing. The failures lie in the dc solution that the benches rely on, not in the circuit's behaviour, and at the locked corners that solution converges with little margin.
 
-### Why it stays open
+### Fix
 
-There is no small, clear circuit change for it. A start-up that also acts in dc (a weak pull-down on `sense`, so that a loop with no current always kicks) would make the zero-current state no longer a dc solution, but it costs standing current in the running bias and changes a reviewed start-up, so it needs its own review. Changing the benches (nodesets per corner, `uic`, another convergence path) is the other way out and is left to the bench owners. The four rows stand on signoff/pending (crossing_bias_startup_ff_hot_3v0, crossing_bias_loop_ff_hot_wcs, crossing_core_ff_hot_wcs, crossing_frontend_ff_hot_wcs).
+The benches that only need an operating point, or that start a transient from one, now reach the running bias the way the sensor does, from a supply ramp. bias_loop needs a true dc operating point for its ac analysis, and none of the attempts gave it one at ff_hot_wcs, so that row is still open.
+
+| Bench | Change |
+|---|---|
+| core, frontend | `optran 1 0 0 5n 30u 5u` at the top of the control block. Newton still starts from the nodesets, and where it fails ngspice runs a 30 µs transient with every source ramped up in 5 µs and takes its last point as the operating point. Gmin and source stepping are switched off. In frontend this option is the only change. |
+| bias_offset | No operating point at all. Both chop phases come from one transient from power-up (VDDA and pwr ramped in 5 µs, chp falling at 15 µs), and the reference npn13G2 run at the measured currents in a second transient with the bias in power-down. See bias_offset_ff_hot.md. |
+| bias_startup | None. Its power-down operating point at ff_hot_3v0 now converges by dynamic gmin stepping, so the row passes as the bench stands. |
+
+Gmin stepping is left out on purpose. In one attempt below it converged without complaint in the zero-current state, which printed a ΔVBE of −541 mV and unit currents of zero. Newton from the nodesets stays first, because where it converges (most operating points at tt) the result is the one it always was.
+
+Every attempt, in order. "Hand copy" means a copy of build/crossings/CROSSING/BENCH with the line added at the top of the control block, run with `ngspice -b run.sp` in a scratch folder. The optran fields are Newton, gmin stepping, source stepping, step, length and ramp.
+
+| # | What was tried | Result | Run |
+|---|---|---|---|
+| 1 | bias_loop and core with `optran 1 1 0 5n 50u 10u` | both run at ff_hot_wcs: pm_deg 79.06 (fu 445 kHz), core as in row 3, but core took 128 s of CPU because every one of its five operating points failed gmin stepping first | hand copy, ff_hot_wcs |
+| 2 | core with `optran 1 1 0 10n 30u 5u` | the second operating point "converged" by gmin stepping in the zero-current state (dvbe_mv −541.4, iu29_ua 0) | hand copy, ff_hot_wcs |
+| 3 | core with `optran 1 0 0 10n 30u 5u` | runs in 41 s of CPU, figures equal to row 1 to six digits (vbe_mv 541.36, dvbe_mv 57.63, iu29_ua 1.271) | hand copy, ff_hot_wcs |
+| 4 | row 3 in the bench at the locked corners | tt and ff_hot run, ss_cold stops at trim code 0 with "timestep too small" at x46 in the transient | `signoff sim signoff/ondie_thermo.toml core --corner tt,ss_cold,ff_hot` |
+| 5 | step cut to 5 ns, `optran 1 0 0 5n 30u 5u` | core and frontend run at tt, ss_cold and ff_hot, figures in the table below | `signoff sim signoff/ondie_thermo.toml core frontend --corner tt,ss_cold,ff_hot -j 1` |
+| 6 | bias_loop at ff_hot with the optran line of row 3, then of row 5 | the operating point agrees with the dc one within 1 µV at every node, but the loop gain does not: fu0 516 kHz from the dc operating point, 500 kHz (10 ns) and 449 kHz (5 ns) after optran, and fu1 moved to 420 kHz. An ac analysis after an optran operating point is not trusted, so bias_loop keeps its dc operating point | hand copies at ff_hot and ff_hot_wcs |
+| 7 | bias_loop with nodesets on all 154 named nodes, taken from the optran state at ff_hot_wcs | Newton and gmin stepping fail even from there, source stepping ends in the zero-current state (dc_db −53.9) | hand copy, ff_hot_wcs |
+| 8 | bias_loop with `.option rshunt=1e12`, `.option gmin=1e-10`, `.option klu`, or a 10 nA bench sink on sense (so that zero current is no dc solution) | each stops at x30 as before | hand copies, ff_hot_wcs |
+| 9 | bias_offset with the optran line of row 5, 30 samples at ff_hot | the two phase operating points ran, but the four reference operating points stopped in each of the first six samples | `signoff sim signoff/ondie_thermo.toml bias_offset --corner ff_hot` |
+| 10 | bias_offset by transients, as in bias_offset_ff_hot.md | 30 of 30 samples run at tt and ff_hot | same, and `--corner tt` |
+
+Core and frontend at the locked corners, on main (dfaf06b) and with row 5, from `signoff sim signoff/ondie_thermo.toml core frontend --corner tt,ss_cold,ff_hot` (schematic, bias_core extracted):
+
+| Figure | tt, main | tt, optran | ss_cold, main | ss_cold, optran | ff_hot, main | ff_hot, optran |
+|---|---|---|---|---|---|---|
+| core vbe_mv | 666.605 | 666.605 | 756.834 | 756.834 | 529.446 | 529.446 |
+| core dvbe_mv | 42.7199 | 42.7199 | 32.8304 | 32.8304 | stopped | 57.5841 |
+| core iu29_ua | 1.04907 | 1.04907 | 0.738108 | 0.738107 | 1.54485 | 1.54485 |
+| core iu0_ua | 0.576776 | 0.576776 | 0.40568 | 0.40568 | 0.851564 | 0.851564 |
+| core iu63_ua | 1.60099 | 1.60099 | 1.12669 | 1.12669 | 2.35598 | 2.35598 |
+| frontend ql_share | 0.450528 | 0.450525 | 0.295273 | 0.295283 | 0.626711 | 0.626709 |
+| frontend qr_share | 0.841832 | 0.841816 | 0.834461 | 0.834468 | 0.837118 | 0.837109 |
+| frontend vr_exc_mv | 4.45328 | 4.45379 | 4.67395 | 4.67367 | 6.09996 | 6.10032 |
+
+The core figures are the same to the printed digit wherever main ran. The front end moves in the fifth digit, because its transient now starts from the optran state where Newton had failed, and nothing it measures comes near its limit.
+
+Note that core at ff_hot, a locked corner, also stopped on main, at the five-unit operating point (dvbe_mv), with the same NaN. No row reads the core bench, so signoff did not show it.
+
+### What is still open
+
+bias_loop at ff_hot_wcs. ngspice can't find its dc operating point there even from nodesets taken from the running state, and the only path that gets through, the transient operating point, leaves a small-signal model that depends on the transient's step. The best figure is pm_deg = 79.06 at fu 445 kHz from row 1, far above the 45° limit, but it is not counted as a pass. On its dc operating point the same bench gives 78.5° to 79.1° at the locked corners and at every other crossing. The row stays on signoff/pending.
 
 ## What signoff can and cannot run
 

@@ -113,7 +113,7 @@ Every figure is from `signoff sim signoff/ondie_thermo.toml bias_startup --corne
 
 The plan took the residual offset against NF·VT·ln(I10/I1). Against that reference every sample sits near +345 µV, although the spread from mismatch is small (3σ = 34 µV). The mean is the npn13G2 model itself. A 1:10 ΔVBE of the model exceeds NF·VT·ln 10 (NF = 1.018) by about 300 µV from its reverse Early effect (VER = 5.3 V acting on the change of the base-emitter depletion charge) and about 32 µV from the emitter resistance (28.5 Ohm per unit). The amplifier contributes less than 1 µV, and the current ratio from the resistor voltages is 10.000 in the nominal run.
 
-That excess is not an offset of the chopped bias. It is there with a perfect amplifier and a perfect pair, chopping can't touch it, and it only moves the PTAT current, which the trim removes and the fit of A and B already contains. So bias_offset now takes its reference from the model's own ΔVBE law: a copy of one side (four unit npn13G2, diode connected) is run at the low and at the high current of each phase, with the currents taken from the resistor voltages and a copy of one resistor half. The offset is the two-phase mean of the resistor voltage minus the two-phase mean of that reference ΔVBE. The bench still prints the plan's figure as ideal_uv.
+That excess is not an offset of the chopped bias. It is there with a perfect amplifier and a perfect pair, chopping can't touch it, and it only moves the PTAT current, which the trim removes and the fit of A and B already contains. So bias_offset now takes its reference from the model's own ΔVBE law: a copy of one side (four unit npn13G2, diode connected) is run at the low and at the high current of each phase, with the currents taken from the resistor voltages and a copy of one resistor half. The offset is the two-phase mean of the resistor voltage minus the two-phase mean of that reference ΔVBE. The bench still prints the plan's figure as ideal_uv. Both phases and the reference are reached by transients from power-up and not by operating points, because about half the samples at ff_hot could not find their operating point (bias_offset_ff_hot.md).
 
 | Attempt | Figure | Run |
 |---|---|---|
