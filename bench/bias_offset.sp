@@ -3,14 +3,14 @@ bias_offset: residual offset of the chopped ptat_bias over both phases
 .include ../spice/ptat_bias.sp
 
 * Supplies and controls. Both chop phases are reached in one transient from
-* power-up, with VDDA and pwr ramped in 5 us and chp falling at 15 us, because
+* power-up, with VDDA and pwr ramped in 5 us and chp falling at 12 us, because
 * an operating point from nodesets stopped with NaN in the npn13G2 self-heating
 * model in about half the samples at ff_hot.
 vdda vdda 0 dc {vdd} pwl(0 0 5u {vdd})
 vpwr pwr_src 0 dc {vdd} pwl(0 0 5u {vdd})
 vpwrb pwr_b_src 0 dc 0 pwl(0 0 1 0)
-vchp chp_src 0 dc {vdd} pwl(0 0 5u {vdd} 15u {vdd} 15.005u 0)
-vchpb chp_b_src 0 dc 0 pwl(0 0 15u 0 15.005u {vdd})
+vchp chp_src 0 dc {vdd} pwl(0 0 5u {vdd} 12u {vdd} 12.005u 0)
+vchpb chp_b_src 0 dc 0 pwl(0 0 12u 0 12.005u {vdd})
 rpwr pwr_src pwr 1k
 rpwrb pwr_b_src pwr_b 1k
 rchp chp_src chp 1k
@@ -41,18 +41,19 @@ irr 0 rtop 0.5u
 xrr rtop 0 0 rppd w=0.5e-6 l=235e-6 m=1 b=0
 
 .control
-* chp high to 15 us, then low
-tran 20n 30u 0 20n uic
+* chp high to 12 us, then low. The step is held to 15 ns, because with 20 ns
+* the start-up stalled in the npn13G2 self-heating model in a sample at ss_cold.
+tran 15n 24u 0 15n uic
 let va = v(xbias.xa)-v(xbias.ya)
 let vb = v(xbias.xb)-v(xbias.yb)
-meas tran va0 find va at=14.99u
-meas tran vb0 find vb at=14.99u
-meas tran va1 find va at=29.99u
-meas tran vb1 find vb at=29.99u
-meas tran early0 find va at=9.99u
-meas tran early1 find vb at=24.99u
-meas tran die find v(kelvin) at=29.99u
-meas tran rcopy find v(rtop) at=29.99u
+meas tran va0 find va at=11.99u
+meas tran vb0 find vb at=11.99u
+meas tran va1 find va at=23.99u
+meas tran vb1 find vb at=23.99u
+meas tran early0 find va at=8.99u
+meas tran early1 find vb at=20.99u
+meas tran die find v(kelvin) at=23.99u
+meas tran rcopy find v(rtop) at=23.99u
 let vt = 8.617333e-5*die
 let high = v(vdda)[length(time)-1]
 
@@ -77,7 +78,7 @@ alter @vpwr[pwl] = [ 0 0 1 0 ]
 alter @vpwrb[pwl] = [ 0 0 5u $&high ]
 alter @iref[pwl] = [ 0 $&low0 5u $&low0 5.01u $&high0 10u $&high0 10.01u $&low1 15u $&low1 15.01u $&high1 ]
 tran 100n 20u 0 100n uic
-meas tran ref_early find v(dref) at=3.99u
+meas tran ref_early find v(dref) at=1.99u
 meas tran ref_low0 find v(dref) at=4.99u
 meas tran ref_high0 find v(dref) at=9.99u
 meas tran ref_low1 find v(dref) at=14.99u
@@ -90,7 +91,7 @@ let ratio = tran1.ratio
 let phase0_mv = tran1.va0*1e3
 let phase1_mv = tran1.vb1*1e3
 
-* largest change over the last 5 us before a reading (the reference's from
+* largest change over the last 3 us before a reading (the reference's from
 * its start at zero), to show that each phase has settled
 let drift0 = abs(tran1.va0 - tran1.early0)
 let drift1 = abs(tran1.vb1 - tran1.early1)

@@ -20,18 +20,21 @@ This is the failure of doc/notes/crossings.md at a locked corner. ptat_bias is s
 
 ## Fix
 
-bias_offset no longer takes an operating point of the running bias. One transient from power-up gives both chop phases: VDDA and pwr ramp up in 5 µs with chp high, chp falls at 15 µs, and the resistor voltages are read 10 ns before 15 µs and before 30 µs. The start-up kicks the loop as it does in the sensor, so the zero-current state is never a candidate. The reference side (four unit npn13G2 at the low and high current of each phase) then runs in a second transient of 20 µs, 5 µs at each current, with the bias held in power-down, and its VBE is read at the end of each step. The arithmetic of the offset is unchanged. The bench also prints drift_uv, the largest change of any reading over the 5 µs before it, which was 0 in every sample below and at most 0.01 µV in a trial at ss_cold.
+bias_offset no longer takes an operating point of the running bias. One transient from power-up gives both chop phases: VDDA and pwr ramp up in 5 µs with chp high, chp falls at 12 µs, and the resistor voltages are read 10 ns before 12 µs and before 24 µs. The start-up kicks the loop as it does in the sensor, so the zero-current state is never a candidate. The reference side (four unit npn13G2 at the low and high current of each phase) then runs in a second transient of 20 µs, 5 µs at each current, with the bias held in power-down, and its VBE is read at the end of each step. The arithmetic of the offset is unchanged. The bench also prints drift_uv, the largest change of any reading over the 3 µs before it. It is 0.11 µV at most, in two samples at ss_cold, and 0.02 µV or less in 85 of the 90 samples below.
 
-The steps are 20 ns in the first transient and 100 ns in the second. 10 ns and 40 µs gave the same figures in every sample we compared, and 5 ns had been needed only where the bias was kicked with a hard pwr edge.
-
-Two attempts came first:
+The first transient is limited to 15 ns steps and the second to 100 ns. Longer steps lose the start-up kick now and then (see the attempts), because the npn13G2 self-heating model stalls while a branch passes through near-zero current, mostly in the cold.
 
 | Attempt | Result | Run |
 |---|---|---|
-| ngspice's transient operating point, `optran 1 0 0 5n 30u 5u`, for every operating point | the two phase operating points ran, but the four reference operating points stopped in each of the first six samples, so it was stopped there | `signoff sim signoff/ondie_thermo.toml bias_offset --corner ff_hot` |
-| phases from the transient above, reference from operating points with the bias powered down | ran, but at ss_cold the power-down operating points failed gmin and source stepping, fell back on ngspice's default transient operating point, and moved the offset by 0.7 to 0.8 µV against main | `signoff sim ... bias_offset --corner tt,ss_cold --samples 2` |
+| ngspice's transient operating point, `optran 1 0 0 5n 30u 5u`, for every operating point | the two phase operating points ran, but the four reference operating points stopped in each of the first six samples, so the run was stopped there | `signoff sim signoff/ondie_thermo.toml bias_offset --corner ff_hot` |
+| phases from a transient, reference from operating points with the bias powered down | ran, but at ss_cold the power-down operating points failed gmin and source stepping, fell back on ngspice's default transient operating point, and moved the offset by 0.7 to 0.8 µV against main | `signoff sim ... bias_offset --corner tt,ss_cold --samples 2` |
+| phases and reference by transients, 10 ns, chp falling at 20 µs | same offsets as the next row in every sample compared, about 11 s of CPU a sample | `signoff sim ... --corner tt,ss_cold,ff_hot --samples 3` |
+| 20 ns, chp falling at 15 µs | 90 of 90 samples ran at tt and ff_hot, about 4.7 s a sample | `signoff sim ... --corner tt,ff_hot` |
+| 25 ns, chp falling at 12 µs | 7 of the 30 samples at tt stopped with "timestep too small" at xq9 of bias_amp during the ramp | `signoff sim ... --corner tt,ff_hot` |
+| 20 ns, chp falling at 12 µs | 60 of 60 ran at tt and ff_hot with the same row figures to every digit, but sample 14 at ss_cold stopped the same way | `signoff sim ... --corner ss_cold` |
+| 15 ns, chp falling at 12 µs (the bench now) | 90 of 90 ran at tt, ss_cold and ff_hot | `signoff sim ... --corner tt,ss_cold,ff_hot -j 2` |
 
-The new bench against main (dfaf06b), sample by sample, from `signoff sim signoff/ondie_thermo.toml bias_offset --corner tt,ss_cold,ff_hot --samples 3 -j 2` (offset_uv, bias_core extracted):
+The transient bench against main (dfaf06b), sample by sample, from `signoff sim signoff/ondie_thermo.toml bias_offset --corner tt,ss_cold,ff_hot --samples 3 -j 2` (offset_uv, bias_core extracted). The three transient versions above gave the same figures.
 
 | Sample | tt, main | tt, new | ss_cold, main | ss_cold, new | ff_hot, main | ff_hot, new |
 |---|---|---|---|---|---|---|
@@ -41,11 +44,12 @@ The new bench against main (dfaf06b), sample by sample, from `signoff sim signof
 
 The phase voltages agree to the printed digit (for example 59.8638 and 62.4038 mV in sample 1 at tt), and the offsets agree within 0.08 µV, against a spread of 7 µV.
 
-With 30 samples, from `signoff sim signoff/ondie_thermo.toml bias_offset --corner tt,ff_hot -j 2` at 3ffea33 (extracted core):
+With 30 samples, from `signoff sim signoff/ondie_thermo.toml bias_offset --corner tt,ss_cold,ff_hot -j 2` (extracted core):
 
 | Corner | Samples that ran | offset_uv | σ | Row (mean ± 3σ) |
 |---|---|---|---|---|
 | tt | 30 of 30 | −16.8 to +12.6 µV | 7.28 µV | −22.6 to +21.0 µV |
+| ss_cold | 30 of 30 | −17.0 to +10.3 µV | 7.32 µV | −23.2 to +20.7 µV |
 | ff_hot | 30 of 30 | −17.7 to +16.4 µV | 7.42 µV | −21.1 to +23.4 µV |
 
-The tt figures are those of main (−16.8 to +12.6 µV, σ 7.28 µV). A sample takes about 4.7 s of CPU, against 1.6 s before, so 30 samples take about 2.4 minutes a corner. The row bias_offset_ff_hot_samples has left signoff/pending.
+The tt and ss_cold figures are those of main above (tt −16.8 to +12.6 µV with σ 7.28 µV, ss_cold −17.1 to +10.3 µV with σ 7.31 µV). The run took 370 s of CPU for the 90 samples, about 4.1 s a sample with signoff's own work, or a little over 2 minutes a corner, against 1.6 s a sample before. The row bias_offset_ff_hot_samples has left signoff/pending.

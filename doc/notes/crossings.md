@@ -70,7 +70,7 @@ The benches that only need an operating point, or that start a transient from on
 | Bench | Change |
 |---|---|
 | core, frontend | `optran 1 0 0 5n 30u 5u` at the top of the control block. Newton still starts from the nodesets, and where it fails ngspice runs a 30 µs transient with every source ramped up in 5 µs and takes its last point as the operating point. Gmin and source stepping are switched off. In frontend this option is the only change. |
-| bias_offset | No operating point at all. Both chop phases come from one transient from power-up (VDDA and pwr ramped in 5 µs, chp falling at 15 µs), and the reference npn13G2 run at the measured currents in a second transient with the bias in power-down. See bias_offset_ff_hot.md. |
+| bias_offset | No operating point at all. Both chop phases come from one transient from power-up (VDDA and pwr ramped in 5 µs, chp falling at 12 µs), and the reference npn13G2 run at the measured currents in a second transient with the bias in power-down. See bias_offset_ff_hot.md. |
 | bias_startup | None. Its power-down operating point at ff_hot_3v0 now converges by dynamic gmin stepping, so the row passes as the bench stands. |
 
 Gmin stepping is left out on purpose. In one attempt below it converged without complaint in the zero-current state, which printed a ΔVBE of −541 mV and unit currents of zero. Newton from the nodesets stays first, because where it converges (most operating points at tt) the result is the one it always was.
@@ -88,7 +88,7 @@ Every attempt, in order. "Hand copy" means a copy of build/crossings/CROSSING/BE
 | 7 | bias_loop with nodesets on all 154 named nodes, taken from the optran state at ff_hot_wcs | Newton and gmin stepping fail even from there, source stepping ends in the zero-current state (dc_db −53.9) | hand copy, ff_hot_wcs |
 | 8 | bias_loop with `.option rshunt=1e12`, `.option gmin=1e-10`, `.option klu`, or a 10 nA bench sink on sense (so that zero current is no dc solution) | each stops at x30 as before | hand copies, ff_hot_wcs |
 | 9 | bias_offset with the optran line of row 5, 30 samples at ff_hot | the two phase operating points ran, but the four reference operating points stopped in each of the first six samples | `signoff sim signoff/ondie_thermo.toml bias_offset --corner ff_hot` |
-| 10 | bias_offset by transients, as in bias_offset_ff_hot.md | 30 of 30 samples run at tt and ff_hot | same, and `--corner tt` |
+| 10 | bias_offset by transients, as in bias_offset_ff_hot.md | 30 of 30 samples run at tt, ss_cold and ff_hot | `signoff sim signoff/ondie_thermo.toml bias_offset --corner tt,ss_cold,ff_hot -j 2` |
 
 Core and frontend at the locked corners, on main (dfaf06b) and with row 5, from `signoff sim signoff/ondie_thermo.toml core frontend --corner tt,ss_cold,ff_hot` (schematic, bias_core extracted):
 
