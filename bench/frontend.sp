@@ -137,12 +137,13 @@ btemp tdie 0 V=temper
 .nodeset v(xfe.xcmp.q)=0 v(xfe.xcmp.qb)={vdd}
 
 .control
-* When Newton fails from the nodesets, each operating point is taken from a
-* transient of 30 us with the supplies ramped up in 5 us, so the start-up kicks
-* the bias as it does at power-up. Gmin and source stepping are left out,
-* because they can settle in the bias's zero-current state, where the npn13G2
-* self-heating model returns NaN.
-optran 1 0 0 5n 30u 5u
+* Where Newton and gmin stepping fail from the nodesets, the operating point is
+* taken from a transient of 15 us with the supplies ramped up in 3 us, so the
+* start-up kicks the bias as it does at power-up. Source stepping is left out,
+* because it heads for the bias's zero-current state, where the npn13G2
+* self-heating model returns NaN. Gmin stepping stays, so the run costs what
+* it did wherever it converged.
+optran 1 1 0 5n 15u 3u
 
 save xfe.vl xfe.vr xfe.xint1.sa xfe.xint1.sb tdie
 tran 1n 32.05u 0 100n

@@ -6,6 +6,8 @@ Each block bench is run once at every crossing of process, passives, temperature
 
 55 of 56 pass, 1 fail.
 
+The table is from the run at 3ffea33. After it, bench/frontend.sp went back to gmin stepping ahead of the transient operating point, and only the frontend rows were re-run, with `python3 bench/crossings.py --bench frontend --jobs 2`. They pass with ql_share 0.297, 0.6246, 0.6308 and 0.2814 and qr_share 0.8209, 0.8561, 0.8264 and 0.8349 at ss_cold_3v6, ff_hot_3v0, ff_hot_wcs and ss_cold_bcs, within 0.0001 of the table.
+
 | Bench | Crossing (process, passives, temperature, VDDA/VDDD) | Figure | Limit | Result | Netlist | Run |
 |---|---|---|---|---|---|---|
 | bias_startup | ss_cold_3v6 (ss, wcs, -40 °C, 3.6/1.08 V) | startup_us = 17.11<br>chop_settle_pct = 0.5133 | bias_startup ≤ 50 us<br>bias_startup_design ≤ 30 us<br>bias_chop_settling ≤ 1 % | pass | schematic, bias_core extracted | build/crossings/ss_cold_3v6/bias_startup |

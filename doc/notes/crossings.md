@@ -22,7 +22,7 @@ A few choices need a word:
 
 ## Results
 
-In the run of `make crossings` at commit 3ffea33 (schematics, with bias_core extracted wherever ptat_bias is used), 55 of the 56 rows pass and one fails, bias_loop at ff_hot_wcs, whose operating point ngspice can't find (see Failures). The first run, at e05bc38, had four such failures. Nothing that the rows judge comes close to its limit where the bench ran, and no circuit change was made.
+In the run of `make crossings` at commit 3ffea33 (schematics, with bias_core extracted wherever ptat_bias is used), 55 of the 56 rows pass and one fails, bias_loop at ff_hot_wcs, whose operating point ngspice can't find (see Failures). The first run, at e05bc38, had four such failures. The frontend rows were re-run after its last change (doc/crossings.md gives the command and figures). Nothing that the rows judge comes close to its limit where the bench ran, and no circuit change was made.
 
 | Figure | Worst at a crossing | Where | tt |
 |---|---|---|---|
@@ -69,11 +69,12 @@ The benches that only need an operating point, or that start a transient from on
 
 | Bench | Change |
 |---|---|
-| core, frontend | `optran 1 0 0 5n 30u 5u` at the top of the control block. Newton still starts from the nodesets, and where it fails ngspice runs a 30 µs transient with every source ramped up in 5 µs and takes its last point as the operating point. Gmin and source stepping are switched off. In frontend this option is the only change. |
+| core | `optran 1 0 0 5n 30u 5u` at the top of the control block. Newton still starts from the nodesets, and where it fails ngspice runs a 30 µs transient with every source ramped up in 5 µs and takes its last point as the operating point. Gmin and source stepping are switched off. |
+| frontend | `optran 1 1 0 5n 15u 3u`, the only change to this bench. Gmin stepping stays ahead of the transient, because the front end is large and the transient alone doubled the run at ss_cold (row 10). |
 | bias_offset | No operating point at all. Both chop phases come from one transient from power-up (VDDA and pwr ramped in 5 µs, chp falling at 12 µs), and the reference npn13G2 run at the measured currents in a second transient with the bias in power-down. See bias_offset_ff_hot.md. |
 | bias_startup | None. Its power-down operating point at ff_hot_3v0 now converges by dynamic gmin stepping, so the row passes as the bench stands. |
 
-Gmin stepping is left out on purpose. In one attempt below it converged without complaint in the zero-current state, which printed a ΔVBE of −541 mV and unit currents of zero. Newton from the nodesets stays first, because where it converges (most operating points at tt) the result is the one it always was.
+Gmin stepping is left out of core on purpose. In one attempt below it converged without complaint in the zero-current state, which printed a ΔVBE of −541 mV and unit currents of zero. Newton from the nodesets stays first, because where it converges (most operating points at tt) the result is the one it always was.
 
 Every attempt, in order. "Hand copy" means a copy of build/crossings/CROSSING/BENCH with the line added at the top of the control block, run with `ngspice -b run.sp` in a scratch folder. The optran fields are Newton, gmin stepping, source stepping, step, length and ramp.
 
@@ -88,9 +89,12 @@ Every attempt, in order. "Hand copy" means a copy of build/crossings/CROSSING/BE
 | 7 | bias_loop with nodesets on all 154 named nodes, taken from the optran state at ff_hot_wcs | Newton and gmin stepping fail even from there, source stepping ends in the zero-current state (dc_db −53.9) | hand copy, ff_hot_wcs |
 | 8 | bias_loop with `.option rshunt=1e12`, `.option gmin=1e-10`, `.option klu`, or a 10 nA bench sink on sense (so that zero current is no dc solution) | each stops at x30 as before | hand copies, ff_hot_wcs |
 | 9 | bias_offset with the optran line of row 5, 30 samples at ff_hot | the two phase operating points ran, but the four reference operating points stopped in each of the first six samples | `signoff sim signoff/ondie_thermo.toml bias_offset --corner ff_hot` |
-| 10 | bias_offset by transients, as in bias_offset_ff_hot.md | 30 of 30 samples run at tt, ss_cold and ff_hot | `signoff sim signoff/ondie_thermo.toml bias_offset --corner tt,ss_cold,ff_hot -j 2` |
+| 10 | frontend with row 5, timed one corner at a time | 186 s of CPU at ss_cold against 87 s on main, over the 2 minutes a bench may take | `signoff sim signoff/ondie_thermo.toml frontend --corner ss_cold` |
+| 11 | frontend with `optran 1 0 0 10n 20u 5u` or `10n 15u 3u` | the transient operating point stops with "timestep too small" at ss_cold | hand copies at ss_cold |
+| 12 | frontend with `optran 1 1 0 5n 15u 3u` | figures equal to main's to the printed digit at tt, ss_cold and ff_hot, where gmin stepping converges, and it runs at ff_hot_wcs in 67 s | `signoff sim signoff/ondie_thermo.toml frontend --corner tt,ss_cold,ff_hot`, `python3 bench/crossings.py --bench frontend` |
+| 13 | bias_offset by transients, as in bias_offset_ff_hot.md | 30 of 30 samples run at tt, ss_cold and ff_hot | `signoff sim signoff/ondie_thermo.toml bias_offset --corner tt,ss_cold,ff_hot -j 2` |
 
-Core and frontend at the locked corners, on main (dfaf06b) and with row 5, from `signoff sim signoff/ondie_thermo.toml core frontend --corner tt,ss_cold,ff_hot` (schematic, bias_core extracted):
+Core and frontend at the locked corners, on main (dfaf06b) and with row 5, from `signoff sim signoff/ondie_thermo.toml core frontend --corner tt,ss_cold,ff_hot` (schematic, bias_core extracted). The frontend now runs as in row 12 and gives main's figures, so its optran columns only show how little the transient operating point moves it.
 
 | Figure | tt, main | tt, optran | ss_cold, main | ss_cold, optran | ff_hot, main | ff_hot, optran |
 |---|---|---|---|---|---|---|
@@ -103,7 +107,7 @@ Core and frontend at the locked corners, on main (dfaf06b) and with row 5, from 
 | frontend qr_share | 0.841832 | 0.841816 | 0.834461 | 0.834468 | 0.837118 | 0.837109 |
 | frontend vr_exc_mv | 4.45328 | 4.45379 | 4.67395 | 4.67367 | 6.09996 | 6.10032 |
 
-The core figures are the same to the printed digit wherever main ran. The front end moves in the fifth digit, because its transient now starts from the optran state where Newton had failed, and nothing it measures comes near its limit.
+The core figures are the same to the printed digit wherever main ran. With row 5 the front end moved in the fifth digit, because its transient started from the optran state where Newton had failed. Core takes 71, 104 and 80 s of CPU at tt, ss_cold and ff_hot, and the frontend 154 s for the three corners together (row 12).
 
 Note that core at ff_hot, a locked corner, also stopped on main, at the five-unit operating point (dvbe_mv), with the same NaN. No row reads the core bench, so signoff did not show it.
 
