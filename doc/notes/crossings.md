@@ -74,7 +74,7 @@ The benches that only need an operating point, or that start a transient from on
 | bias_offset | No operating point at all. Both chop phases come from one transient from power-up (VDDA and pwr ramped in 5 µs, chp falling at 12 µs), and the reference npn13G2 run at the measured currents in a second transient with the bias in power-down. See bias_offset_ff_hot.md. |
 | bias_startup | None. Its power-down operating point at ff_hot_3v0 now converges by dynamic gmin stepping, so the row passes as the bench stands. |
 
-Gmin stepping is left out of core on purpose. In one attempt below it converged without complaint in the zero-current state, which printed a ΔVBE of −541 mV and unit currents of zero. Newton from the nodesets stays first, because where it converges (most operating points at tt) the result is the one it always was.
+Gmin stepping is left out of core on purpose. In one attempt below it converged without complaint in the zero-current state, which printed a ΔVBE of −541 mV and unit currents of zero. Newton from the nodesets stays first, because where it converges the result is the one it always was. The frontend keeps gmin stepping, and with it that risk, for its run time. At every corner and crossing we ran, its figures are those of a running bias.
 
 Every attempt, in order. "Hand copy" means a copy of build/crossings/CROSSING/BENCH with the line added at the top of the control block, run with `ngspice -b run.sp` in a scratch folder. The optran fields are Newton, gmin stepping, source stepping, step, length and ramp.
 
