@@ -87,6 +87,13 @@ btemp tdie 0 V=temper
 .ic v(xdut.xdrivers.phi1_en)={vdd} v(xdut.xdrivers.phi1_en_b)=0
 
 .control
+* Where gmin stepping fails from the nodesets, the operating point is taken from
+* a transient of 15 us with the supplies ramped up in 3 us, so the start-up kicks
+* the bias as it does at power-up. Source stepping is left out, because it heads
+* for the bias's zero-current state, where the npn13G2 self-heating model returns
+* NaN. The first entry keeps noopiter.
+optran 0 1 0 5n 15u 3u
+
 save xdut.xfrontend.vl xdut.xfrontend.vr xdut.xfrontend.xint1.sa xdut.xfrontend.xint1.sb tdie
 tran 1n 32.001u 0 100n
 
