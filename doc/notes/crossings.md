@@ -70,7 +70,7 @@ The benches that only need an operating point, or that start a transient from on
 | Bench | Change |
 |---|---|
 | core | `optran 1 0 0 5n 30u 5u` at the top of the control block. Newton still starts from the nodesets, and where it fails ngspice runs a 30 µs transient with every source ramped up in 5 µs and takes its last point as the operating point. Gmin and source stepping are switched off. |
-| frontend | `optran 1 1 0 5n 15u 3u`, the only change to this bench. Gmin stepping stays ahead of the transient, because the front end is large and the transient alone doubled the run at ss_cold (row 10). |
+| frontend | `optran 0 1 0 5n 15u 3u`. The bench now runs the front end through the real switch drivers and starts with `noopiter`, so the first field stays 0 and gmin stepping comes first, ahead of the transient. Gmin stepping stays, because the front end is large and the transient alone doubled the run at ss_cold (row 10). |
 | bias_offset | No operating point at all. Both chop phases come from one transient from power-up (VDDA and pwr ramped in 5 µs, chp falling at 12 µs), and the reference npn13G2 run at the measured currents in a second transient with the bias in power-down. See bias_offset_ff_hot.md. |
 | bias_startup | None. Its power-down operating point at ff_hot_3v0 now converges by dynamic gmin stepping, so the row passes as the bench stands. |
 
@@ -92,6 +92,7 @@ Every attempt, in order. "Hand copy" means a copy of build/crossings/CROSSING/BE
 | 10 | frontend with row 5, timed one corner at a time | 186 s of CPU at ss_cold against 87 s on main, over the 2 minutes a bench may take | `signoff sim signoff/ondie_thermo.toml frontend --corner ss_cold` |
 | 11 | frontend with `optran 1 0 0 10n 20u 5u` or `10n 15u 3u` | the transient operating point stops with "timestep too small" at ss_cold | hand copies at ss_cold |
 | 12 | frontend with `optran 1 1 0 5n 15u 3u` | figures equal to main's to the printed digit at tt, ss_cold and ff_hot, where gmin stepping converges, and it runs at ff_hot_wcs in 67 s | `signoff sim signoff/ondie_thermo.toml frontend --corner tt,ss_cold,ff_hot`, `python3 bench/crossings.py --bench frontend` |
+| 13 | the frontend bench through the real switch drivers (noopiter, `.ic` on the run latch), without and with `optran 0 1 0 5n 15u 3u` | without it the run stops at ff_hot_wcs with "timestep too small" at x30 of the extracted bias core; with it ff_hot_wcs passes (ql_share 0.6313, qr_share 0.8324) and so does ff_hot_3v0 (0.6247, 0.8562), and the locked corners give the figures of the deck without it (ql_share 0.4511, 0.29494, 0.62721) | `python3 bench/crossings.py --bench frontend --crossing ff_hot_wcs` in a copy without the line and in main with it (`--crossing ff_hot_3v0` too), `signoff sim signoff/ondie_thermo.toml frontend --corner tt,ss_cold,ff_hot -j 3` at 7042542 |
 | 13 | bias_offset by transients, as in bias_offset_ff_hot.md | 30 of 30 samples run at tt, ss_cold and ff_hot | `signoff sim signoff/ondie_thermo.toml bias_offset --corner tt,ss_cold,ff_hot -j 2` |
 
 Core and frontend at the locked corners, on main (dfaf06b) and with row 5, from `signoff sim signoff/ondie_thermo.toml core frontend --corner tt,ss_cold,ff_hot` (schematic, bias_core extracted). The frontend now runs as in row 12 and gives main's figures, so its optran columns only show how little the transient operating point moves it.
