@@ -183,7 +183,7 @@ The testbench runs one fast conversion at tt and writes the result word and drdy
 - At ff_hot, 14 of the 30 mismatch samples of the bias offset bench stop in their dc operating point in a hand run (doc/notes/bias_offset_ff_hot.md). signoff takes the samples at tt, where all 30 run. The transient start-up at ff_hot passes.
 - The controller's standby leakage (above) is not part of the power-down row and exceeds the macro's power-down current.
 - There is no curvature correction in this release. The curvature left after the linear fit is within −0.022 to +0.015 °C in the fit of thermo/coefficients.toml (bias and core, tt).
-- At one crossing outside the locked corners (ff with wcs passives, 125 °C, 3.6 V), the bias loop bench finds no dc operating point for its ac analysis, even from nodesets of the running state, so that phase margin has no figure there. The bias starts there in a transient in 19.8 µs, and every other bench passes at every crossing (doc/notes/crossings.md, doc/crossings.md).
+- At the crossings outside the locked corners four bench runs find no dc operating point, so their phase margin has no figure there: the bias loop at ff with wcs passives, 125 °C, 3.6 V, and the integrators' loop benches with bjt_core as their load (ota1_loop and ota1_cm_loop at ff, bcs, 125 °C, 3.0 V, ota2_loop at ff, wcs, 125 °C, 3.6 V). The bias starts at those crossings in a transient in 17.4 to 17.9 µs, the loop benches passed there with stand-in loads (91.9° for OTA1), and every other bench passes at every crossing (doc/notes/crossings.md, doc/crossings.md).
 - The model leaves out the bias settling after a chop toggle, the supply in integrator1, noise and comparator metastability (doc/notes/model.md). Its mismatch sweep takes integrator1 at trim code 29 for every draw. ngspice gives no noise in a transient, so any noise figure would be an estimate from `.noise`.
 - The residual offset of the bias and the capacitor ratio of α are not drawn in the model's mismatch sweep.
 - The loop benches of the integrators take the bias of the OTAs from ideal 1 µA sinks, not from the PTAT bias, so the OTA currents do not follow temperature there. Their loads are the sensor's own: bjt_core with its hold capacitors, the comparator and the wire loads (doc/notes/integrator1.md).

@@ -22,7 +22,7 @@ A few choices need a word:
 
 ## Results
 
-In the run of `make crossings` at commit 3ffea33 (schematics, with bias_core extracted wherever ptat_bias is used), 55 of the 56 rows pass and one fails, bias_loop at ff_hot_wcs, whose operating point ngspice can't find (see Failures). The first run, at e05bc38, had four such failures. The frontend rows were re-run after its last change (doc/crossings.md gives the command and figures). Nothing that the rows judge comes close to its limit where the bench ran, and no circuit change was made.
+In the run of `make crossings` at commit 96ca61a (schematics, with bias_core extracted wherever ptat_bias is used), 52 of the 56 rows pass and four fail. bias_loop at ff_hot_wcs finds no operating point (see Failures). The other three are the loop benches of the integrators, which now carry bjt_core as their load and find no operating point at two crossings (see Loop benches with the real loads). The run before them, at 3ffea33, had 55 of 56, with the loop benches still on stand-in loads, and the first run, at e05bc38, had four failures of the bias's operating point. Nothing that the rows judge comes close to its limit where the bench ran, and no circuit change was made.
 
 | Figure | Worst at a crossing | Where | tt |
 |---|---|---|---|
@@ -30,7 +30,7 @@ In the run of `make crossings` at commit 3ffea33 (schematics, with bias_core ext
 | comparator wrong (0) | 0 | every crossing | 0 |
 | frontend ql_share (≥ 0.10) | 0.281 | ss_cold_bcs | 0.450 |
 | bias_startup startup_us (≤ 50 µs) | 17.9 µs | ff_hot_wcs | 17.2 µs |
-| ota1_loop pm_deg (≥ 55°) | 91.9° | ff_hot_3v0 | 92.5° |
+| ota1_loop pm_deg (≥ 55°), where it ran | 97.9° | ss_cold_bcs | 98.7° |
 | powerdown idd_na (≤ 200 nA) | 29.4 nA | ff_hot_wcs | 0.07 nA |
 
 The tt column is from `signoff sim signoff/ondie_thermo.toml BENCH --corner tt` on the same netlists. The skewed corners at −40 °C give the smallest non-overlap gap of all, 2.50 ns at fs_cold and 2.52 ns at sf_cold, against 2.75 ns at ss_cold in doc/notes/switch_drivers.md. At 27 °C the skew moves it by less than 0.05 ns. Every level shifter toggled at every crossing and supply point. The power-down current is largest at ff_hot_wcs (29 nA), far inside 200 nA and inside the 50 nA stretch row.
@@ -115,6 +115,26 @@ Note that core at ff_hot, a locked corner, also stopped on main, at the five-uni
 ### What is still open
 
 bias_loop at ff_hot_wcs. ngspice can't find its dc operating point there even from nodesets taken from the running state, and the only path that gets through, the transient operating point, leaves a small-signal model that depends on the transient's step. The best figure is pm_deg = 79.06 at fu 445 kHz from row 1, far above the 45° limit, but it is not counted as a pass. On its dc operating point the same bench gives 78.5° to 79.1° at the locked corners and at every other crossing. The row stays on signoff/pending.
+
+## Loop benches with the real loads
+
+Once ota1_loop, ota1_cm_loop and ota2_loop carried bjt_core with its hold capacitors and diodes on vl and vr (doc/notes/integrator1.md), three of their rows failed in the run at 96ca61a. The operating point before the ac analysis stops with "timestep too small" at xq1 of the core after the npn13G2 self-heating model returns NaN, and each later ac analysis repeats the failing search, so the run hits the script's time-out of 240 s.
+
+| Bench | Crossing | At 3ffea33, stand-in loads |
+|---|---|---|
+| ota1_loop | ff_hot_3v0 | 91.9° |
+| ota1_cm_loop | ff_hot_3v0 | passed |
+| ota2_loop | ff_hot_wcs | passed |
+
+Attempts, each on a hand copy of the run folder under build/crossings (`ngspice -b run.sp`):
+
+| Attempt | Result |
+|---|---|
+| nodesets on vl (0.62 V), vr (0.66 V) and the core's input diode (VDDA − 1.1 V) | all three still fail, gmin stepping, source stepping and ngspice's own transient operating point included |
+| `optran 1 0 0 5n 30u 5u` | the operating point converges, but the output common mode reads 0.59 V (ota1_loop) and 0.38 V (ota2_loop) against 1.2 V, because the 1 GH inductors that give the summing nodes their dc path are open in a transient; the bench's own cm print shows it, and the figure is not used |
+| `gmin=1e-10` with the nodesets above | ota2_loop at ff_hot_wcs runs, with its common mode at 1.206 V and pm_deg 87.09°; ota1_loop at ff_hot_3v0 still fails |
+
+The benches were not changed, because the gmin that gets ota2_loop through leaves ota1_loop failing and would move every locked figure. The three rows stay on signoff/pending with the figures of the stand-in loads above.
 
 ## What signoff can and cannot run
 
