@@ -17,24 +17,24 @@ The chopped PTAT bias is what sets this design apart. Its npn13G2 pair is biased
 
 ## Results
 
-The table is `spec/table.md` of one `.ci/run` on a clean clone of commit 7ce7c20, with an empty HOME, which took 52 minutes. bias_core ended SIGNOFF PASS (DRC clean, LVS match, its offset row met on the extracted core, its layout fault caught). ondie_thermo ended SIGNOFF FAIL: the conversion bench ran the whole sensor to data-ready at every corner, but its VCE measures then named the dummy npn13G2 of the drawn bias core, whose collector is VSSA, and ngspice's error on `v(0)` made the bench exit, so the six conversion rows read "not measured". Its three planted faults were caught. "Met on the schematic" marks every row that simulates a schematic block: bias_core is its extracted layout in every bench, and the other blocks are schematics with estimated wire loads. The accurate-mode rows come from the real-number model, parameterised from transistor runs at the same corner.
+The table is `spec/table.md` of one `.ci/run` on a clean clone of commit 7042542, with an empty HOME, which took 52 minutes. Both configurations ended SIGNOFF PASS: bias_core (DRC clean, LVS match, its offset row met on the extracted core, its layout fault caught) and ondie_thermo (every row met, its three planted faults caught). "Met on the schematic" marks every row that simulates a schematic block: bias_core is its extracted layout in every bench, and the other blocks are schematics with estimated wire loads. The accurate-mode rows come from the real-number model, parameterised from transistor runs at the same corner. What stays open is listed in `signoff/pending`, and CI prints it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Accurate mode (OSR 256) error after one trim at 27 C, -40 to 125 C, 3.0 to 3.6 V (model) | at least -2, at most 2 | 0.2014 | C | ff_hot | -0.1308 | 0.2014 | met on the schematic |
-| Accurate mode error after trim, stretch target (model) | at least -1, at most 1 | 0.2014 | C | ff_hot | -0.1308 | 0.2014 | met on the schematic (stretch) |
+| Accurate mode (OSR 256) error after one trim at 27 C, -40 to 125 C, 3.0 to 3.6 V (model) | at least -2, at most 2 | 0.3057 | C | ff_hot | -0.2621 | 0.3057 | met on the schematic |
+| Accurate mode error after trim, stretch target (model) | at least -1, at most 1 | 0.3057 | C | ff_hot | -0.2621 | 0.3057 | met on the schematic (stretch) |
 | Bias start-up from enable until the two-phase average current is within 1% of final | at most 50 | 17.56 | us | ff_hot | 17.2 | 17.56 | met on the schematic |
-| Residual offset of the chopped bias, averaged over both phases, before trim, 3 sigma | at least -100, at most 100 | -22.629 | uV | tt, 3sigma of 30 samples | -22.629 | 21.027 | met on the schematic |
+| Residual offset of the chopped bias, averaged over both phases, before trim, 3 sigma | at least -100, at most 100 | -22.645 | uV | tt, 3sigma of 30 samples | -22.645 | 21.046 | met on the schematic |
 | Phase margin of the bias feedback loop, worst chopping phase | at least 45 | 78.498 | deg | ff_hot | 78.498 | 79.047 | met on the schematic |
-| First-integrator OTA differential phase margin with its real loads | at least 55 | 92.164 | deg | ff_hot | 92.164 | 92.681 | met on the schematic |
-| First-integrator common-mode feedback loop phase margin | at least 45 | 94.1 | deg | ff_hot | 94.1 | 95.116 | met on the schematic |
-| Second-integrator OTA phase margin with its real loads | at least 45 | 86.529 | deg | ff_hot | 86.529 | 86.809 | met on the schematic |
-| Fast mode (OSR 32), from enable to data-ready | at most 400 |  | us |  |  |  | not measured |
-| Fast-mode reading minus die temperature at 27 C, nominal trim code (transistors) | at least -2.5, at most 2.5 |  | C |  |  |  | not measured |
-| Fast-mode reading minus die temperature, with the trim code found at 27 C for that process (transistors) | at least -3.5, at most 3.5 |  | C |  |  |  | not measured |
-| Model fast-mode reading minus the transistors' reading, same corner, temperature and trim code | at least -1.5, at most 1.5 |  | C |  |  |  | not measured |
-| Analog supply current during conversion, typical, 3.3 V | at most 80 |  | uA |  |  |  | not measured |
-| Largest npn13G2 collector-emitter voltage over wake-up, conversion and power-down, fast corner, 3.6 V | at most 1.5 |  | V |  |  |  | not measured |
+| First-integrator OTA differential phase margin with its real loads | at least 55 | 97.996 | deg | ss_cold | 97.996 | 99.332 | met on the schematic |
+| First-integrator common-mode feedback loop phase margin | at least 45 | 97.394 | deg | ff_hot | 97.394 | 98.054 | met on the schematic |
+| Second-integrator OTA phase margin with its real loads | at least 45 | 86.367 | deg | ff_hot | 86.367 | 86.792 | met on the schematic |
+| Fast mode (OSR 32), from enable to data-ready | at most 400 | 316 | us | tt | 316 | 316 | met on the schematic |
+| Fast-mode reading minus die temperature at 27 C, nominal trim code (transistors) | at least -2.5, at most 2.5 | -0.6526 | C | tt | -0.6526 | -0.6526 | met on the schematic |
+| Fast-mode reading minus die temperature, with the trim code found at 27 C for that process (transistors) | at least -3.5, at most 3.5 | 0.7345 | C | ff_hot | -0.6526 | 0.7345 | met on the schematic |
+| Model fast-mode reading minus the transistors' reading, same corner, temperature and trim code | at least -1.5, at most 1.5 | -1.4834 | C | ff_hot | -1.4834 | 0.7417 | met on the schematic |
+| Analog supply current during conversion, typical, 3.3 V | at most 80 | 54.976 | uA | tt | 54.976 | 54.976 | met on the schematic |
+| Largest npn13G2 collector-emitter voltage over wake-up, conversion and power-down, fast corner, 3.6 V | at most 1.5 | 0.6309 | V | ff_hot | 0.6309 | 0.6309 | met on the schematic |
 | Power-down current, fast corner, 125 C, 3.6 V | at most 200 | 29.399 | nA | ff_hot | 29.399 | 29.399 | met on the schematic |
 | Power-down current, stretch target | at most 50 | 29.399 | nA | ff_hot | 29.399 | 29.399 | met on the schematic (stretch) |
 | Self-checking controller bench and Icarus reset test: failures and unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -43,32 +43,30 @@ The table is `spec/table.md` of one `.ci/run` on a clean clone of commit 7ce7c20
 | Bias start-up from enable until the two-phase average current is within 1% of final, the design's own target | at most 30 | 17.56 | us | ff_hot | 17.2 | 17.56 | met on the schematic |
 | Largest distance of the bias current from its settled value at the first phi1 sampling edge after a chop toggle, in percent of the step the toggle makes, pair mismatched 5:4 | at most 1 | 0.5089 | % | ss_cold | 0.47267 | 0.5089 | met on the schematic |
 | bjt_core dVBE averaged over one DEM rotation minus the same QL and QR at the ideal 1:5, 3 sigma about the mean, a third of the spread budget (doc/notes/bjt_core.md) | at least -80, at most 80 | -1.9548 | uV | tt, 3sigma of 30 samples | -1.9548 | -0.031869 | met on the schematic |
-| Integrator1 residual offset after unity-gain sampling, referred to the OTA input, for the real-number model; no limit of its own (doc/notes/integrator1.md) | no limit | -0.065453 | mV | tt, 3sigma of 30 samples | -0.065453 | 0.067426 | measured on the schematic (stretch) |
+| Integrator1 residual offset after unity-gain sampling, referred to the OTA input, for the real-number model; no limit of its own (doc/notes/integrator1.md) | no limit | -0.073249 | mV | tt, 3sigma of 30 samples | -0.073249 | 0.053073 | measured on the schematic (stretch) |
 | Every level shifter toggles and the phases keep a non-overlap gap of at least 1 ns, VDDA 3.0 and 3.6 V against VDDD 1.08 and 1.32 V | at least 1 | 2.7492 | ns | ss_cold vdd=3.6 vddd=1.32 | 2.7492 | 5.2925 | met on the schematic |
 | Level-shifted outputs of the switch drivers that fail to toggle, VDDA 3.0 and 3.6 V against VDDD 1.08 and 1.32 V | at most 0 | 0 |  | tt vdd=3.0 vddd=1.08 | 0 | 0 | met on the schematic |
 | Phase, strobe and select edges out of order, missing or doubled, and latched selects off their expected or power-down values, VDDA 3.0 and 3.6 V against VDDD 1.08 and 1.32 V | at most 0 | 0 |  | tt vdd=3.0 vddd=1.08 | 0 | 0 | met on the schematic |
 | Wrong comparator decisions over 31 strobes of 2 us at plus and minus 1 mV and 100 mV in every order, common mode 1.2 V, the sum reset 3 ns after the strobe rises | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Comparator input offset, 3 sigma about the mean, below the 58 mV that may cost one count in fast mode (doc/notes/comparator.md) | at least -58, at most 58 | -11.878 | mV | tt, 3sigma of 30 samples | -11.878 | 10.69 | met on the schematic |
-| Smallest instantaneous current of QL over six modulator cycles as a share of its settled value | at least 0.1 | 0.29527 |  | ss_cold | 0.29527 | 0.62671 | met on the schematic |
-| Smallest instantaneous current of QR over six modulator cycles as a share of its settled value | at least 0.1 | 0.83446 |  | ss_cold | 0.83446 | 0.84183 | met on the schematic |
+| Smallest instantaneous current of QL over six modulator cycles as a share of its settled value | at least 0.1 | 0.29494 |  | ss_cold | 0.29494 | 0.62721 | met on the schematic |
+| Smallest instantaneous current of QR over six modulator cycles as a share of its settled value | at least 0.1 | 0.84157 |  | ss_cold | 0.84157 | 0.84614 | met on the schematic |
 
-After that run the bench was mended (the VCE list leaves out npn13G2 whose collector and emitter share a net) and the conversion bench alone was run at commit add430a with `signoff sim signoff/ondie_thermo.toml conversion -j 3`. bias_core is extracted and the other blocks are schematics. Every npn13G2 of this run is simulated without self-heating, which lowers the core's ΔVBE by about 0.1 % (doc/notes/stall.md).
+The conversion bench of that run printed these figures. bias_core is extracted and the other blocks are schematics, and every npn13G2 of this run is simulated without self-heating, which lowers the core's ΔVBE by about 0.1 % (doc/notes/stall.md). The trim codes at ss_cold and ff_hot come from the model's accurate reading at 27 °C.
 
-| Figure | Limit | tt (code 29) | ss_cold (code 18) | ff_hot (code 36) |
+| Figure | Limit | tt (code 29) | ss_cold (code 19) | ff_hot (code 38) |
 |---|---|---|---|---|
 | ready_us, enable to data-ready | ≤ 400 µs | 316.0 | 316.0 | 316.0 |
-| result D | | 411 | 321 | 544 |
-| error_c, reading minus die temperature | ±2.5 °C at tt, ±3.5 °C | −0.653 | −0.405 | −0.007 |
-| agree_c, model minus transistors | ±1.5 °C | 0.000 | 0.000 | 0.000 (by hand, see below) |
-| idd_ua, VDDA during the window | ≤ 80 µA at tt | 54.98 | 38.14 | 81.48 |
+| result D, transistors and model | | 411, 412 | 321, 321 | 545, 543 |
+| error_c, reading minus die temperature | ±2.5 °C at tt, ±3.5 °C | −0.653 | −0.405 | +0.735 |
+| agree_c, model minus transistors | ±1.5 °C | +0.742 | 0.000 | −1.483 |
+| idd_ua, VDDA during the window | ≤ 80 µA at tt | 54.98 | 38.21 | 81.79 |
 | vce_max_v | ≤ 1.5 V at ff_hot | 0.735 | 0.810 | 0.631 |
-| CPU of the transient | 20 min target | 36 min | 37 min | 33 min |
-
-At ff_hot the transistor conversion reached data-ready, but the model's own charge run, which then took the netlist with self-heating, stopped in its operating point at a dummy npn13G2 of the drawn core, so the bench exited 1 and signoff recorded no ff_hot figure. Commit a519b85 hands the model the same cells without self-heating. The ff_hot figures above were read from that run's own log and waveforms, and the model's fast reading at ff_hot was run by hand with `thermo.model.fast_reading` on those cells (D = 544, 124.99 °C). The whole CI was not run again after 7ce7c20.
+| CPU of the transient | 20 min target | 36 min | 39 min | 35 min |
 
 ## Use
 
-One fast conversion at the typical corner, printing the result, the reading, its error and the model's agreement (about 40 minutes of CPU):
+One fast conversion at the typical corner, printing the result, the reading, its error and the model's agreement (about 37 minutes of CPU):
 
     make conversion
 
@@ -84,7 +82,7 @@ The datasheet is doc/datasheet.md. Its curves are drawn by doc/curves.py from th
 
 `make coefficients` refits T = A·μ + B to the bias and core at typical and rewrites `thermo/coefficients.toml`.
 
-`make crossings` runs the block benches at the process, supply and passive crossings that the locked corners leave out (two runs at a time, about 45 minutes) and rewrites `doc/crossings.md`. Four of its rows fail for now, see `doc/notes/crossings.md`.
+`make crossings` runs the block benches at the process, supply and passive crossings that the locked corners leave out (two runs at a time, about 50 minutes) and rewrites `doc/crossings.md`. Four of its rows fail for now (52 of 56 pass at 96ca61a), see `doc/notes/crossings.md`.
 
 ## Tools
 

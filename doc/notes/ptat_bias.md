@@ -156,3 +156,4 @@ The mismatch samples differ one by one, because the draws follow the order of th
 - The loads in the benches are the bjt_core input diode on ibc (1u/4u, m = 256), a 2u/10u m = 2 PMOS diode on ibi1, ibi2 and ibcmp, and 200 fF on vcm besides the internal 4 pF.
 - vcm overshoots to about 2.0 V (2.25 V at ff, 125 °C) during the kick and is back within 10 mV of 1.218 V about 7.5 µs after pwr rises at tt, limited by the 0.5 µA follower sink.
 - chp and chp_b are assumed complementary with edges of a few ns. A long overlap or gap leaves the steered sources briefly open and deepens the toggle dip.
+- In the CI run at 7042542 signoff noted that one operating point of bias_startup converged only through ngspice's transient fallback. It is the power-down operating point at ss_cold, before the start-up transient. Gmin and source stepping failed there and ngspice's own transient operating point finished (the run log of that corner). With pwr low that run holds the bias off, so it starts the transient from the same power-down state, and the start-up figure (17.32 µs) is the one of the earlier runs. At tt true gmin stepping converged. The bench was not changed for it.
