@@ -56,3 +56,5 @@ Hand runs of the conversion deck with the behavioural clock and the marks around
 The conversion bench alone at commit add430a (`signoff sim signoff/ondie_thermo.toml conversion -j 3`, three corners sharing the machine, bias_core extracted, 50 ns limit, no self-heating) printed 812 points a cycle at tt and 830 at ss_cold, 308 and 322 rejected, at 31.5 ms a point, about 36 and 37 minutes of CPU; ff_hot took 1,977 s (65,148 accepted points). The CI run on a clean clone of 7ce7c20 gave 2,147 s (tt), 2,176 s (ss_cold) and 2,097 s (ff_hot) for the transient.
 
 With the trim code taken from the model and a time point every 10 ns from 22 to 26 µs, the conversion bench at commit 87e43e0 (`signoff sim signoff/ondie_thermo.toml conversion -j 3`, with three to seven other runs on the machine) took 2,454 s (tt), 2,483 s (ss_cold) and 2,296 s (ff_hot) for the transient, at 830, 849 and 796 accepted points a cycle and 35.4, 35.0 and 34.5 ms a point. The trim and model runs of its own (bias and core, integrator1's charge, and the Icarus model) add about 1.5 minutes each. Its figures are in the datasheet's run C.
+
+The CI run on a clean clone of 7042542 gave the same figures to the printed digit, with 2,178 s (tt), 2,317 s (ss_cold) and 2,088 s (ff_hot) of CPU for the transient at 31.4 to 32.7 ms a point, and the whole `.ci/run` took 52 minutes.

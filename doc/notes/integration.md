@@ -28,7 +28,7 @@ These are hand runs of the conversion deck on the schematic (a scratch copy that
 | reltol 1e-4 and xtrtol 4, behavioural clock with marks around the edges, 100 ns limit, 81 cycles, tt, on a machine running eight such runs | 775 over the whole run (65,151 accepted, 25,687 rejected) | 46 ms | finished; about 50 minutes of CPU |
 | reltol 1e-3 and xtrtol 7 with the committed bench of dfaf06b (behavioural clock and marks, 50 ns limit, no self-heating), tt, `signoff sim signoff/ondie_thermo.toml conversion --corner tt` on a copy | 847 points in the first 22.9 µs | | stopped at 22.9 µs in QR of the core during the bias start-up, so the looser tolerance still does not survive the power-up |
 
-The figures of the bench's own runs at each corner are in `doc/runs.md`. The 20-minute target is missed: the points a cycle follow the number of separate gate transitions at the clock edges, and the remaining way down is fewer of them in switch_drivers (for example the select latches written only when their input changes, and fewer inverters behind each phase) or a looser tolerance that survives the power-up.
+The figures of the bench's own runs at each corner are in `doc/runs.md`. The 20-minute target is missed: the points a cycle follow the number of separate gate transitions at the clock edges, and the remaining way down is fewer of them in switch_drivers (for example the select latches written only when their input changes, and fewer inverters behind each phase) or a looser tolerance that survives the power-up. A looser tolerance was tried again on the bench as it stands (reltol 1e-3, table above) and still stopped in the bias start-up, so the figure stays at 35 to 39 minutes a corner (CI at 7042542). Fewer gate transitions would mean changing switch_drivers, whose timing every block bench and the drivers rows rest on, and that was not attempted.
 
 ## Failures met
 
