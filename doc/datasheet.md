@@ -128,7 +128,7 @@ Note that the controller leaks more than the macro. At 125 °C the controller al
 
 ![Accurate-mode error](accurate_error.png)
 
-The figure shows the accurate-mode error of the model after a trim at 27 °C and 3.3 V, at every 15 °C from −40 to 125 °C and at 3.0, 3.3 and 3.6 V (run A, read from its run folders by `python3 doc/curves.py accurate_error build/runs doc/accurate_error.png`). These are nominal runs without mismatch. They hold the curvature left after the linear fit, the process spread that one trim cannot remove, the supply and the charge errors of integrator1. `make sweep` adds mismatch at tt and found a worst error of −0.341 °C over 30 draws and 34,860 conversions (doc/sweep.md, model).
+The figure shows the accurate-mode error of the model after a trim at 27 °C and 3.3 V, at every 15 °C from −40 to 125 °C and at 3.0, 3.3 and 3.6 V (run A, read from its run folders by `python3 doc/curves.py accurate_error build/runs doc/accurate_error.png`). These are nominal runs without mismatch. They hold the curvature left after the linear fit, the process spread that one trim cannot remove, the supply and the charge errors of integrator1. `make sweep` adds mismatch at tt and found a worst error of −0.524 °C over 30 draws and 34,860 conversions (doc/sweep.md, model, run at 68e48c8).
 
 | Corner | Trim code found | D at 27 °C before the trim | Model bench CPU |
 |---|---|---|---|

@@ -102,7 +102,7 @@ The leak, release, c, k1, k2 and the sum kick move the reading by less than one 
 
 Every corner meets the row and its stretch target. These are nominal runs without mismatch, so they hold the curvature left after the linear fit, the process spread that the trim cannot remove, the supply and the charge errors of integrator1, but not the spread of matching.
 
-`make sweep` adds matching at tt. It draws the unit currents, the chop-phase split of the bias, QL's emitter area, the comparator offset and integrator1's residual and release steps 30 times, trims each draw at 27 °C and 3.3 V, and reads accurate mode at every 1 °C and every 0.1 V. Over the 34,860 conversions of its run the worst error was −0.341 °C and none failed (doc/sweep.md, model, with the transistor runs on the schematics). The run took 11.4 minutes on two cores.
+`make sweep` adds matching at tt. It draws the unit currents, the chop-phase split of the bias, QL's emitter area, the comparator offset and integrator1's residual and release steps 30 times, trims each draw at 27 °C and 3.3 V, and reads accurate mode at every 1 °C and every 0.1 V. Over the 34,860 conversions of its run at 68e48c8 the worst error was −0.524 °C (draw 1, trim code 33, 120 °C and 3.5 V) and none failed (doc/sweep.md, model, with the transistor runs on the schematics). The run took 9.8 minutes on two cores. The run before (committed at e0ef5e8, residual step drawn at 0.025 mV) gave −0.341 °C. Its draw 1 trimmed to code 32, and now trims to 33 with a curve about 0.18 °C lower. Every residual step draw is now 4 % smaller, and the transistor runs behind the model were made again on the current benches; which of the two moved that draw's code was not separated.
 
 ## Fast reading for the conversion bench
 
