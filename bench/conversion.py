@@ -49,11 +49,7 @@ def trim_code(where, coefficients, cells):
     if where["corner"] == "tt":
         return trim.NOMINAL_CODE, None
     folder = Path(where["dir"]) / "trim"
-    includes, header = [str(cells)], f".include {where['header']}"
-    phases = model.core_run(includes, header, model.TRIM_TEMP, model.TRIM_SUPPLY, trim.NOMINAL_CODE, folder / "core")
-    terms = model.charge_run(includes, header, model.TRIM_TEMP, model.TRIM_SUPPLY, trim.NOMINAL_CODE, phases,
-                             folder / "charge")
-    table = model.Table(trim.NOMINAL_CODE, {(model.TRIM_SUPPLY, model.TRIM_TEMP): phases}, {model.TRIM_TEMP: terms})
+    table = model.point_table(where["header"], str(cells), model.TRIM_TEMP, model.TRIM_SUPPLY, trim.NOMINAL_CODE, folder)
     program = model.build(folder)
     return model.trim_code(program, table, coefficients, folder, model.TRIM_TEMP, model.TRIM_SUPPLY)
 

@@ -226,6 +226,16 @@ def trim_code(program, table, coefficients, folder, temp=27.0, vdd=3.3, comparat
     return trim.code_for(reading.mu(result, "accurate"), temp, table.code_sim, coefficients), result
 
 
+def point_table(header, netlist, temp, vdd, code, folder):
+    """Transistor runs of the bias, core and integrator1 at exactly one temperature,
+    supply and trim code, in folder/core and folder/charge."""
+    folder = Path(folder)
+    includes, header_line = [netlist], f".include {header}"
+    phases = core_run(includes, header_line, temp, vdd, code, folder / "core")
+    terms = charge_run(includes, header_line, temp, vdd, code, phases, folder / "charge")
+    return Table(code, {(vdd, temp): phases}, {temp: terms})
+
+
 def fast_reading(header, netlist, temp, vdd, code, folder, comparator_offset_v=None, coefficients=None):
     """The model's fast-mode result and reading at one corner, temperature, supply and trim code.
 
@@ -233,13 +243,9 @@ def fast_reading(header, netlist, temp, vdd, code, folder, comparator_offset_v=N
     comparator offset bench, unless an offset is given), so the model needs no
     interpolation. Returns (result, reading in C)."""
     folder = Path(folder)
-    includes = [netlist]
-    header_line = f".include {header}"
-    phases = core_run(includes, header_line, temp, vdd, code, folder / "core")
-    terms = charge_run(includes, header_line, temp, vdd, code, phases, folder / "charge")
+    table = point_table(header, netlist, temp, vdd, code, folder)
     if comparator_offset_v is None:
         comparator_offset_v = comparator_offset(header, netlist, folder / "comparator")
-    table = Table(code, {(vdd, temp): phases}, {temp: terms})
     program = build(folder)
     result = convert(program, table.params(temp, vdd, comparator_offset_v), "fast", code, folder / "fast.params")
     return result, reading.reading(result, "fast", coefficients or reading.load())
