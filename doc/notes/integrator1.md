@@ -169,7 +169,7 @@ With the real loads σ is about 5 % lower than it was, which is well within the 
 
 A sample takes about 11 s of CPU with the real loads against 4.1 s with the stand-in loads (325 s and 124 s of user time for the 30 samples, model load included, with other runs on the machine). bjt_core and the comparator raise the bench from 122 to 206 MOS and add two npn13G2, so each iteration costs 1.6 ms instead of 0.94 ms. The transient iterations rise from 3,959 to 5,717 (1,404 accepted and 301 rejected points against 1,117 and 176), most of the extra points falling at the comparator's strobe edges, and the operating point takes 1.7 s instead of 0.5 s. These counts come from `rusage all` in a copy of the nominal deck. A .nodeset on vl, vr and the comparator's tail did not shorten the operating point.
 
-The row integ_offset is printed and gates nothing (stretch = true), because the budget gives no limit on this offset alone. It lumps OTA1's finite gain, charge injection and leakage at 125 °C into ±0.3 °C. For scale, a step e in every cycle moves μ by e/Δ, where Δ is about 0.22 V (see doc/notes/comparator.md), so the 3σ step at tt (72 µV) is 3.3e-4 of μ, or 0.24 °C before the trim. The trim at 27 °C removes a constant error of μ only at μ0 and leaves (1 − μ²/μ0²) of it elsewhere, 0.76 at 125 °C. That is about 0.2 °C, two thirds of the budget row, and the model carries it: `make sweep` draws the residual step of every cycle from this spread (bench/sweep.py, doc/sweep.md). bench/sweep.py now takes σ = 0.024 mV from the real loads. doc/sweep.md was written with 0.025 mV and has not been run again.
+The row integ_offset is printed and gates nothing (stretch = true), because the budget gives no limit on this offset alone. It lumps OTA1's finite gain, charge injection and leakage at 125 °C into ±0.3 °C. For scale, a step e in every cycle moves μ by e/Δ, where Δ is about 0.22 V (see doc/notes/comparator.md), so the 3σ step at tt (72 µV) is 3.3e-4 of μ, or 0.24 °C before the trim. The trim at 27 °C removes a constant error of μ only at μ0 and leaves (1 − μ²/μ0²) of it elsewhere, 0.76 at 125 °C. That is about 0.2 °C, two thirds of the budget row, and the model carries it: `make sweep` draws the residual step of every cycle from this spread (bench/sweep.py, doc/sweep.md). bench/sweep.py now takes σ = 0.024 mV from the real loads, and doc/sweep.md is from a run with it (make sweep at 68e48c8).
 
 ## Failures met
 
