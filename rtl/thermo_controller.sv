@@ -1,11 +1,13 @@
-// Conversion controller of the temperature sensor. A rising edge of en (in any
-// state) powers the analog blocks up, holds the integrators in reset for the
-// wake-up count, then runs a sinc2 window of 2*OSR-1 modulator decisions and
-// registers the result with drdy. The bitstream feedback sel_vbe is the
-// comparator output passed combinationally. The decimator takes each decision
-// at the falling clock edge, and the DEM pointer and chop phase move at the
-// following rising edge, so they wait at the switch drivers' select latches,
-// which open only while p1 is high.
+// Conversion controller of the temperature sensor. It runs from VDDC, which is
+// powered only while en is high, so every conversion starts from the power-on
+// reset: the first rising clock edge after reset release powers the analog
+// blocks up, the integrators are held in reset for the wake-up count, then a
+// sinc2 window of 2*OSR-1 modulator decisions is taken and the result is
+// registered with drdy, which holds until en falls. The bitstream feedback
+// sel_vbe is the comparator output passed combinationally. The decimator takes
+// each decision at the falling clock edge, and the DEM pointer and chop phase
+// move at the following rising edge, so they wait at the switch drivers'
+// select latches, which open only while p1 is high.
 
 `timescale 1ns / 1ps
 
@@ -14,7 +16,7 @@ module thermo_controller #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        en,
+    input  logic        por_n,
     input  logic        mode,
     input  logic        comp,
     output logic        pwr_on,
@@ -27,30 +29,22 @@ module thermo_controller #(
     output logic        drdy
 );
 
-    typedef enum logic [1:0] {IDLE, WAKE, CONVERT} state_t;
+    // Gray sequence, so pwr_on, run and int_rst decode without a glitch, and
+    // Yosys must keep it: its own recoding could bring the glitch back.
+    typedef enum logic [1:0] {START = 2'b00, WAKE = 2'b01, CONVERT = 2'b11, DONE = 2'b10} state_t;
 
-    state_t      state;
+    (* fsm_encoding = "none" *) state_t state;
     logic [9:0]  count;
     logic        accurate;
     logic [16:0] accumulator;
     logic        ready;
     logic [2:0]  pointer;
 
-    // start request: toggled by en, acknowledged in the clock domain
-    logic request, request_meta, request_sync, acknowledge;
+    // por_n is released by power_switch just after a rising clock edge, and the
+    // host's rst_n is static while the clock runs, so their AND is glitch-free
+    wire reset_n = rst_n & por_n;
 
-    always_ff @(posedge en or negedge rst_n)
-        if (!rst_n) request <= 1'b0;
-        else        request <= ~request;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {request_sync, request_meta} <= 2'b00;
-        else        {request_sync, request_meta} <= {request_meta, request};
-
-    wire start = request_sync ^ acknowledge;
-
-    // drdy falls as soon as en rises, before the clock domain has seen it
-    assign drdy = ready & ~(request ^ acknowledge);
+    assign drdy = ready;
 
     // sequence, with the DEM pointer and chop moving at the rising edge one
     // cycle after the decision. The wake-up count is a multiple of 4, so
@@ -60,27 +54,21 @@ module thermo_controller #(
     wire [9:0] count_next  = count + 10'd1;
     logic      decided_dvbe;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            state       <= IDLE;
-            count       <= '0;
-            accurate    <= 1'b0;
-            acknowledge <= 1'b0;
-            ready       <= 1'b0;
-            result      <= '0;
-            pointer     <= '0;
-            chop        <= 1'b0;
-        end else if (start) begin
-            state       <= WAKE;
-            count       <= '0;
-            accurate    <= mode;
-            acknowledge <= request_sync;
-            ready       <= 1'b0;
-            result      <= '0;
-            pointer     <= '0;
-            chop        <= 1'b0;
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            state    <= START;
+            count    <= '0;
+            accurate <= 1'b0;
+            ready    <= 1'b0;
+            result   <= '0;
+            pointer  <= '0;
+            chop     <= 1'b0;
         end else begin
             case (state)
+                START: begin
+                    state    <= WAKE;
+                    accurate <= mode;
+                end
                 WAKE:
                     if (count == 10'(WAKE_CYCLES - 1)) begin
                         state <= CONVERT;
@@ -92,7 +80,7 @@ module thermo_controller #(
                     end
                 CONVERT:
                     if (count == last_sample) begin
-                        state   <= IDLE;
+                        state   <= DONE;
                         result  <= accumulator;
                         ready   <= 1'b1;
                         pointer <= '0;
@@ -110,8 +98,8 @@ module thermo_controller #(
             endcase
         end
 
-    assign pwr_on  = state != IDLE;
-    assign run     = state != IDLE;
+    assign pwr_on  = state[0];
+    assign run     = state[0];
     assign int_rst = state != CONVERT;
 
     // The first decision after reset release sees an integrator at exactly
@@ -124,8 +112,8 @@ module thermo_controller #(
     wire [9:0] weight = count <= osr ? count : (osr << 1) - count;
 
     // decimator on the falling edge
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) begin
             accumulator  <= '0;
             decided_dvbe <= 1'b0;
         end else if (state != CONVERT) begin

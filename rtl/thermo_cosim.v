@@ -9,7 +9,7 @@ module thermo_cosim (
     thermo_controller controller (
         .clk     (pins_in[4]),
         .rst_n   (pins_in[3]),
-        .en      (pins_in[2]),
+        .por_n   (pins_in[2]),
         .mode    (pins_in[1]),
         .comp    (pins_in[0]),
         .pwr_on  (pins_out[28]),
