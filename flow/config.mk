@@ -28,6 +28,13 @@ export CTS_BUF_DISTANCE = 100
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
 
+# No antenna repair. Its only cell, sg13g2_antennanp, is also a diode to VDD,
+# which on an input would conduct into VDDC while the rail is off, and
+# repair_antennas takes no list of nets to leave alone. Antenna violations are
+# still checked after routing and counted.
+export SKIP_ANTENNA_REPAIR          = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+
 # Fillers without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 

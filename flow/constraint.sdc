@@ -9,11 +9,6 @@ create_clock -name clk -period $clk_period [get_ports clk]
 # the same edge that a hold check uses
 set_clock_uncertainty -setup 1.0 [get_clocks clk]
 
-# en clocks only the start toggle, which two flip-flops bring into the clk
-# domain. It rises at most once a conversion, so one sample period is ample.
-create_clock -name en -period $clk_period [get_ports en]
-set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks en]
-
 # 5 % on every cell and net delay, late paths slower and early paths faster
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
@@ -31,6 +26,14 @@ set_input_delay -min 5.0 -clock clk [get_ports comp]
 # mode and rst_n come from the host's logic on the same clock; a fifth of the
 # period is left for its clock to output and wiring
 set_input_delay [expr {0.2 * $clk_period}] -clock clk [get_ports {mode rst_n}]
+
+# por_n is released by power_switch a few ns after the rising edge that clocks
+# it, and falls only with en, when the controller loses its rail. Its release is
+# timed as an asynchronous reset (recovery and removal) against clk: power_switch
+# must hold it at least 2 ns past the edge at this pin, and release it within a
+# fifth of the period.
+set_input_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports por_n]
+set_input_delay -min 2.0 -clock clk [get_ports por_n]
 
 # sel_vbe, unit and chop: the select latches of switch_drivers close when p1
 # falls, 2 ns after the falling edge, and a source-driven write took 6.6 ns at

@@ -18,5 +18,7 @@ flow() {
 
 flow finish > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log"; exit 1; }
 
+# Figures, with every antenna cell on an input net of the routed netlist
+# counted as a violation
 cd "$root"
 python3 -m thermo.flow_report "$work"

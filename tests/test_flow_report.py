@@ -63,6 +63,80 @@ violation type: Short
 """
 
 
+NETLIST = """module thermo_controller (chop,
+    clk,
+    comp,
+    mode,
+    por_n,
+    rst_n,
+    result);
+ output chop;
+ input clk;
+ input comp;
+ input mode;
+ input por_n;
+ input rst_n;
+ output [16:0] result;
+
+ wire net1;
+ wire \\state[0] ;
+
+ sg13g2_buf_1 input1 (.A(comp),
+    .X(net1));
+ sg13g2_buf_1 input2 (.A(mode),
+    .X(net2));
+ sg13g2_and2_1 _101_ (.A(por_n),
+    .B(rst_n),
+    .X(reset_n));
+ sg13g2_dfrbpq_1 _102_ (.RESET_B(reset_n),
+    .D(net1),
+    .Q(\\state[0] ),
+    .CLK(clknet_0_clk));
+ sg13g2_buf_4 clkbuf_0_clk (.A(clk),
+    .X(clknet_0_clk));
+ sg13g2_antennanp ANTENNA_1 (.A(net1));
+ sg13g2_fill_2 FILLER_0_0 ();
+ assign chop = net2;
+endmodule
+"""
+
+
+def test_netlist_figures():
+    found = flow_report.netlist_figures(NETLIST)
+    assert found == {"cells": 5, "flip_flops": 1, "input_antennas": 0}
+
+
+@pytest.mark.parametrize("net", flow_report.INPUTS)
+def test_antenna_on_an_input_is_found(net):
+    text = NETLIST.replace("ANTENNA_1 (.A(net1))", f"ANTENNA_1 (.A({net}))")
+    assert flow_report.netlist_figures(text)["input_antennas"] == 1
+
+
+def test_antennas_on_two_inputs_count_two():
+    text = NETLIST.replace(" assign", " sg13g2_antennanp ANTENNA_2 (.A(rst_n));\n assign")
+    text = text.replace("ANTENNA_1 (.A(net1))", "ANTENNA_1 (.A(clk))")
+    assert flow_report.netlist_figures(text)["input_antennas"] == 2
+
+
+def test_antenna_behind_an_assign_is_found():
+    text = NETLIST.replace("ANTENNA_1 (.A(net1))", "ANTENNA_1 (.A(mode_alias))")
+    text = text.replace(" assign", " assign mode_alias = mode;\n assign")
+    assert flow_report.netlist_figures(text)["input_antennas"] == 1
+
+
+def test_netlist_without_an_input_fails():
+    text = NETLIST.replace(" input por_n;\n", "")
+    with pytest.raises(ReportError, match="no input por_n"):
+        flow_report.netlist_figures(text)
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(ReportError, match="unread statement"):
+        flow_report.netlist_figures(NETLIST.replace("sg13g2_fill_2 FILLER_0_0 ();", "sg13g2_fill_2;"))
+    with pytest.raises(ReportError, match="no cell pin found on the input clk"):
+        flow_report.netlist_figures(NETLIST.replace(".A(clk)", ".A(clk_pad)"))
+
+
 def test_known_slacks():
     worst = flow_report.corner_slacks(corners())
     assert worst[("slow", "setup")] == pytest.approx(1198.6433)
@@ -136,11 +210,15 @@ def test_leakage_without_its_table_fails():
         flow_report.leakage_w(POWER.replace("Total                  1.18e-06", "Total n/a"), "fast")
 
 
-def write_run(folder, corner_text=None):
+def write_run(folder, corner_text=None, netlist=NETLIST):
     reports = folder / "reports" / flow_report.PLACE
     logs = folder / "logs" / flow_report.PLACE
+    results = folder / "results" / flow_report.PLACE
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
+    results.mkdir(parents=True)
+    if netlist is not None:
+        (results / "6_final.v").write_text(netlist)
     if corner_text is not None:
         (reports / "6_corners.rpt").write_text(corner_text)
     (reports / "5_route_drc.rpt").write_text("")
@@ -158,6 +236,21 @@ def test_whole_run(tmp_path):
     assert found["violations"] == 0
     assert found["leakage_nw"] == pytest.approx(217.0)
     assert found["leakage_slow_nw"] == pytest.approx(360.0)
+    assert found["input_antennas"] == 0
+    assert found["flip_flops"] == 1
+
+
+def test_antenna_on_an_input_is_a_violation(tmp_path):
+    write_run(tmp_path, corners(), NETLIST.replace("ANTENNA_1 (.A(net1))", "ANTENNA_1 (.A(comp))"))
+    found = flow_report.figures(tmp_path)
+    assert found["violations"] == 1
+    assert found["input_antennas"] == 1
+
+
+def test_run_without_its_netlist_fails(tmp_path):
+    write_run(tmp_path, corners(), netlist=None)
+    with pytest.raises(ReportError, match="6_final.v"):
+        flow_report.figures(tmp_path)
 
 
 def test_run_without_its_slack_report_fails(tmp_path):

@@ -11,6 +11,13 @@ PLACE = Path("ihp-sg13g2/thermo_controller/base")
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
+# The kit's antenna cell is a diode to VDD as well as to VSS, and while VDDC is
+# off a high input would drive it into VDDC, so none may sit on an input net.
+INPUTS = ("clk", "comp", "mode", "rst_n", "por_n")
+ANTENNA = re.compile(r"antenna", re.IGNORECASE)
+PHYSICAL = re.compile(r"antenna|fill|decap|tap", re.IGNORECASE)
+FLIP_FLOP = re.compile(r"^sg13g2_s?df")
+
 
 class ReportError(ValueError):
     pass
@@ -76,6 +83,69 @@ def leakage_w(finish_text, corner):
     return float(total.group(3))
 
 
+def statements(verilog):
+    """The routed netlist as input ports, assigns and instances (master, name, pins)."""
+    text = re.sub(r"/\*.*?\*/|//[^\n]*", "", verilog, flags=re.DOTALL)
+    text = re.sub(r"\bendmodule\b", ";", text)
+    inputs, assigns, cells = [], [], []
+    for statement in text.split(";"):
+        statement = " ".join(statement.split())
+        if not statement:
+            continue
+        word = statement.split()[0]
+        if word == "module" or word in ("output", "inout", "wire"):
+            continue
+        if word == "input":
+            declared = re.fullmatch(r"input (?:\[\d+:\d+\] )?([\w\\][^\s,]*)", statement)
+            if declared is None:
+                raise ReportError(f"unread input declaration in the netlist: {statement!r}")
+            inputs.append(declared.group(1))
+            continue
+        if word == "assign":
+            joined = re.fullmatch(r"assign (\S+) = (\S+)", statement)
+            if joined is None:
+                raise ReportError(f"unread assign in the netlist: {statement!r}")
+            assigns.append((joined.group(1), joined.group(2)))
+            continue
+        instance = re.fullmatch(r"(\w+) (\\\S+ |\w+) ?\((.*)\)", statement)
+        if instance is None:
+            raise ReportError(f"unread statement in the netlist: {statement[:80]!r}")
+        pins = dict(re.findall(r"\.(\w+)\s?\(\s?([^()]*?)\s?\)", instance.group(3)))
+        cells.append((instance.group(1), instance.group(2).strip(), pins))
+    return inputs, assigns, cells
+
+
+def netlist_figures(verilog):
+    """Logic cells, flip-flops and antenna cells on an input net of the routed netlist."""
+    inputs, assigns, cells = statements(verilog)
+    missing = [name for name in INPUTS if name not in inputs]
+    if missing:
+        raise ReportError(f"the netlist has no input {', '.join(missing)}")
+
+    antennas = 0
+    for name in inputs:
+        # an input may reach other names through assigns
+        names = {name}
+        grown = True
+        while grown:
+            grown = False
+            for left, right in assigns:
+                if (left in names) != (right in names):
+                    names |= {left, right}
+                    grown = True
+        masters = [master for master, _, pins in cells if names & set(pins.values())]
+        if not masters:
+            raise ReportError(f"no cell pin found on the input {name}")
+        antennas += sum(1 for master in masters if ANTENNA.search(master))
+
+    logic = [master for master, _, _ in cells if not PHYSICAL.search(master)]
+    return {
+        "cells": len(logic),
+        "flip_flops": sum(1 for master in logic if FLIP_FLOP.search(master)),
+        "input_antennas": antennas,
+    }
+
+
 def read(path):
     try:
         return Path(path).read_text()
@@ -87,6 +157,7 @@ def figures(work):
     work = Path(work)
     reports = work / "reports" / PLACE
     logs = work / "logs" / PLACE
+    results = work / "results" / PLACE
 
     slacks = corner_slacks(read(reports / "6_corners.rpt"))
     try:
@@ -95,14 +166,18 @@ def figures(work):
         raise ReportError(f"route metrics are not JSON: {error}") from None
     violations = route_violations(read(reports / "5_route_drc.rpt"), route_metrics)
     finish = read(reports / "6_finish.rpt")
+    netlist = netlist_figures(read(results / "6_final.v"))
 
     return {
         "slack_ns": min(slacks.values()),
         "setup_slack_ns": min(slacks[(corner, "setup")] for corner in CORNERS),
         "hold_slack_ns": min(slacks[(corner, "hold")] for corner in CORNERS),
-        "violations": violations,
+        "violations": violations + netlist["input_antennas"],
+        "input_antennas": netlist["input_antennas"],
         "leakage_nw": leakage_w(finish, "fast") * 1e9,
         "leakage_slow_nw": leakage_w(finish, "slow") * 1e9,
+        "cells": netlist["cells"],
+        "flip_flops": netlist["flip_flops"],
     }
 
 
