@@ -38,7 +38,9 @@ module thermo_controller_tb;
 
     // power_switch: en gates the clock, and por_n is cleared while en is low
     // and released a few ns after the first rising clock edge with en high.
-    // Its flip-flop powers up unknown, like en before the host drives it.
+    // Its flip-flop and en start unknown. The controller's flip-flops take
+    // their reset on an edge of rst_n & por_n, so a por_n that was low from
+    // time zero would leave them unknown until the first conversion.
     localparam real RELEASE = 5.0;
 
     wire  gated_clk = clk & en;

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=primitive
-format="abridge_in [ @@clk @@rst_n @@en @@mode @@comp ] [ d_clk d_rst_n d_en d_mode d_comp ] bridge_in
-@name [ d_clk d_rst_n d_en d_mode d_comp ] [ d_pwr_on d_run d_int_rst d_sel_vbe d_unit5 d_unit4 d_unit3 d_unit2 d_unit1 d_unit0 d_chop
+format="abridge_in [ @@clk @@rst_n @@por_n @@mode @@comp ] [ d_clk d_rst_n d_por_n d_mode d_comp ] bridge_in
+@name [ d_clk d_rst_n d_por_n d_mode d_comp ] [ d_pwr_on d_run d_int_rst d_sel_vbe d_unit5 d_unit4 d_unit3 d_unit2 d_unit1 d_unit0 d_chop
 + d_result16 d_result15 d_result14 d_result13 d_result12 d_result11 d_result10 d_result9 d_result8 d_result7 d_result6 d_result5 d_result4 d_result3 d_result2 d_result1 d_result0 d_drdy ] controller
 abridge_out [ d_pwr_on d_run d_int_rst d_sel_vbe d_unit5 d_unit4 d_unit3 d_unit2 d_unit1 d_unit0 d_chop d_drdy ]
 + [ @@pwr_on @@run @@int_rst @@sel_vbe @@unit5 @@unit4 @@unit3 @@unit2 @@unit1 @@unit0 @@chop @@drdy ] bridge_out"
@@ -31,7 +31,7 @@ L 4 80 80 100 80 {}
 L 4 80 100 100 100 {}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=clk dir=in}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=rst_n dir=in}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=en dir=in}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=por_n dir=in}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=mode dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=comp dir=in}
 B 5 97.5 -122.5 102.5 -117.5 {name=pwr_on dir=out}
@@ -48,7 +48,7 @@ B 5 97.5 77.5 102.5 82.5 {name=chop dir=out}
 B 5 97.5 97.5 102.5 102.5 {name=drdy dir=out}
 T {clk} -75 -126 0 0 0.15 0.15 {}
 T {rst_n} -75 -106 0 0 0.15 0.15 {}
-T {en} -75 -86 0 0 0.15 0.15 {}
+T {por_n} -75 -86 0 0 0.15 0.15 {}
 T {mode} -75 -66 0 0 0.15 0.15 {}
 T {comp} -75 -46 0 0 0.15 0.15 {}
 T {pwr_on} 75 -126 0 1 0.15 0.15 {}

@@ -2,7 +2,7 @@
 
 ## Design
 
-The model is model/thermo_frontend.sv, a SystemVerilog module that holds the analog front end in real variables: the chopped bias and bjt_core, integrator1, integrator2 with its feed-forward sum, and the comparator. model/thermo_model_tb.sv connects it to the project's own controller, rtl/thermo_controller.sv, so the wake-up, the forced first bit, the DEM pointer, the chop phase and the sinc² decimator are the real ones. It runs in Icarus Verilog (`iverilog -g2012`). Verilator is not used for it.
+The model is model/thermo_frontend.sv, a SystemVerilog module that holds the analog front end in real variables: the chopped bias and bjt_core, integrator1, integrator2 with its feed-forward sum, and the comparator. model/thermo_model_tb.sv connects it to the project's own controller, rtl/thermo_controller.sv, so the wake-up, the forced first bit, the DEM pointer, the chop phase and the sinc² decimator are the real ones. It runs in Icarus Verilog (`iverilog -g2012`). Verilator is not used for it. The testbench stands in for power_switch as well: en gates the clock of both modules, and por_n is released 5 ns after the first rising edge with en high, so a conversion starts from the power-on reset as on silicon. The model bench at tt read the same as before this start sequence (`signoff sim signoff/ondie_thermo.toml model --corner tt` at 8c7ab14: D = 26362 at 27 °C, trim code 29, error_c −0.088 to +0.051 °C).
 
 Each clock cycle the model does what the switch drivers make the circuit do, in the same order.
 
