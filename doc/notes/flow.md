@@ -1,6 +1,6 @@
 # Controller through the stock flow
 
-The controller (rtl/thermo_controller.sv) goes through the stock OpenROAD flow on sg13g2 by one script, flow/run.sh. The RTL needed no change for synthesis. Yosys reads it through read_slang and maps it to 496 cells, 57 of them flip-flops (sg13g2_dfrbpq_1), so the controller stays under the 70 flip-flops of the architecture. The flow then floorplans, places, builds the clock trees, routes, fills and extracts, and times the routed layout at two corners of the kit's Liberty:
+The controller (rtl/thermo_controller.sv) goes through the stock OpenROAD flow on sg13g2 by one script, flow/run.sh. The RTL needed no change for synthesis. Yosys reads it through read_slang and maps it to 378 cells, 53 of them flip-flops (sg13g2_dfrbpq_1), so the controller stays under the 70 flip-flops of the architecture. The flow then floorplans, places, builds the clock trees, routes, fills and extracts, and times the routed layout at two corners of the kit's Liberty:
 
 | Corner | Liberty | VDDD | Temperature |
 |---|---|---|---|
@@ -20,9 +20,11 @@ The script empties build/flow/ and runs the flow's Makefile from there (`make -C
 |---|---|---|
 | slack_ns | worst of setup and hold slack over every path group at both corners, including recovery and removal | reports/.../6_corners.rpt |
 | setup_slack_ns, hold_slack_ns | the same, for setup and for hold alone | 6_corners.rpt |
-| violations | detailed router DRC violations after its last iteration, plus nets that break the antenna rule | 5_route_drc.rpt and logs/.../5_2_route.json, which must agree |
+| violations | detailed router DRC violations after its last iteration, plus nets that break the antenna rule, plus input_antennas | 5_route_drc.rpt and logs/.../5_2_route.json, which must agree, and 6_final.v |
+| input_antennas | antenna cells on an input net (clk, comp, mode, rst_n, por_n), or on a name that an assign joins to one | results/.../6_final.v, the routed netlist |
 | leakage_nw | total leakage power at the fast corner | power table of 6_finish.rpt |
 | leakage_slow_nw | total leakage power at the slow corner | power table of 6_finish.rpt |
+| cells, flip_flops | instances of the routed netlist other than fill, decap and antenna cells, and the flip-flops among them | 6_final.v |
 
 The flow's own report_worst_slack does not take a corner in this OpenROAD (STA-0562), so flow/corners.tcl runs after the final report (POST_FINAL_REPORT_TCL) and writes `report_checks -scenes CORNER -format slack_only` for setup and hold at each corner into 6_corners.rpt. It is the same OpenSTA session as the final report, with the extracted parasitics and propagated clocks.
 
@@ -40,40 +42,52 @@ The flow's own report_worst_slack does not take a corner in this OpenROAD (STA-0
 | HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired with a little to spare |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | fillers without decap cells |
 | PLACE_PINS_ARGS | pins on the top and bottom edges only | see the failures below |
+| SKIP_ANTENNA_REPAIR, SKIP_ANTENNA_REPAIR_POST_DRT | 1, 1 | no antenna cell on the inputs, see below |
+
+### Antenna cells and the switched rail
+
+The controller runs from VDDC, which is off while en is low, but clk, comp, mode and rst_n can still be high then. The kit's only antenna cell, sg13g2_antennanp, holds a diode to VDD as well as one to VSS, so one of them on an input net would conduct from that input into the dead VDDC. The flow must therefore place none on the input nets.
+
+The stock flow cannot be told to leave a net alone. Its two repair passes (after global routing and after detailed routing, global_route.tcl and detail_route.tcl under $FLOW_HOME/scripts) call `repair_antennas` on the whole block, and the command takes no list of nets. It passes over special nets only, and the signal router does not route those. So flow/config.mk turns both passes off with the flow's own variables. `check_antennas` still runs after detailed routing, and every net that breaks the antenna rule is counted in violations. With the flow's port buffers every input drives a single cell (clk the root buffer of the clock tree, the others one sg13g2_buf_1 each). A run of flow/run.sh at e32b0d7 without the two settings found no antenna violation after global or detailed routing and placed no antenna cell, with the same slack and leakage as below.
+
+thermo/flow_report.py then reads the routed netlist and counts every antenna cell whose pin sits on an input net as input_antennas, which is added to violations. The row logic_route therefore fails if one ever appears, whatever the flow settings are.
 
 ## Constraints
 
-flow/constraint.sdc gives clk a period of 4000 ns (250 kHz) with its high half as φ1. Each port delay is explained beside it in the file. In short, comp arrives at most 50 ns after the rising edge, sel_vbe, unit, chop and int_rst must reach switch_drivers 20 ns before the falling edge (the select latches close when `p1` falls), run and pwr_on 20 ns before the next rising edge, and the host's ports (mode, rst_n, result, drdy) get a fifth of the period. Every input is driven by sg13g2_buf_1 and every output carries 50 fF. Setup has 1 ns of clock uncertainty for jitter and hold has none.
+flow/constraint.sdc gives clk a period of 4000 ns (250 kHz) with its high half as φ1. The clock at the controller's pin is clk after the NAND gate in power_switch, so it only runs while en is high. Each port delay is explained beside it in the file. In short, comp arrives at most 50 ns after the rising edge, sel_vbe, unit, chop and int_rst must reach switch_drivers 20 ns before the falling edge (the select latches close when `p1` falls), run and pwr_on 20 ns before the next rising edge, and the host's ports (mode, rst_n, result, drdy) get a fifth of the period. Every input is driven by sg13g2_buf_1 and every output carries 50 fF. Setup has 1 ns of clock uncertainty for jitter and hold has none.
 
-en clocks the start toggle alone and has its own clock, asynchronous to clk, because the toggle passes two flip-flops into the clk domain. The path from the toggle to drdy is therefore not timed. That is intended, since drdy falls as soon as en rises, before the clock domain has seen it.
+por_n is the asynchronous reset from power_switch, which releases it just after a rising clock edge. It is an input timed against clk, so OpenSTA checks its release at every flip-flop as recovery (against the next edge of either polarity) and removal (against the edge it follows). Its input delay is 2 ns at least and 800 ns at most. That asks power_switch to release por_n no sooner than 2 ns after clk rises at the controller's pin. It falls only with en, together with the rail and the clock, so its assertion needs no timing. The SDC has no other clock.
 
 The 5 % derate is two lines of the SDC, `set_timing_derate -late 1.05` and `set_timing_derate -early 0.95`. They apply to cell and net delays and to the clock network, so a hold check sees the launch clock 5 % early and the capture clock 5 % late. The flow writes the derate back into the SDC of every stage (checked in 1_synth.sdc to 6_final.sdc), so repair and the final timing both use it.
 
 ## Results
 
-From `signoff sim signoff/ondie_thermo.toml logic_flow` at commit 19e2ca5, on the routed layout with parasitics extracted by OpenRCX (6_final.spef).
+From `make logic-flow` at commit f54e028, on the routed layout with parasitics extracted by OpenRCX (6_final.spef).
 
 | Figure | Value |
 |---|---|
-| slack_ns | 0.1221 ns |
-| setup_slack_ns | 1197.6 ns |
-| hold_slack_ns | 0.1221 ns |
+| slack_ns | 0.1858 ns |
+| setup_slack_ns | 1197.98 ns |
+| hold_slack_ns | 0.1858 ns |
 | violations | 0 |
-| leakage_nw | 217 nW |
-| leakage_slow_nw | 360 nW |
+| input_antennas | 0 |
+| leakage_nw | 201 nW |
+| leakage_slow_nw | 338 nW |
+| cells | 452 |
+| flip_flops | 53 |
 
-| Corner | Setup slack (ns) | Hold slack (ns) |
+| Corner | Setup and recovery slack (ns) | Hold and removal slack (ns) |
 |---|---|---|
-| slow | 1197.64 (recovery of rst_n at the falling-edge registers) | 0.289 |
-| fast | 1198.48 | 0.122 (request_meta to request_sync) |
+| slow | 1197.98 (recovery at the falling-edge registers) | 0.451, removal 2.058 |
+| fast | 1198.60 | 0.186 (pointer[2] back to itself), removal 2.013 (por_n at result[9]) |
 
-Both rows are met: logic_slack (at least 0 ns) and logic_route (at most 0). The smallest hold slack is the direct connection between the two synchroniser flip-flops at the fast corner. The flow inserted 65 hold buffers to reach its 0.1 ns margin elsewhere. The detailed router went from 150 violations to 0 in four iterations.
+Both rows are met: logic_slack (at least 0 ns) and logic_route (at most 0). The removal slack of por_n is its 2 ns input delay plus 0.01 to 0.06 ns, so a release right at the clock edge would leave almost nothing. Hold repair found nothing to do, and the 452 cells are the 378 of synthesis plus port and clock buffers. The die is 165 µm square. The detailed router went from 135 violations to 0 in four iterations.
 
-The run took 2.5 minutes of wall time and about 3.1 minutes of CPU (user and system, two threads for OpenROAD), within the 5 minutes of the logic flow's budget. Detailed routing took 91 s of it and global routing 23 s, most of each in pin access.
+The run took 3.4 minutes of wall time and about 4.3 minutes of CPU (user and system, two threads for OpenROAD), within the 5 minutes of the logic flow's budget. Detailed routing took 92 s of it and global routing 22 s.
 
-### Standby leakage
+### Leakage
 
-OpenSTA takes leakage from Liberty with its default state probabilities, and the clock keeps running in power-down, so these figures are the controller's standby leakage. The kit has no Liberty at the fast process and 125 °C, which is where the power-down row is set. Its fast Liberty is at −40 °C and 1.32 V (217 nW, about 164 nA), and its slow Liberty at 125 °C and 1.08 V (360 nW, about 333 nA). The datasheet must quote them with their conditions beside the power-down row, which counts only the transistor-level blocks.
+OpenSTA takes leakage from Liberty with its default state probabilities. The controller sits on VDDC, so it leaks only while en is high. While en is low its cells are unpowered and the power-down row sees the header of power_switch instead. The kit has no Liberty at the fast process and 125 °C. Its fast Liberty is at −40 °C and 1.32 V (201 nW, about 152 nA), and its slow Liberty at 125 °C and 1.08 V (338 nW, about 313 nA).
 
 ### KLayout deck
 
