@@ -15,7 +15,7 @@ The integrator1 fault is the one that moves a figure of the model. The model ben
 
 | Fault | Corner | Figure with the fault | Clean figure | Limit |
 |---|---|---|---|---|
-| first_decision_unforced | no analog corner | logic_bench failures = 22 | 0 | at most 0 |
+| first_decision_unforced | no analog corner | logic_bench failures = 36 | 0 | at most 0 |
 | integrator1_dvbe_unit_missing | tt | error_c −1.077 to +3.794 °C, trim code 0 | −0.088 to +0.051 °C, code 29 | ±2.0 °C |
 | integrator1_dvbe_unit_missing | ss_cold | error_c −1.912 to +1.059 °C, trim code 0 | −0.131 to +0.105 °C, code 18 | ±2.0 °C |
 | integrator1_dvbe_unit_missing | ff_hot | error_c −0.950 to +4.339 °C, trim code 3 | −0.069 to +0.201 °C, code 36 | ±2.0 °C |
@@ -37,3 +37,5 @@ For ondie_thermo, `signoff run signoff/ondie_thermo.toml --only faults -j 2` fir
 The clean figures come from the worktree without patches:
 
     signoff sim -j 2 signoff/ondie_thermo.toml comparator logic_bench model
+
+The controller fault's patch was written again for the controller on the switched rail. Applied to a copy of commit 7a03d0a, `make logic-bench` printed failures = 36, the figure in the table.
