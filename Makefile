@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD := build
-CELLS := bias_core bias_amp bjt_core integrator1 integrator2 comparator switch_drivers
+CELLS := bias_core bias_amp bjt_core integrator1 integrator2 comparator switch_drivers power_switch
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=$(BUILD)/xschem/%.spice)
 
