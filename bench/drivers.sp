@@ -6,18 +6,21 @@
 * about 0.3 nA to the supply currents.
 .option noopiter rshunt=1e13
 
-* supplies, the kit buffers on their own VDDD
+* supplies
+* The controller's buffers run from VDDC, which drops to 0 V at 24.5 us as it does while en
+* is low. The clock and trim buffers stay on a VDDD of their own.
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
+vddc VDDC 0 pwl(0 {vddd} 24.5u {vddd} 24.6u 0)
 vbuf vbuf 0 {vddd}
 
 * controller outputs, each through a kit buffer
 * The clock rises at 2, 6, 10, 14, 18 and 22 us. Run drops 5 ns after the edge at 14 us,
 * so the phi2 that ends at 18 us is the last phase.
 vclk clk_src 0 pulse(0 {vddd} 2u 2n 2n 1.998u 4u)
-vpwr_on pwr_on_src 0 pwl(0 0 0.5u 0 0.502u {vddd} 19u {vddd} 19.002u 0)
-vrun run_src 0 pwl(0 0 0.8u 0 0.802u {vddd} 14.005u {vddd} 14.007u 0)
-vint_rst int_rst_src 0 pwl(0 {vddd} 9u {vddd} 9.002u 0 17u 0 17.002u {vddd})
+vpwr_on pwr_on_src 0 pwl(0 0 0.5u 0 0.502u {vddd} 19u {vddd} 19.002u 0 20.5u 0 20.502u {vddd})
+vrun run_src 0 pwl(0 0 0.8u 0 0.802u {vddd} 14.005u {vddd} 14.007u 0 20.5u 0 20.502u {vddd})
+vint_rst int_rst_src 0 pwl(0 {vddd} 9u {vddd} 9.002u 0 17u 0 17.002u {vddd} 20.5u {vddd} 20.502u 0)
 
 * dVBE, VBE, dVBE, VBE cycles
 * sel_vbe moves 15 ns after the edge, like a decision that reaches the pins a few ns
@@ -26,24 +29,32 @@ vsel_vbe sel_vbe_src 0 pwl(0 0 6.015u 0 6.017u {vddd} 10.015u {vddd} 10.017u 0 1
 
 * units and chop move on the edge at 10 us
 * Inputs that move together share a buffer, which only slows their edges.
-vunit_even unit_even_src 0 pwl(0 0 0.8u 0 0.802u {vddd} 10u {vddd} 10.002u 0)
+vunit0 unit0_src 0 pwl(0 0 0.8u 0 0.802u {vddd} 10u {vddd} 10.002u 0)
+vunit_even unit_even_src 0 pwl(0 0 0.8u 0 0.802u {vddd} 10u {vddd} 10.002u 0 20.5u 0 20.502u {vddd})
 vunit_odd unit_odd_src 0 pwl(0 0 10u 0 10.002u {vddd})
 vchop chop_src 0 pwl(0 0 10u 0 10.002u {vddd})
 vtrim_fall trim_fall_src 0 pwl(0 {vddd} 9u {vddd} 9.002u 0)
 vtrim_rise trim_rise_src 0 pwl(0 0 9u 0 9.002u {vddd})
 
+* Isolation from 20 us, after the controller has powered down. From 20.5 us the controller's
+* outputs go to the opposite of every reset value (sel_vbe, unit1, unit3, unit5 and chop
+* already are, and unit0 is low), and from 24.5 us they float from unpowered buffers.
+viso iso_src 0 pwl(0 {vddd} 20u {vddd} 20.005u 0)
+riso iso_src iso 1k
+
 xb_clk clk clk_src vbuf 0 sg13g2_buf_1
-xb_pwr_on pwr_on pwr_on_src vbuf 0 sg13g2_buf_1
-xb_run run run_src vbuf 0 sg13g2_buf_1
-xb_int_rst int_rst int_rst_src vbuf 0 sg13g2_buf_1
-xb_sel_vbe sel_vbe sel_vbe_src vbuf 0 sg13g2_buf_1
-xb_chop chop chop_src vbuf 0 sg13g2_buf_1
-xb_unit_even unit_even unit_even_src vbuf 0 sg13g2_buf_1
-xb_unit_odd unit_odd unit_odd_src vbuf 0 sg13g2_buf_1
+xb_pwr_on pwr_on pwr_on_src VDDC 0 sg13g2_buf_1
+xb_run run run_src VDDC 0 sg13g2_buf_1
+xb_int_rst int_rst int_rst_src VDDC 0 sg13g2_buf_1
+xb_sel_vbe sel_vbe sel_vbe_src VDDC 0 sg13g2_buf_1
+xb_chop chop chop_src VDDC 0 sg13g2_buf_1
+xb_unit0 unit0 unit0_src VDDC 0 sg13g2_buf_1
+xb_unit_even unit_even unit_even_src VDDC 0 sg13g2_buf_1
+xb_unit_odd unit_odd unit_odd_src VDDC 0 sg13g2_buf_1
 xb_trim_fall trim_fall trim_fall_src vbuf 0 sg13g2_buf_1
 xb_trim_rise trim_rise trim_rise_src vbuf 0 sg13g2_buf_1
 
-xdut VDDA 0 VDDD 0 clk run pwr_on int_rst sel_vbe unit_even unit_odd unit_even unit_odd unit_even unit_odd chop trim_fall trim_rise trim_fall trim_fall trim_fall trim_rise pwr pwr_b rst rst_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strb vbe vbe_b chp chp_b sl0 sl1 sl2 sl3 sl4 sl5 sl0_b sl1_b sl2_b sl3_b sl4_b sl5_b tr0 tr1 tr2 tr3 tr4 tr5 tr0_b tr1_b tr2_b tr3_b tr4_b tr5_b switch_drivers
+xdut VDDA 0 VDDD 0 clk run pwr_on int_rst sel_vbe unit0 unit_odd unit_even unit_odd unit_even unit_odd chop trim_fall trim_rise trim_fall trim_fall trim_fall trim_rise iso pwr pwr_b rst rst_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strb vbe vbe_b chp chp_b sl0 sl1 sl2 sl3 sl4 sl5 sl0_b sl1_b sl2_b sl3_b sl4_b sl5_b tr0 tr1 tr2 tr3 tr4 tr5 tr0_b tr1_b tr2_b tr3_b tr4_b tr5_b switch_drivers
 
 * switch gate loads
 cl_pwr pwr 0 200f
@@ -89,14 +100,17 @@ cl_tr4_b tr4_b 0 50f
 cl_tr5_b tr5_b 0 50f
 
 .control
-save VDDA pwr pwr_b rst rst_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strb vbe vbe_b chp chp_b sl0 sl1 sl2 sl3 sl4 sl5 sl0_b sl1_b sl2_b sl3_b sl4_b sl5_b tr0 tr1 tr2 tr3 tr4 tr5 tr0_b tr1_b tr2_b tr3_b tr4_b tr5_b i(vdda) i(vddd)
-tran 1n 24u 0 50n
+save VDDA xdut.phi1_en pwr pwr_b rst rst_b p1 p1_b p1d p1d_b p2 p2_b p2d p2d_b strb vbe vbe_b chp chp_b sl0 sl1 sl2 sl3 sl4 sl5 sl0_b sl1_b sl2_b sl3_b sl4_b sl5_b tr0 tr1 tr2 tr3 tr4 tr5 tr0_b tr1_b tr2_b tr3_b tr4_b tr5_b i(vdda) i(vddd)
+tran 1n 40u 0 50n
 
 * supply current while running and in power-down
 meas tran ia_run avg i(vdda) from=10u to=14u
 meas tran id_run avg i(vddd) from=10u to=14u
-meas tran ia_pd avg i(vdda) from=20u to=24u
-meas tran id_pd avg i(vddd) from=20u to=24u
+* The unpowered buffers let the inputs relax towards 0 V for several us, and the gates on
+* VDDD that see them through their channels draw a decaying nA until then, so the power-down
+* current is taken from 32 us.
+meas tran ia_pd avg i(vdda) from=32u to=40u
+meas tran id_pd avg i(vddd) from=32u to=40u
 let idd_vdda_ua = -ia_run*1e6
 let idd_vddd_ua = -id_run*1e6
 let ipd_na = -(ia_pd + id_pd)*1e9
@@ -124,11 +138,37 @@ foreach node p1 p1d p2 p2d strb
   end
 end
 
+* Isolated outputs, from 20.1 to 24.5 us with the controller's buffers driving the opposite
+* of every reset value and from 24.7 to 40 us with them unpowered. Each output, the run latch
+* included, counts once a window if it leaves its power-down value.
+compose isolated_from values 20.1u 24.7u
+compose isolated_to values 24.5u 40u
+let isolation = 0
+let k = 0
+while k lt length(isolated_from)
+  let w = (time ge isolated_from[k]) & (time le isolated_to[k])
+  let at = isolated_from[k]*1e6
+  foreach node pwr rst_b xdut.phi1_en p1 p1d p2 p2d strb vbe chp sl0_b sl1 sl2 sl3 sl4 sl5
+    if vecmax(v($node)*w) gt bottom
+      echo "isolation: $node off its reset value in the window from $&at us"
+      let isolation = isolation + 1
+    end
+  end
+  foreach node pwr_b rst p1_b p1d_b p2_b p2d_b vbe_b chp_b sl0 sl1_b sl2_b sl3_b sl4_b sl5_b
+    if vecmin(v($node)*w + 10*(1 - w)) lt top
+      echo "isolation: $node off its reset value in the window from $&at us"
+      let isolation = isolation + 1
+    end
+  end
+  let k = k + 1
+end
+
 echo "idd_vdda_ua = $&idd_vdda_ua"
 echo "idd_vddd_ua = $&idd_vddd_ua"
 echo "ipd_na = $&ipd_na"
 echo "stuck = $&stuck"
 echo "idle_moves = $&idle_moves"
+echo "isolation = $&isolation"
 
 * Threshold crossings between the accepted time points, interpolated so that the edge times
 * resolve far below the step. upNODE and dnNODE mark the steps where an output rises or
