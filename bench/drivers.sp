@@ -17,10 +17,11 @@ vbuf vbuf 0 {vddd}
 * controller outputs, each through a kit buffer
 * The clock rises at 2, 6, 10, 14, 18 and 22 us. Run drops 5 ns after the edge at 14 us,
 * so the phi2 that ends at 18 us is the last phase.
+* pwr_on drops at 19 us and comes back at 19.5 us with run low, while the clock is high.
 vclk clk_src 0 pulse(0 {vddd} 2u 2n 2n 1.998u 4u)
-vpwr_on pwr_on_src 0 pwl(0 0 0.5u 0 0.502u {vddd} 19u {vddd} 19.002u 0 20.5u 0 20.502u {vddd})
+vpwr_on pwr_on_src 0 pwl(0 0 0.5u 0 0.502u {vddd} 19u {vddd} 19.002u 0 19.5u 0 19.502u {vddd})
 vrun run_src 0 pwl(0 0 0.8u 0 0.802u {vddd} 14.005u {vddd} 14.007u 0 20.5u 0 20.502u {vddd})
-vint_rst int_rst_src 0 pwl(0 {vddd} 9u {vddd} 9.002u 0 17u 0 17.002u {vddd} 20.5u {vddd} 20.502u 0)
+vint_rst int_rst_src 0 pwl(0 {vddd} 9u {vddd} 9.002u 0)
 
 * dVBE, VBE, dVBE, VBE cycles
 * sel_vbe moves 15 ns after the edge, like a decision that reaches the pins a few ns
@@ -36,10 +37,11 @@ vchop chop_src 0 pwl(0 0 10u 0 10.002u {vddd})
 vtrim_fall trim_fall_src 0 pwl(0 {vddd} 9u {vddd} 9.002u 0)
 vtrim_rise trim_rise_src 0 pwl(0 0 9u 0 9.002u {vddd})
 
-* Isolation from 20 us, after the controller has powered down. From 20.5 us the controller's
-* outputs go to the opposite of every reset value (sel_vbe, unit1, unit3, unit5 and chop
-* already are, and unit0 is low), and from 24.5 us they float from unpowered buffers.
-viso iso_src 0 pwl(0 {vddd} 20u {vddd} 20.005u 0)
+* Isolation from 20.3 us, with pwr_on high again since 19.5 us and int_rst low, so that iso
+* itself takes pwr and rst to their reset values. From 20.5 us the controller's outputs are
+* the opposite of every reset value (run and unit2 and unit4 rise, the others already are),
+* and from 24.5 us they float from unpowered buffers.
+viso iso_src 0 pwl(0 {vddd} 20.3u {vddd} 20.305u 0)
 riso iso_src iso 1k
 
 xb_clk clk clk_src vbuf 0 sg13g2_buf_1
@@ -138,10 +140,10 @@ foreach node p1 p1d p2 p2d strb
   end
 end
 
-* Isolated outputs, from 20.1 to 24.5 us with the controller's buffers driving the opposite
+* Isolated outputs, from 20.4 to 24.5 us with the controller's buffers driving the opposite
 * of every reset value and from 24.7 to 40 us with them unpowered. Each output, the run latch
 * included, counts once a window if it leaves its power-down value.
-compose isolated_from values 20.1u 24.7u
+compose isolated_from values 20.4u 24.7u
 compose isolated_to values 24.5u 40u
 let isolation = 0
 let k = 0
