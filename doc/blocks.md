@@ -102,8 +102,9 @@ The sampling capacitors track `y1` in φ2 and transfer in φ1, so they are part 
 | clk | in, VDDD | 250 kHz sample clock |
 | run | in, VDDD | gates the clock into the non-overlap generator while `clk` is low |
 | pwr_on, int_rst | in, VDDD | from the controller |
-| sel_vbe, unit0 … unit5, chop | in, VDDD | selects, through latches transparent while `p1` is high and cleared to sel_vbe 0, unit0, chop 0 while `pwr_on` is low |
+| sel_vbe, unit0 … unit5, chop | in, VDDD | selects, through latches transparent while `p1` is high and cleared to sel_vbe 0, unit0 1, unit1 … unit5 0 and chop 0 while `pwr` is low |
 | trim0 … trim5 | in, VDDD | static trim code |
+| iso | in, VDDD | from power_switch, low while en is low or the controller is in power-on reset. While it is low, the cell ignores run, pwr_on, int_rst and the selects, which then drive only gates, and holds pwr low, rst high, the run latch cleared and every select at its power-down value |
 | pwr, pwr_b, rst, rst_b | out, VDDA level | |
 | p1, p1_b, p1d, p1d_b, p2, p2_b, p2d, p2d_b | out, VDDA level | clock phases |
 | strb | out, VDDA level | comparator strobe |
@@ -111,4 +112,4 @@ The sampling capacitors track `y1` in φ2 and transfer in φ1, so they are part 
 | sl0 … sl5, sl0_b … sl5_b | out, VDDA level | core steering, slk = unitk XOR (`p2d` AND NOT `vbe`) |
 | tr0 … tr5, tr0_b … tr5_b | out, VDDA level | static trim code |
 
-With `run` low, `p1`, `p1d`, `p2`, `p2d` and `strb` stay low and every latched select keeps its state. While `int_rst` is high `strb` stays low.
+With `run` low, `p1`, `p1d`, `p2`, `p2d` and `strb` stay low and every latched select keeps its state. While `int_rst` is high `strb` stays low. While `iso` is low the clock is held low on VDDD, so no phase or strobe rises. With VDDA up and VDDD absent the cell comes up with pwr low and rst high.
