@@ -17,21 +17,22 @@ CLOCK_START = 2e-6
 PERIOD = 4e-6
 RESET_RELEASE = 1e-6
 ENABLE = 10e-6
-# 77 cycles from en to data-ready, two more for the synchroniser and two spare
+# 77 cycles from en to data-ready, up to two more from en to pwr_on and two spare
 CYCLES = 81
 # With 100 ns a step through the bias start-up at ss_cold failed its Newton iterations
 # and no shorter retry recovered (doc/notes/stall.md).
 MAX_STEP = 50e-9
-# pwr_on rises at the clock edge at 22 us, and the bias amplifier slews through its
-# start-up kick in the next microseconds. At ss_cold a step there failed its Newton
-# iterations with limits of 50 and 20 ns alike, so the run takes a time point every 10 ns.
-START_UP = (22e-6, 26e-6, 10e-9)
+# pwr_on rises at the clock edge at 18 us, the second after en, and the bias amplifier
+# slews through its start-up kick in the next microseconds. At ss_cold a step there
+# failed its Newton iterations with limits of 50 and 20 ns alike, so the run takes a
+# time point every 10 ns.
+START_UP = (18e-6, 22e-6, 10e-9)
 PHASE = f"(time - {CLOCK_START} - {PERIOD}*floor((time - {CLOCK_START})/{PERIOD}))"
 
 CONTROLLER_OUT = ["pwr_on", "run", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(5, -1, -1)), "chop"]
 RESULT = [f"result{k}" for k in range(16, -1, -1)]
-TOP_PINS = ["VDDA", "VSSA", "VDDD", "VSSD", "clk", "run", "pwr_on", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(6)),
-            "chop", *(f"trim{k}" for k in range(6)), "comp"]
+TOP_PINS = ["VDDA", "VSSA", "VDDD", "VSSD", "VDDC", "clk", "en", "clkc", "por_n", "run", "pwr_on", "int_rst", "sel_vbe",
+            *(f"unit{k}" for k in range(6)), "chop", *(f"trim{k}" for k in range(6)), "comp"]
 
 
 def corner():
@@ -111,24 +112,24 @@ def deck(where, code, npn, cycles=CYCLES):
         lines += [f"vtrim{k} trim_source{k} 0 pwl(0 0 1u {level})", f"rtrim{k} trim_source{k} trim{k} 1k"]
     lines += [
         "",
-        "* controller",
-        "abridge_in [clk rst_n en mode comp] [d_clk d_rst_n d_en d_mode d_comp] bridge_in",
+        "* controller, on the gated clock and the power-on reset of power_switch",
+        "abridge_in [clkc rst_n por_n mode comp] [d_clk d_rst_n d_por_n d_mode d_comp] bridge_in",
         f".model bridge_in adc_bridge(in_low={float(vddd) * 0.3} in_high={float(vddd) * 0.7} rise_delay=100p fall_delay=100p)",
-        f"acontroller [d_clk d_rst_n d_en d_mode d_comp] [{' '.join('d_' + name for name in CONTROLLER_OUT + RESULT)} d_drdy] controller",
+        f"acontroller [d_clk d_rst_n d_por_n d_mode d_comp] [{' '.join('d_' + name for name in CONTROLLER_OUT + RESULT)} d_drdy] controller",
         f".model controller d_cosim simulation=\"{COSIM}\"",
         f"abridge_out [{' '.join('d_' + name for name in CONTROLLER_OUT)} d_drdy] [{' '.join('q_' + name for name in CONTROLLER_OUT)} drdy] bridge_out",
         f".model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=150p t_fall=150p)",
         "",
-        "* kit buffers drive the controller outputs into the switch drivers",
+        "* kit buffers on the switched rail drive the controller outputs into the switch drivers",
     ]
-    lines += [f"xbuf_{name} {name} q_{name} VDDD 0 sg13g2_buf_1" for name in CONTROLLER_OUT]
+    lines += [f"xbuf_{name} {name} q_{name} VDDC 0 sg13g2_buf_1" for name in CONTROLLER_OUT]
     lines += [f"xdut {' '.join('0' if pin in ('VSSA', 'VSSD') else pin for pin in TOP_PINS)} ondie_thermo", ""]
 
     front = "xdut.xfrontend"
     cm1 = f"(v({front}.y1p)+v({front}.y1n))/2"
     cm2 = f"(v({front}.y2p)+v({front}.y2n))/2"
     vce = [f"v({c})" if e == "0" else f"v({c})-v({e})" for c, e in npn]
-    saved = sorted({"en", "drdy", "q_int_rst", "comp", f"{front}.y1p", f"{front}.y1n", f"{front}.y2p", f"{front}.y2n",
+    saved = sorted({"en", "por_n", "VDDC", "drdy", "q_int_rst", "comp", f"{front}.y1p", f"{front}.y1n", f"{front}.y2p", f"{front}.y2n",
                     *(node for pair in npn for node in pair if node != "0")})
     lines += [
         f".tran 20n {ENABLE + cycles * PERIOD} 0 {MAX_STEP} uic",

@@ -2,10 +2,9 @@
 
 .include ../spice/ondie_thermo.sp
 
-* supplies, the kit buffers on the logic supply as in the sensor
+* supplies, the kit buffers on the switched rail as in the sensor
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
-vddd_logic VDDD_LOGIC 0 {vddd}
 
 * clock, 5 ns edges through 1 kOhm, high at the operating point
 * The clock is a behavioural trapezoid so that no source breakpoint falls on its
@@ -41,27 +40,31 @@ vunit3 unit3_source 0 pwl(0 0 12003n 0 12003.15n {vddd} 16003n {vddd} 16003.15n 
 vunit4 unit4_source 0 pwl(0 0 16003n 0 16003.15n {vddd} 24003n {vddd} 24003.15n 0)
 vunit5 unit5_source 0 pwl(0 0 24003n 0 24003.15n {vddd})
 
-xbuf_pwr_on pwr_on high VDDD_LOGIC 0 sg13g2_buf_1
-xbuf_run run high VDDD_LOGIC 0 sg13g2_buf_1
-xbuf_int_rst int_rst int_rst_source VDDD_LOGIC 0 sg13g2_buf_1
-xbuf_sel_vbe sel_vbe sel_vbe_source VDDD_LOGIC 0 sg13g2_buf_1
-xbuf_unit0 unit0 unit0_source VDDD_LOGIC 0 sg13g2_buf_1
-xbuf_unit1 unit1 unit1_source VDDD_LOGIC 0 sg13g2_buf_1
-xbuf_unit2 unit2 unit2_source VDDD_LOGIC 0 sg13g2_buf_1
-xbuf_unit3 unit3 unit3_source VDDD_LOGIC 0 sg13g2_buf_1
-xbuf_unit4 unit4 unit4_source VDDD_LOGIC 0 sg13g2_buf_1
-xbuf_unit5 unit5 unit5_source VDDD_LOGIC 0 sg13g2_buf_1
-xbuf_chop chop chop_source VDDD_LOGIC 0 sg13g2_buf_1
+xbuf_pwr_on pwr_on high VDDC 0 sg13g2_buf_1
+xbuf_run run high VDDC 0 sg13g2_buf_1
+xbuf_int_rst int_rst int_rst_source VDDC 0 sg13g2_buf_1
+xbuf_sel_vbe sel_vbe sel_vbe_source VDDC 0 sg13g2_buf_1
+xbuf_unit0 unit0 unit0_source VDDC 0 sg13g2_buf_1
+xbuf_unit1 unit1 unit1_source VDDC 0 sg13g2_buf_1
+xbuf_unit2 unit2 unit2_source VDDC 0 sg13g2_buf_1
+xbuf_unit3 unit3 unit3_source VDDC 0 sg13g2_buf_1
+xbuf_unit4 unit4 unit4_source VDDC 0 sg13g2_buf_1
+xbuf_unit5 unit5 unit5_source VDDC 0 sg13g2_buf_1
+xbuf_chop chop chop_source VDDC 0 sg13g2_buf_1
 
 * trim code 29 from the pins, as in the conversion bench
-rtrim0 trim0 VDDD_LOGIC 1k
+rtrim0 trim0 VDDD 1k
 rtrim1 trim1 0 1k
-rtrim2 trim2 VDDD_LOGIC 1k
-rtrim3 trim3 VDDD_LOGIC 1k
-rtrim4 trim4 VDDD_LOGIC 1k
+rtrim2 trim2 VDDD 1k
+rtrim3 trim3 VDDD 1k
+rtrim4 trim4 VDDD 1k
 rtrim5 trim5 0 1k
 
-xdut VDDA 0 VDDD 0 clk run pwr_on int_rst sel_vbe unit0 unit1 unit2 unit3 unit4 unit5 chop
+* en held high, so power_switch passes the clock and holds VDDC up
+ven en_source 0 {vddd}
+ren en_source en 1k
+
+xdut VDDA 0 VDDD 0 VDDC clk en clkc por_n run pwr_on int_rst sel_vbe unit0 unit1 unit2 unit3 unit4 unit5 chop
 + trim0 trim1 trim2 trim3 trim4 trim5 comp ondie_thermo
 
 * controller input
@@ -85,6 +88,10 @@ btemp tdie 0 V=temper
 * Given as a nodeset, it fell to reset at ff_hot, and with no phase high the
 * operating point failed.
 .ic v(xdut.xdrivers.phi1_en)={vdd} v(xdut.xdrivers.phi1_en_b)=0
+
+* The power-on reset of power_switch has passed, as it has one cycle after en
+* rose, so por_n and iso are high at the operating point.
+.ic v(xdut.xpower.q)={vddd} v(xdut.xpower.slave)=0
 
 .control
 * Where gmin stepping fails from the nodesets, the operating point is taken from

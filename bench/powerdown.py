@@ -13,7 +13,7 @@ from thermo import gates, measures, spice  # noqa: E402
 TOP = ROOT / "spice/ondie_thermo.sp"
 PERIOD = 4e-6
 CLOCK_START = 2e-6
-WINDOW = (40e-6, 80e-6)
+WINDOW = (24e-6, 40e-6)
 CONTROLLER_OUT = ["pwr_on", "run", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(6)), "chop"]
 TRIM_CODE = 37
 
@@ -42,25 +42,25 @@ def deck(where, controller):
         "",
         "* bench pins, through 1 kOhm with 5 ns edges",
         f"vclk clk_source 0 pulse(0 {vddd} {CLOCK_START} 5n 5n {PERIOD / 2 - 5e-9} {PERIOD})",
-        f"vrst rst_source 0 pwl(0 0 1.5u 0 1.505u {vddd})",
+        f"vrst rst_source 0 pwl(0 0 1u {vddd})",
         "rclk clk_source clk 1k",
         "rrst rst_source rst_n 1k",
         "ren en 0 1k",
         "rmode mode 0 1k",
     ]
     for k in range(6):
-        lines.append(f"rtrim{k} trim{k} {'VDDD' if TRIM_CODE >> k & 1 else '0'} 1k")
+        lines.append(f"rtrim{k} trim{k} {'host' if TRIM_CODE >> k & 1 else '0'} 1k")
+    lines.append(f"vhost host 0 pwl(0 0 1u {vddd})")
     lines += [
         "",
-        "* controller on VDDD, held in reset until 1.5 us so every flip-flop is known",
-        "xcontroller clk rst_n en mode comp " + " ".join(f"c_{name}" for name in CONTROLLER_OUT[:4])
+        "* controller on the switched rail, with kit buffers at its outputs as the flow places them",
+        "xcontroller clkc rst_n por_n mode comp " + " ".join(f"c_{name}" for name in CONTROLLER_OUT[:4])
         + " " + " ".join(f"c_unit{k}" for k in range(5, -1, -1)) + " c_chop "
-        + " ".join(f"result{k}" for k in range(16, -1, -1)) + " drdy VDDD 0 thermo_controller",
-        "* kit buffers at the controller's outputs, as the flow places them",
+        + " ".join(f"result{k}" for k in range(16, -1, -1)) + " drdy VDDC 0 thermo_controller",
     ]
-    lines += [f"xbuf_{name} {name} c_{name} VDDD 0 sg13g2_buf_1" for name in CONTROLLER_OUT]
+    lines += [f"xbuf_{name} {name} c_{name} VDDC 0 sg13g2_buf_1" for name in CONTROLLER_OUT]
     lines += [
-        "xdut VDDA 0 VDDD 0 clk run pwr_on int_rst sel_vbe unit0 unit1 unit2 unit3 unit4 unit5 chop",
+        "xdut VDDA 0 VDDD 0 VDDC clk en clkc por_n run pwr_on int_rst sel_vbe unit0 unit1 unit2 unit3 unit4 unit5 chop",
         "+ trim0 trim1 trim2 trim3 trim4 trim5 comp ondie_thermo",
         "",
         f".tran 20n {WINDOW[1]} 0 100n uic",

@@ -6,29 +6,33 @@ S {}
 E {}
 T {ondie_thermo with its controller, one fast conversion at 27 C} -1160 -560 0 0 0.5 0.5 {}
 C {ondie_thermo.sym} 0 0 0 0 {name=x1}
-C {lab_pin.sym} -180 -170 0 0 {name=l1 lab=clk}
-C {lab_pin.sym} -180 -150 0 0 {name=l2 lab=run}
-C {lab_pin.sym} -180 -130 0 0 {name=l3 lab=pwr_on}
-C {lab_pin.sym} -180 -110 0 0 {name=l4 lab=int_rst}
-C {lab_pin.sym} -180 -90 0 0 {name=l5 lab=sel_vbe}
-C {lab_pin.sym} -180 -70 0 0 {name=l6 lab=unit0}
-C {lab_pin.sym} -180 -50 0 0 {name=l7 lab=unit1}
-C {lab_pin.sym} -180 -30 0 0 {name=l8 lab=unit2}
-C {lab_pin.sym} -180 -10 0 0 {name=l9 lab=unit3}
-C {lab_pin.sym} -180 10 0 0 {name=l10 lab=unit4}
-C {lab_pin.sym} -180 30 0 0 {name=l11 lab=unit5}
-C {lab_pin.sym} -180 50 0 0 {name=l12 lab=chop}
-C {lab_pin.sym} -180 70 0 0 {name=l13 lab=trim0}
-C {lab_pin.sym} -180 90 0 0 {name=l14 lab=trim1}
-C {lab_pin.sym} -180 110 0 0 {name=l15 lab=trim2}
-C {lab_pin.sym} -180 130 0 0 {name=l16 lab=trim3}
-C {lab_pin.sym} -180 150 0 0 {name=l17 lab=trim4}
-C {lab_pin.sym} -180 170 0 0 {name=l18 lab=trim5}
-C {lab_pin.sym} 180 0 2 0 {name=l19 lab=comp}
-C {lab_pin.sym} -40 -210 3 0 {name=l20 lab=VDDA}
-C {lab_pin.sym} 40 -210 3 0 {name=l21 lab=VDDD}
-C {gnd.sym} -40 210 0 0 {name=l22 lab=GND}
-C {gnd.sym} 40 210 0 0 {name=l23 lab=GND}
+C {lab_pin.sym} -180 -180 0 0 {name=lp0 lab=clk}
+C {lab_pin.sym} -180 -160 0 0 {name=lp1 lab=en}
+C {lab_pin.sym} -180 -140 0 0 {name=lp2 lab=run}
+C {lab_pin.sym} -180 -120 0 0 {name=lp3 lab=pwr_on}
+C {lab_pin.sym} -180 -100 0 0 {name=lp4 lab=int_rst}
+C {lab_pin.sym} -180 -80 0 0 {name=lp5 lab=sel_vbe}
+C {lab_pin.sym} -180 -60 0 0 {name=lp6 lab=unit0}
+C {lab_pin.sym} -180 -40 0 0 {name=lp7 lab=unit1}
+C {lab_pin.sym} -180 -20 0 0 {name=lp8 lab=unit2}
+C {lab_pin.sym} -180 0 0 0 {name=lp9 lab=unit3}
+C {lab_pin.sym} -180 20 0 0 {name=lp10 lab=unit4}
+C {lab_pin.sym} -180 40 0 0 {name=lp11 lab=unit5}
+C {lab_pin.sym} -180 60 0 0 {name=lp12 lab=chop}
+C {lab_pin.sym} -180 80 0 0 {name=lp13 lab=trim0}
+C {lab_pin.sym} -180 100 0 0 {name=lp14 lab=trim1}
+C {lab_pin.sym} -180 120 0 0 {name=lp15 lab=trim2}
+C {lab_pin.sym} -180 140 0 0 {name=lp16 lab=trim3}
+C {lab_pin.sym} -180 160 0 0 {name=lp17 lab=trim4}
+C {lab_pin.sym} -180 180 0 0 {name=lp18 lab=trim5}
+C {lab_pin.sym} 180 -120 2 0 {name=lq0 lab=VDDC}
+C {lab_pin.sym} 180 -60 2 0 {name=lq1 lab=clkc}
+C {lab_pin.sym} 180 -20 2 0 {name=lq2 lab=por_n}
+C {lab_pin.sym} 180 60 2 0 {name=lq3 lab=comp}
+C {lab_pin.sym} -40 -220 3 0 {name=lq4 lab=VDDA}
+C {lab_pin.sym} 40 -220 3 0 {name=lq5 lab=VDDD}
+C {gnd.sym} -40 220 0 0 {name=lq6 lab=GND}
+C {gnd.sym} 40 220 0 0 {name=lq7 lab=GND}
 T {Supplies ramp up from zero, since the run starts from uic} -1160 -480 0 0 0.25 0.25 {}
 T {Bench pins through 1 kOhm, trim code 29} -1160 -100 0 0 0.25 0.25 {}
 C {vsource.sym} -1100 -380 0 0 {name=VDDA value="pwl(0 0 3u 3.3)" savecurrent=false}
@@ -97,44 +101,44 @@ C {lab_pin.sym} -650 250 3 0 {name=l65 lab=trim_source5}
 C {res.sym} -650 160 0 0 {name=RTRIM5 value=1k m=1}
 C {lab_pin.sym} -650 190 1 0 {name=l66 lab=trim_source5}
 C {lab_pin.sym} -650 130 3 0 {name=l67 lab=trim5}
-T {Kit buffers drive the controller outputs into the macro} 400 -480 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -420 0 0 {name=xbuf_pwr_on VDD=VDDD VSS=GND prefix=sg13g2_}
+T {Kit buffers on the switched rail drive the controller outputs into the macro} 400 -480 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -420 0 0 {name=xbuf_pwr_on VDD=VDDC VSS=GND prefix=sg13g2_}
 C {lab_pin.sym} 480 -420 0 0 {name=l68 lab=q_pwr_on}
 C {lab_pin.sym} 560 -420 2 0 {name=l69 lab=pwr_on}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -380 0 0 {name=xbuf_run VDD=VDDD VSS=GND prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -380 0 0 {name=xbuf_run VDD=VDDC VSS=GND prefix=sg13g2_}
 C {lab_pin.sym} 480 -380 0 0 {name=l70 lab=q_run}
 C {lab_pin.sym} 560 -380 2 0 {name=l71 lab=run}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -340 0 0 {name=xbuf_int_rst VDD=VDDD VSS=GND prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -340 0 0 {name=xbuf_int_rst VDD=VDDC VSS=GND prefix=sg13g2_}
 C {lab_pin.sym} 480 -340 0 0 {name=l72 lab=q_int_rst}
 C {lab_pin.sym} 560 -340 2 0 {name=l73 lab=int_rst}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -300 0 0 {name=xbuf_sel_vbe VDD=VDDD VSS=GND prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -300 0 0 {name=xbuf_sel_vbe VDD=VDDC VSS=GND prefix=sg13g2_}
 C {lab_pin.sym} 480 -300 0 0 {name=l74 lab=q_sel_vbe}
 C {lab_pin.sym} 560 -300 2 0 {name=l75 lab=sel_vbe}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -260 0 0 {name=xbuf_unit5 VDD=VDDD VSS=GND prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -260 0 0 {name=xbuf_unit5 VDD=VDDC VSS=GND prefix=sg13g2_}
 C {lab_pin.sym} 480 -260 0 0 {name=l76 lab=q_unit5}
 C {lab_pin.sym} 560 -260 2 0 {name=l77 lab=unit5}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -220 0 0 {name=xbuf_unit4 VDD=VDDD VSS=GND prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -220 0 0 {name=xbuf_unit4 VDD=VDDC VSS=GND prefix=sg13g2_}
 C {lab_pin.sym} 480 -220 0 0 {name=l78 lab=q_unit4}
 C {lab_pin.sym} 560 -220 2 0 {name=l79 lab=unit4}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -180 0 0 {name=xbuf_unit3 VDD=VDDD VSS=GND prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -180 0 0 {name=xbuf_unit3 VDD=VDDC VSS=GND prefix=sg13g2_}
 C {lab_pin.sym} 480 -180 0 0 {name=l80 lab=q_unit3}
 C {lab_pin.sym} 560 -180 2 0 {name=l81 lab=unit3}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -140 0 0 {name=xbuf_unit2 VDD=VDDD VSS=GND prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -140 0 0 {name=xbuf_unit2 VDD=VDDC VSS=GND prefix=sg13g2_}
 C {lab_pin.sym} 480 -140 0 0 {name=l82 lab=q_unit2}
 C {lab_pin.sym} 560 -140 2 0 {name=l83 lab=unit2}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -100 0 0 {name=xbuf_unit1 VDD=VDDD VSS=GND prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -100 0 0 {name=xbuf_unit1 VDD=VDDC VSS=GND prefix=sg13g2_}
 C {lab_pin.sym} 480 -100 0 0 {name=l84 lab=q_unit1}
 C {lab_pin.sym} 560 -100 2 0 {name=l85 lab=unit1}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -60 0 0 {name=xbuf_unit0 VDD=VDDD VSS=GND prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -60 0 0 {name=xbuf_unit0 VDD=VDDC VSS=GND prefix=sg13g2_}
 C {lab_pin.sym} 480 -60 0 0 {name=l86 lab=q_unit0}
 C {lab_pin.sym} 560 -60 2 0 {name=l87 lab=unit0}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -20 0 0 {name=xbuf_chop VDD=VDDD VSS=GND prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 520 -20 0 0 {name=xbuf_chop VDD=VDDC VSS=GND prefix=sg13g2_}
 C {lab_pin.sym} 480 -20 0 0 {name=l88 lab=q_chop}
 C {lab_pin.sym} 560 -20 2 0 {name=l89 lab=chop}
 C {thermo_controller.sym} 800 -260 0 0 {name=acontroller}
-C {lab_pin.sym} 700 -380 0 0 {name=l90 lab=clk}
+C {lab_pin.sym} 700 -380 0 0 {name=l90 lab=clkc}
 C {lab_pin.sym} 700 -360 0 0 {name=l91 lab=rst_n}
-C {lab_pin.sym} 700 -340 0 0 {name=l92 lab=en}
+C {lab_pin.sym} 700 -340 0 0 {name=l92 lab=por_n}
 C {lab_pin.sym} 700 -320 0 0 {name=l93 lab=mode}
 C {lab_pin.sym} 700 -300 0 0 {name=l94 lab=comp}
 C {lab_pin.sym} 900 -380 2 0 {name=l95 lab=q_pwr_on}
@@ -175,6 +179,7 @@ value="
 .include [file normalize [file dirname [xschem get schname]]/../build/xschem/integrator2.spice]
 .include [file normalize [file dirname [xschem get schname]]/../build/xschem/comparator.spice]
 .include [file normalize [file dirname [xschem get schname]]/../build/xschem/switch_drivers.spice]
+.include [file normalize [file dirname [xschem get schname]]/../build/xschem/power_switch.spice]
 .include [file normalize [file dirname [xschem get schname]]/../spice/ondie_thermo.sp]
 "}
 C {code_shown.sym} -300 520 0 0 {name=CONTROLLER only_toplevel=true
