@@ -13,7 +13,7 @@ from thermo import gates, measures, spice  # noqa: E402
 TOP = ROOT / "spice/ondie_thermo.sp"
 PERIOD = 4e-6
 CLOCK_START = 2e-6
-WINDOW = (24e-6, 40e-6)
+WINDOW = (20e-6, 32e-6)
 CONTROLLER_OUT = ["pwr_on", "run", "int_rst", "sel_vbe", *(f"unit{k}" for k in range(6)), "chop"]
 TRIM_CODE = 37
 
@@ -63,7 +63,7 @@ def deck(where, controller):
         "xdut VDDA 0 VDDD 0 VDDC clk en clkc por_n run pwr_on int_rst sel_vbe unit0 unit1 unit2 unit3 unit4 unit5 chop",
         "+ trim0 trim1 trim2 trim3 trim4 trim5 comp ondie_thermo",
         "",
-        f".tran 20n {WINDOW[1]} 0 100n uic",
+        f".tran 20n {WINDOW[1]} 0 200n uic",
         ".control",
         "save i(vdda) i(vddd)",
         "run",
