@@ -16,7 +16,7 @@ The plan was reviewed before any design work by readers who had only the require
      - serious
      - In power-down with the clock running, the non-overlap generator kept toggling the phases and the strobe through the level shifters (about 0.6 µA at 3.6 V), and the start-up injected about 1 µA while the loop was off.
      - The controller's run output gates the clock glitch-free while clk is low, so the phases and the strobe stay low and the selects keep their state. The start-up is gated by pwr_on.
-     - ``powerdown`` bench, clock toggling (row powerdown_current): 27.2 nA at ff_hot, schematic
+     - ``powerdown`` bench, clock toggling (row powerdown_current): 36.4 nA for the whole IP at ff_hot, schematic with bias_core extracted (``doc/notes/powerdown.md``)
    * - R2
      - serious
      - Integrator2 sampling in φ1 saw OTA1 in unity gain and integrated its offset (2 mV gives about 4 °C).
@@ -45,8 +45,8 @@ The plan was reviewed before any design work by readers who had only the require
    * - R7
      - serious
      - The controller stays on VDDD in power-down, and 65 flip-flops with 250 gates leak about 260 nA at 125 °C.
-     - Taken in part. The row counts the transistor-level blocks, the controller stays under 70 flip-flops (56 in a generic Yosys synthesis), and its standby leakage goes beside the row in the datasheet.
-     - ``logic_flow`` prints the leakage from the flow's power report: 217 nW at the fast Liberty (−40 °C) and 360 nW at the slow one (125 °C), routed layout (doc/notes/flow.md); the datasheet is pending
+     - Taken in part at first, which eased the row. Replaced by V1.
+     - see V1
    * - R8
      - minor
      - The °C figures used a generic BJT scale.
@@ -80,13 +80,18 @@ The plan was reviewed before any design work by readers who had only the require
    * - C3
      - serious
      - A rising en during a conversion has two readings. A controller that looks for en only when idle ignores it, and drdy then comes late with an accurate-mode result that the host scales as a fast one.
-     - A rising en in any state aborts the conversion, samples mode again and restarts from wake-up with the decimator cleared.
+     - A rising en in any state aborts the conversion, samples mode again and restarts from wake-up with the decimator cleared. Since V1 a conversion ends when en falls, and every rising en starts from the power-on reset.
      - ``logic_bench`` (accurate aborted by fast, and fast aborted by accurate)
    * - C4
      - serious
      - drdy stays high for up to three clock cycles after en rises, so a host polling 1 µs later takes the old result as new.
-     - drdy is cleared as soon as en rises (an en-clocked request flag against its acknowledge) and stays low until the new result is registered.
-     - ``logic_bench`` (drdy sampled 1 ns after en at four clock phases)
+     - drdy is low whenever en is low, since the controller is unpowered then, so a rising en always finds it low, and it stays low until the new result is registered.
+     - ``logic_bench`` (drdy and result low while en is low, en raised at four clock phases)
+   * - V1
+     - serious
+     - The power-down row counted the analog macro only. The controller leaked about 8 µA on VDDD at ff, 125 °C.
+     - The controller runs from VDDC, switched by power_switch while en is high.
+     - ``powerdown``, ``wakeup``, ``drivers``
    * - R12
      - minor
      - The plan took the bias offset against NF·VT·ln(I10/I1). The npn13G2 model's 1:10 ΔVBE exceeds that by about 345 µV (reverse Early effect and emitter resistance) with a perfect amplifier and a perfect pair, so the row read +345 µV for a loop whose own error is about ±35 µV.
@@ -118,7 +123,7 @@ The old drivers row held a 40 ns window between the phases, in which the strobe 
      - serious
      - With run low the select latches were never written, so in power-down a latch could rest half-way and draw current, and the chop phase at the first pwr_on was unknown.
      - The select latches are cleared to sel_vbe 0, unit0 and chop 0 while pwr is low.
-     - ``drivers`` row drivers_order (the latched outputs at their reset values in power-down); ``powerdown`` (row powerdown_current): 29.3 nA at ff_hot in the clean-clone CI run at 09e6ac7, schematic
+     - ``drivers`` row drivers_order (the latched outputs at their reset values in power-down); ``powerdown`` (row powerdown_current), see R1
    * - T2
      - serious
      - 20 minutes at about 100 ms a point allows about 150 points a cycle, while the revised cycle still holds about 30 separate edges.

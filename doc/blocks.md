@@ -1,8 +1,8 @@
 # Block interfaces
 
-The six leaf cells are xschem schematics in `xschem/`, netlisted by `make netlists` into `build/xschem/CELL.spice`. The pin order below is the order of the pins in each schematic, and the hand SPICE in `spice/` relies on it.
+The leaf cells are xschem schematics in `xschem/`, netlisted by `make netlists` into `build/xschem/CELL.spice`. The pin order below is the order of the pins in each schematic, and the hand SPICE in `spice/` relies on it.
 
-All analog blocks run from VDDA (3.0 to 3.6 V) on sg13_hv devices and share VSSA, which is also the substrate. Every digital control below marked "VDDA level" swings from VSSA to VDDA and comes from `switch_drivers`. A name ending in `_b` is the complement.
+All analog blocks run from VDDA (3.0 to 3.6 V) on sg13_hv devices and share VSSA, which is also the substrate. power_switch runs from VDDD, which stays up while the IP is off, and is built from sg13_hv devices as well. Every digital control below marked "VDDA level" swings from VSSA to VDDA and comes from `switch_drivers`. A name ending in `_b` is the complement.
 
 ## Conventions
 
@@ -113,3 +113,29 @@ The sampling capacitors track `y1` in φ2 and transfer in φ1, so they are part 
 | tr0 … tr5, tr0_b … tr5_b | out, VDDA level | static trim code |
 
 With `run` low, `p1`, `p1d`, `p2`, `p2d` and `strb` stay low and every latched select keeps its state. While `int_rst` is high `strb` stays low. While `iso` is low the clock is held low on VDDD, so no phase or strobe rises. With VDDA up and VDDD absent the cell comes up with pwr low and rst high.
+
+## power_switch
+
+| Pin | Dir | Function |
+|---|---|---|
+| VDDD, VSSD | supply | always on |
+| en | in, VDDD | high powers the IP |
+| clk | in, VDDD | 250 kHz sample clock from the host |
+| VDDC | out | the controller's rail, switched from VDDD while en is high and pulled to VSSD while it is low |
+| clkc | out, VDDD | clk gated by en, to the controller and switch_drivers |
+| por_n | out, VDDD | low while en is low, rises at the first rising edge of clkc at which VDDC is up |
+| iso | out, VDDD | en and por_n, isolates the controller's outputs in switch_drivers while low |
+
+## ondie_thermo
+
+spice/ondie_thermo.sp wires power_switch, switch_drivers and sensor_frontend into the analog macro. The controller is placed beside it on VDDC. Its pins, in order:
+
+| Pin | Dir | Connects to |
+|---|---|---|
+| VDDA, VSSA, VDDD, VSSD | supply | |
+| VDDC | out | the controller's supply |
+| clk, en | in | host |
+| clkc, por_n | out | the controller's clock and power-on reset |
+| run, pwr_on, int_rst, sel_vbe, unit0 … unit5, chop | in | controller outputs |
+| trim0 … trim5 | in | host |
+| comp | out | controller |
