@@ -2,7 +2,6 @@
 """Fast conversion of the whole sensor, with the controller co-simulated."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -53,17 +52,6 @@ def trim_code(where, coefficients, cells):
     table = model.point_table(where["header"], str(cells), model.TRIM_TEMP, model.TRIM_SUPPLY, trim.NOMINAL_CODE, folder)
     program = model.build(folder)
     return model.trim_code(program, table, coefficients, folder, model.TRIM_TEMP, model.TRIM_SUPPLY)
-
-
-def without_self_heating(netlist):
-    """The cells with every npn13G2 at selft=0, for this run only.
-
-    Near zero current and cold, the kit's self-heating model returns NaN (QR of the core
-    at power-up at ss_cold), and one NaN stops a run of 330 us. Every other bench keeps
-    self-heating. It lowers the core's dVBE by about 0.1 %, which moved the reading at tt
-    by one count (doc/notes/stall.md).
-    """
-    return re.sub(r"(?im)^(x\S*\s.*\snpn13G2\b.*)$", r"\1 selft=0", netlist)
 
 
 def marks(cycles):
@@ -173,7 +161,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     cells = Path(where["netlist"]).read_text()
     where["cells"] = folder / "cells_without_self_heating.spice"
-    where["cells"].write_text(without_self_heating(cells))
+    where["cells"].write_text(spice.without_self_heating(cells))
 
     code, trim_result = trim_code(where, coefficients, where["cells"])
     print(f"trim_code = {code}")

@@ -31,7 +31,7 @@ def deck(where, controller):
     lines = [
         "* powerdown: whole IP with en low and the clock running",
         f".include {where['header']}",
-        f".include {where['netlist']}",
+        f".include {where['cells']}",
         f".include {gates.spice_library()}",
         f".include {TOP}",
         controller,
@@ -63,7 +63,7 @@ def deck(where, controller):
         "xdut VDDA 0 VDDD 0 VDDC clk en clkc por_n run pwr_on int_rst sel_vbe unit0 unit1 unit2 unit3 unit4 unit5 chop",
         "+ trim0 trim1 trim2 trim3 trim4 trim5 comp ondie_thermo",
         "",
-        f".tran 20n {WINDOW[1]} 0 200n uic",
+        f".tran 20n {WINDOW[1]} 0 100n uic",
         ".control",
         "save i(vdda) i(vddd)",
         "run",
@@ -86,6 +86,9 @@ def deck(where, controller):
 def main():
     where = corner()
     folder = Path(where["dir"]) / "powerdown"
+    folder.mkdir(parents=True, exist_ok=True)
+    where["cells"] = folder / "cells_without_self_heating.spice"
+    where["cells"].write_text(spice.without_self_heating(Path(where["netlist"]).read_text()))
     netlist = gates.synthesize(folder / "synth")
     controller, counts = gates.subcircuit(netlist)
     print(f"controller_cells = {sum(counts.values())}")

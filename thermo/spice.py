@@ -52,3 +52,15 @@ def run(deck, folder, name, minutes=10):
     if done.returncode != 0 or problems:
         raise RuntimeError(f"ngspice failed on {path}: {problems[:3] or 'exit code ' + str(done.returncode)}")
     return log
+
+
+def without_self_heating(netlist):
+    """The cells with every npn13G2 at selft=0.
+
+    Near zero current and cold, the kit's self-heating model returns NaN (QR of the core
+    at power-up at ss_cold), and one NaN stops a run. Only the conversion and powerdown
+    benches take this. It lowers the core's dVBE by about 0.1 %, which moved the fast
+    reading at tt by one count (doc/notes/stall.md), and it changes nothing in
+    power-down, where no npn13G2 carries current.
+    """
+    return re.sub(r"(?im)^(x\S*\s.*\snpn13G2\b.*)$", r"\1 selft=0", netlist)
