@@ -1,18 +1,18 @@
 # ondie-thermo datasheet
 
-ondie-thermo is a duty-cycled temperature sensor for IHP SG13G2 transceivers. Two npn13G2 transistors give VBE and ΔVBE, and a second-order switched-capacitor charge-balancing modulator turns them into a bitstream of density μ = α·ΔVBE/(VBE + α·ΔVBE) with α = 10.5. A sinc² decimator in the controller turns the bitstream into a result D, and the temperature is T = A·D/OSR² + B. The sensor is powered only while it converts, and one pin selects a fast or an accurate conversion. It is trimmed once at 27 °C and is specified for ±2.0 °C over −40 to 125 °C.
+ondie-thermo is a duty-cycled temperature sensor for IHP SG13G2 transceivers. Two npn13G2 transistors give VBE and ΔVBE, and a second-order switched-capacitor charge-balancing modulator turns them into a bitstream of density μ = α·ΔVBE/(VBE + α·ΔVBE) with α = 10.5. A sinc² decimator in the controller turns the bitstream into a result D, and the temperature is T = A·D/OSR² + B. The whole IP, controller included, is powered only while en is high, so between readings it draws leakage alone, and one pin selects a fast or an accurate conversion. It is trimmed once at 27 °C and is specified for ±2.0 °C over −40 to 125 °C.
 
-The IP has two parts. The analog macro `ondie_thermo` (spice/ondie_thermo.sp, symbol xschem/ondie_thermo.sym) holds the chopped PTAT bias, the bipolar core with its trim DAC, both integrators, the comparator and the switch drivers. It runs from VDDA on sg13_hv devices, with a 1.2 V front end in the switch drivers and the comparator's output stage. The controller (rtl/thermo_controller.sv) is standard-cell logic on VDDD. It sequences the wake-up, feeds the comparator's decision back as the bitstream, rotates the DEM pointer, sets the chop phase and decimates.
+The IP has two parts. The analog macro `ondie_thermo` (spice/ondie_thermo.sp, symbol xschem/ondie_thermo.sym) holds the chopped PTAT bias, the bipolar core with its trim DAC, both integrators, the comparator, the switch drivers and power_switch. It runs from VDDA on sg13_hv devices, with a 1.2 V front end in the switch drivers, power_switch and the comparator's output stage on VDDD. The controller (rtl/thermo_controller.sv) is standard-cell logic on VDDC, a rail that power_switch takes from VDDD while en is high. It sequences the wake-up, feeds the comparator's decision back as the bitstream, rotates the DEM pointer, sets the chop phase and decimates.
 
 ## Block diagram
 
 ```
-  clk, rst_n, en, mode                                                  clk    trim[5:0]
-          │                                                              │       │
-          ▼                                                              ▼       ▼
-  thermo_controller ── pwr_on, run, int_rst, sel_vbe, unit[5:0], chop ──► switch_drivers
-    (VDDD)  ▲    │                                                           │ φ1, φ2, strobe, selects, trim
-            │    ▼ result[16:0], drdy                                        ▼ (VDDA level, to every block)
+  en, clk ──► power_switch ── VDDC, clkc, por_n ──► thermo_controller        iso, clkc    trim[5:0]
+   (VDDD)                                   rst_n, mode ──►  (VDDC)             │           │
+                                                                                ▼           ▼
+                   thermo_controller ── pwr_on, run, int_rst, sel_vbe, unit[5:0], chop ──► switch_drivers
+                            ▲    │                                           │ φ1, φ2, strobe, selects, trim
+                            │    ▼ result[16:0], drdy                        ▼ (VDDA level, to every block)
             │
             │    ptat_bias ──Iu──► bjt_core ──VBE, ΔVBE──► integrator1 ──► integrator2 ──► comparator
             │    (chopped)      (6 units, trim DAC)     (FD, SC CMFB)     (CIFF sum)         │
@@ -28,21 +28,25 @@ These are the pins of the whole IP, controller included.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDDA, VSSA | supply | 3.0 to 3.6 V | analog blocks |
-| VDDD, VSSD | supply | 1.08 to 1.32 V | controller, switch-driver front end, comparator output |
+| VDDD, VSSD | supply | 1.08 to 1.32 V | power_switch, and through it the controller; switch-driver front end, comparator output |
 | clk | in | VDDD | 250 kHz sample clock, one modulator sample a cycle |
 | rst_n | in | VDDD | asynchronous reset of the controller, active low |
-| en | in | VDDD | a rising edge starts one conversion |
+| en | in | VDDD | high powers the IP and a rising edge starts one conversion; low powers everything down, the controller included, and must last at least one clock cycle |
 | mode | in | VDDD | 0 fast, 1 accurate, sampled at the start of a conversion |
 | trim[5:0] | in | VDDD | static trim code, 29 nominal |
-| result[16:0] | out | VDDD | sinc² result D, held until the next rising edge of en |
-| drdy | out | VDDD | high from the end of a conversion until the next rising edge of en |
+| result[16:0] | out | VDDD | sinc² result D, valid while drdy is high, low while en is low |
+| drdy | out | VDDD | high from the end of a conversion until en falls, low while en is low |
 
-The analog macro has the pins below, in the order of its subcircuit and symbol. In the testbench and in the conversion bench a kit buffer (sg13g2_buf_1) drives each controller output into the macro, in place of the controller's own output cells.
+The analog macro has the pins below, in the order of its subcircuit and symbol. In the testbench and in the conversion and powerdown benches a kit buffer (sg13g2_buf_1) on VDDC drives each controller output into the macro, in place of the controller's own output cells.
 
 | Macro pin | Direction | Driven by | Function |
 |---|---|---|---|
 | VDDA, VSSA, VDDD, VSSD | supply | | as above |
+| VDDC | out | macro | the controller's supply, switched from VDDD while en is high |
 | clk | in | host | sample clock |
+| en | in | host | as above |
+| clkc | out | macro | clk gated by en, the controller's clock |
+| por_n | out | macro | the controller's power-on reset, released at the first rising clock edge with VDDC up |
 | run | in | controller | gates the clock into the non-overlap generator while clk is low |
 | pwr_on | in | controller | powers the bias, core, OTAs and comparator |
 | int_rst | in | controller | holds both integrators in reset and precharges the CMFB capacitors |
@@ -54,19 +58,19 @@ The analog macro has the pins below, in the order of its subcircuit and symbol. 
 
 ## Modes and conversion timing
 
-The controller samples `mode` when the rising edge of `en` reaches its clock domain. Every step counts clock cycles of 4 µs.
+While en is low, VDDC is off and every controller output reads low. When en rises, power_switch ramps VDDC, releases por_n at the next rising clock edge, and the controller samples `mode` and raises `pwr_on` at the edge after that. The host raises en, waits for drdy, reads result and lowers en. A falling en ends a conversion at any point, and en must stay low for at least one clock cycle between conversions so that por_n and the controller are reset. Every step below counts clock cycles of 4 µs.
 
 | Step | Fast | Accurate |
 |---|---|---|
 | Oversampling ratio | 32 | 256 |
+| en to pwr_on | 1 to 2 cycles | 1 to 2 cycles |
 | Wake-up with the integrators in reset | 12 cycles | 12 cycles |
-| Reset release | 1 cycle | 1 cycle |
-| Samples in the sinc² window (2·OSR − 1) | 63 | 511 |
-| Result registered and drdy asserted | 1 cycle | 1 cycle |
-| en to data-ready, model testbench | 313 µs | 2105 µs |
+| First cycle after the reset release, decision forced to ΔVBE | 1 cycle | 1 cycle |
+| Samples in the sinc² window (2·OSR − 1), drdy at the edge that ends the last | 63 | 511 |
+| en to data-ready, logic bench | 308.1 to 311.9 µs | 2101.8 to 2103.9 µs |
 | One count of D | 0.74 °C | 0.012 °C |
 
-The en-to-data-ready times come from the controller's RTL in the model's testbench (model/thermo_model_tb.sv, en 1 µs before a rising clock edge), read by `python3 doc/curves.py fast_conversion` in fast mode and by a hand run of its trace with `+mode=accurate`. They include the two-flip-flop synchroniser of en, so they can move by up to one cycle with the phase of en. After data-ready the controller clears `run` and `pwr_on`, and the macro is in power-down until the next rising edge of en. The clock may keep running in power-down.
+The en-to-data-ready times come from the controller's RTL in its testbench (`make logic-bench` at commit f54e028, en raised at four phases of the clock), which models power_switch. After data-ready the controller clears `run` and `pwr_on`, so the analog blocks are off while the host reads the result. The clock may keep running while en is low.
 
 ![Fast conversion of the model](model_fast_conversion.png)
 
@@ -85,8 +89,8 @@ The corners are those of the specification: tt (27 °C, VDDA 3.3 V, VDDD 1.2 V),
 | Fast mode, enable to data-ready | ≤ 400 µs | 316.0 µs | 316.0 µs | 316.0 µs | transistors (extracted) | C |
 | First-integrator OTA phase margin with its real loads | ≥ 55° | 98.7° | 98.0° | 99.3° | schematic | D |
 | Analog supply current during conversion, tt, 3.3 V | ≤ 80 µA | 54.98 µA | 38.21 µA | 81.79 µA | transistors (extracted) | C |
-| Power-down current, ff, 125 °C, 3.6 V | ≤ 200 nA | 0.07 nA | 0.03 nA | 29.4 nA | extracted | B |
-| Power-down current, stretch | ≤ 50 nA | | | 29.4 nA | extracted | B |
+| Power-down current of the whole IP, ff, 125 °C, 3.6 V | ≤ 200 nA | 0.20 nA | 0.063 nA | 36.4 nA | schematic with bias_core extracted | F |
+| Power-down current, stretch | ≤ 50 nA | | | 36.4 nA | schematic with bias_core extracted | F |
 | Model's fast reading minus the transistors' reading | ±1.5 °C | +0.742 °C | 0.000 °C | −1.483 °C | model and transistors (extracted) | C |
 
 The locked limits add these rows on stability and on the whole sensor:
@@ -107,22 +111,23 @@ The locked limits add these rows on stability and on the whole sensor:
 | C | `signoff sim signoff/ondie_thermo.toml conversion -j 3` | 87e43e0 |
 | D | `signoff sim signoff/ondie_thermo.toml ota1_loop ota1_cm_loop ota2_loop integ --corner tt,ss_cold,ff_hot -j 2 --out build/runs/loads_D` | acd1ae9 |
 | E | `signoff sim signoff/ondie_thermo.toml bias_offset --corner tt,ss_cold,ff_hot -j 2` | 132a414 |
+| F | `signoff sim signoff/ondie_thermo.toml powerdown --corner tt,ss_cold,ff_hot -j 3` | 99eeaed |
 
 The residual offset is given as the mean ± 3σ of 30 mismatch samples (seed 1), computed from the offset_uv that each sample of run E printed, because signoff takes the row's samples at tt only. The samples span −16.8 to +12.6 µV (σ 7.28 µV) at tt, −17.0 to +10.3 µV (σ 7.32 µV) at ss_cold and −17.7 to +16.4 µV (σ 7.42 µV) at ff_hot. The bench reaches both chop phases and the reference npn13G2 by transients from power-up, since at ff_hot the dc operating points of 14 of the 30 samples stopped with NaN in an npn13G2 (doc/notes/bias_offset_ff_hot.md). The power-down row is set at ff_hot only, and the figures at tt and ss_cold are given for reference.
 
 Run C is one fast conversion of the whole sensor on transistors at each corner, bias_core extracted and the other blocks on their schematics, with the controller co-simulated through d_cosim and Verilator. In that run every npn13G2 is simulated without self-heating, which ngspice needs to finish it (doc/notes/stall.md). The core bench shows that self-heating lowers the core's ΔVBE by about 0.1 %, which moved the fast reading by one count (0.74 °C) in hand runs. The supply current at ss_cold and ff_hot is given for reference. The trim codes at ss_cold and ff_hot come from the trim tool on the model's accurate reading at 27 °C and 3.3 V, with the model's bias, core and integrator1 runs made on the same cells without self-heating (D = 26260 at ss_cold and 26445 at ff_hot). That is 13 and 16 counts (0.16 and 0.19 °C) above the model bench, whose runs keep self-heating, so the codes are one and two steps above those of the trim example below. The transistors and the model read D = 411 and 412 at tt, 321 and 321 at ss_cold, and 545 and 543 at ff_hot. A fast result moves by a count whenever one decision of the 63-sample window resolves the other way, so the agreement row holds one count for that and the rest for the model's own error. At ff_hot the two counts use nearly all of it.
 
-### Power-down and the controller's leakage
+### Power-down
 
-The power-down row counts every transistor-level block of the macro, VDDA and the VDDD current of the switch drivers and the comparator, with the clock running and en low. The controller is standard cells and is never simulated on transistors, so its standby leakage comes from the OpenROAD flow's power report on the routed controller (`signoff sim signoff/ondie_thermo.toml logic_flow` at commit 19e2ca5, doc/notes/flow.md). The kit has no Liberty at the fast process and 125 °C, which is where the power-down row is set, so the two nearest corners are given.
+While en is low the whole IP is off. power_switch turns its sg13_hv header off and pulls VDDC to VSSD, so the controller draws nothing, and switch_drivers holds every controller output at its reset value through iso, with pwr low. The clock may keep running at its pin, because one sg13_hv NAND gates it with en ahead of every other gate. result[16:0] and drdy are driven from VDDC, so they read low while en is low. A host that needs the result after lowering en must read it before.
 
-| Part | Condition | Leakage | Source |
-|---|---|---|---|
-| Macro, power-down row | ff, bcs, 125 °C, VDDA 3.6 V, VDDD 1.32 V, clock running | 29.4 nA (29.2 nA VDDA, 0.19 nA VDDD) | extracted bias core, run B |
-| Controller standby leakage | fast Liberty, −40 °C, 1.32 V | 217 nW, about 164 nA | flow report, OpenSTA default state probabilities |
-| Controller standby leakage | slow Liberty, 125 °C, 1.08 V | 360 nW, about 333 nA | the same |
+The powerdown bench runs the whole IP on transistors: the macro, and the controller as its Yosys netlist on the kit's standard-cell transistors with kit buffers at its outputs, all of VDDA and VDDD, en low and the clock running (doc/notes/powerdown.md).
 
-Note that the controller leaks more than the macro. At 125 °C the controller alone draws about 333 nA at the kit's slow Liberty corner, so the whole IP in standby draws more than the 200 nA that the row holds for the macro. The controller holds result and drdy between conversions, and this release has no power gating for it.
+| Corner | VDDA | VDDD | Whole IP | Source |
+|---|---|---|---|---|
+| ff_hot (row) | 30.8 nA | 5.6 nA | 36.4 nA | schematic with bias_core extracted, run F |
+| tt | 0.094 nA | 0.107 nA | 0.20 nA | schematic with bias_core extracted, run F |
+| ss_cold | 0.020 nA | 0.044 nA | 0.063 nA | schematic with bias_core extracted, run F |
 
 ## Accuracy
 
@@ -181,7 +186,6 @@ The testbench runs one fast conversion at tt and writes the result word and drdy
 
 - The whole-sensor conversion on transistors runs every npn13G2 without self-heating, since ngspice does not finish it otherwise (doc/notes/stall.md), and it takes about 38 to 41 minutes of CPU a corner against a target of 20 (run C, with eight to ten runs sharing the machine).
 - At ff_hot, 14 of the 30 mismatch samples of the bias offset bench stop in their dc operating point in a hand run (doc/notes/bias_offset_ff_hot.md). signoff takes the samples at tt, where all 30 run. The transient start-up at ff_hot passes.
-- The controller's standby leakage (above) is not part of the power-down row and exceeds the macro's power-down current.
 - There is no curvature correction in this release. The curvature left after the linear fit is within −0.022 to +0.015 °C in the fit of thermo/coefficients.toml (bias and core, tt).
 - At the crossings outside the locked corners four bench runs find no dc operating point, so their phase margin has no figure there: the bias loop at ff with wcs passives, 125 °C, 3.6 V, and the integrators' loop benches with bjt_core as their load (ota1_loop and ota1_cm_loop at ff, bcs, 125 °C, 3.0 V, ota2_loop at ff, wcs, 125 °C, 3.6 V). The bias starts at those crossings in a transient in 17.4 to 17.9 µs, the loop benches passed there with stand-in loads (91.9° for OTA1), and every other bench passes at every crossing (doc/notes/crossings.md, doc/crossings.md).
 - The model leaves out the bias settling after a chop toggle, the supply in integrator1, noise and comparator metastability (doc/notes/model.md). Its mismatch sweep takes integrator1 at trim code 29 for every draw. ngspice gives no noise in a transient, so any noise figure would be an estimate from `.noise`.
