@@ -86,7 +86,7 @@ The corners are those of the specification: tt (27 °C, VDDA 3.3 V, VDDD 1.2 V),
 | Accurate-mode error, stretch | ±1.0 °C | met | met | met | model | A |
 | Bias start-up, enable to the two-phase mean within 1 % | ≤ 50 µs | 17.20 µs | 17.32 µs | 17.56 µs | extracted | B |
 | Residual bias offset, two-phase mean, before trim, 3σ of 30 samples | ≤ 100 µV | −22.6 to +21.0 µV | −23.2 to +20.7 µV | −21.1 to +23.4 µV | extracted, mismatch | E |
-| Fast mode, enable to data-ready | ≤ 400 µs | 316.0 µs | 316.0 µs | 316.0 µs | transistors (extracted) | C |
+| Fast mode, enable to data-ready | ≤ 400 µs | 312.0 µs | 312.0 µs | 312.0 µs | transistors (extracted) | C |
 | First-integrator OTA phase margin with its real loads | ≥ 55° | 98.7° | 98.0° | 99.3° | schematic | D |
 | Analog supply current during conversion, tt, 3.3 V | ≤ 80 µA | 54.98 µA | 38.21 µA | 81.79 µA | transistors (extracted) | C |
 | Power-down current of the whole IP, ff, 125 °C, 3.6 V | ≤ 200 nA | 0.20 nA | 0.063 nA | 36.4 nA | schematic with bias_core extracted | F |
@@ -108,14 +108,14 @@ The locked limits add these rows on stability and on the whole sensor:
 |---|---|---|
 | A | `signoff sim signoff/ondie_thermo.toml model --corner C --out build/runs/model_C` for C = tt, ss_cold, ff_hot | 2b09138 |
 | B | `signoff sim signoff/ondie_thermo.toml bias_startup bias_offset bias_loop ota1_loop ota1_cm_loop ota2_loop powerdown --corner tt,ss_cold,ff_hot -j 2` | c946c61 |
-| C | `signoff sim signoff/ondie_thermo.toml conversion -j 3` | 87e43e0 |
+| C | `signoff sim signoff/ondie_thermo.toml conversion -j 3` | bf4f3f8 |
 | D | `signoff sim signoff/ondie_thermo.toml ota1_loop ota1_cm_loop ota2_loop integ --corner tt,ss_cold,ff_hot -j 2 --out build/runs/loads_D` | acd1ae9 |
 | E | `signoff sim signoff/ondie_thermo.toml bias_offset --corner tt,ss_cold,ff_hot -j 2` | 132a414 |
 | F | `signoff sim signoff/ondie_thermo.toml powerdown --corner tt,ss_cold,ff_hot -j 3` | 99eeaed |
 
 The residual offset is given as the mean ± 3σ of 30 mismatch samples (seed 1), computed from the offset_uv that each sample of run E printed, because signoff takes the row's samples at tt only. The samples span −16.8 to +12.6 µV (σ 7.28 µV) at tt, −17.0 to +10.3 µV (σ 7.32 µV) at ss_cold and −17.7 to +16.4 µV (σ 7.42 µV) at ff_hot. The bench reaches both chop phases and the reference npn13G2 by transients from power-up, since at ff_hot the dc operating points of 14 of the 30 samples stopped with NaN in an npn13G2 (doc/notes/bias_offset_ff_hot.md). The power-down row is set at ff_hot only, and the figures at tt and ss_cold are given for reference.
 
-Run C is one fast conversion of the whole sensor on transistors at each corner, bias_core extracted and the other blocks on their schematics, with the controller co-simulated through d_cosim and Verilator. In that run every npn13G2 is simulated without self-heating, which ngspice needs to finish it (doc/notes/stall.md). The core bench shows that self-heating lowers the core's ΔVBE by about 0.1 %, which moved the fast reading by one count (0.74 °C) in hand runs. The supply current at ss_cold and ff_hot is given for reference. The trim codes at ss_cold and ff_hot come from the trim tool on the model's accurate reading at 27 °C and 3.3 V, with the model's bias, core and integrator1 runs made on the same cells without self-heating (D = 26260 at ss_cold and 26445 at ff_hot). That is 13 and 16 counts (0.16 and 0.19 °C) above the model bench, whose runs keep self-heating, so the codes are one and two steps above those of the trim example below. The transistors and the model read D = 411 and 412 at tt, 321 and 321 at ss_cold, and 545 and 543 at ff_hot. A fast result moves by a count whenever one decision of the 63-sample window resolves the other way, so the agreement row holds one count for that and the rest for the model's own error. At ff_hot the two counts use nearly all of it.
+Run C is one fast conversion of the whole sensor on transistors at each corner, bias_core extracted and the other blocks on their schematics, with the controller co-simulated through d_cosim and Verilator on the clock and power-on reset of power_switch, and kit buffers on VDDC at its outputs. In that run every npn13G2 is simulated without self-heating, which ngspice needs to finish it (doc/notes/stall.md). The core bench shows that self-heating lowers the core's ΔVBE by about 0.1 %, which moved the fast reading by one count (0.74 °C) in hand runs. The supply current at ss_cold and ff_hot is given for reference. The trim codes at ss_cold and ff_hot come from the trim tool on the model's accurate reading at 27 °C and 3.3 V, with the model's bias, core and integrator1 runs made on the same cells without self-heating (D = 26260 at ss_cold and 26445 at ff_hot). That is 13 and 16 counts (0.16 and 0.19 °C) above the model bench, whose runs keep self-heating, so the codes are one and two steps above those of the trim example below. The transistors and the model read D = 411 and 412 at tt, 321 and 321 at ss_cold, and 545 and 543 at ff_hot. A fast result moves by a count whenever one decision of the 63-sample window resolves the other way, so the agreement row holds one count for that and the rest for the model's own error. At ff_hot the two counts use nearly all of it.
 
 ### Power-down
 
@@ -184,7 +184,7 @@ The testbench runs one fast conversion at tt and writes the result word and drdy
 
 ## Known limits
 
-- The whole-sensor conversion on transistors runs every npn13G2 without self-heating, since ngspice does not finish it otherwise (doc/notes/stall.md), and it takes about 38 to 41 minutes of CPU a corner against a target of 20 (run C, with eight to ten runs sharing the machine).
+- The whole-sensor conversion on transistors runs every npn13G2 without self-heating, since ngspice does not finish it otherwise (doc/notes/stall.md), and it took 70 to 74 minutes of CPU a corner in run C, at 840 to 902 accepted points a cycle and 58 to 60 ms a point with up to seven other runs on the machine, against a target of 20 (doc/runs.md).
 - At ff_hot, 14 of the 30 mismatch samples of the bias offset bench stop in their dc operating point in a hand run (doc/notes/bias_offset_ff_hot.md). signoff takes the samples at tt, where all 30 run. The transient start-up at ff_hot passes.
 - There is no curvature correction in this release. The curvature left after the linear fit is within −0.022 to +0.015 °C in the fit of thermo/coefficients.toml (bias and core, tt).
 - At the crossings outside the locked corners four bench runs find no dc operating point, so their phase margin has no figure there: the bias loop at ff with wcs passives, 125 °C, 3.6 V, and the integrators' loop benches with bjt_core as their load (ota1_loop and ota1_cm_loop at ff, bcs, 125 °C, 3.0 V, ota2_loop at ff, wcs, 125 °C, 3.6 V). The bias starts at those crossings in a transient in 17.4 to 17.9 µs, the loop benches passed there with stand-in loads (91.9° for OTA1), and every other bench passes at every crossing (doc/notes/crossings.md, doc/crossings.md).

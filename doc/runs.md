@@ -58,3 +58,10 @@ The conversion bench alone at commit add430a (`signoff sim signoff/ondie_thermo.
 With the trim code taken from the model and a time point every 10 ns from 22 to 26 µs, the conversion bench at commit 87e43e0 (`signoff sim signoff/ondie_thermo.toml conversion -j 3`, with three to seven other runs on the machine) took 2,454 s (tt), 2,483 s (ss_cold) and 2,296 s (ff_hot) for the transient, at 830, 849 and 796 accepted points a cycle and 35.4, 35.0 and 34.5 ms a point. The trim and model runs of its own (bias and core, integrator1's charge, and the Icarus model) add about 1.5 minutes each. Its figures are in the datasheet's run C.
 
 The CI run on a clean clone of 7042542 gave the same figures to the printed digit, with 2,178 s (tt), 2,317 s (ss_cold) and 2,088 s (ff_hot) of CPU for the transient at 31.4 to 32.7 ms a point, and the whole `.ci/run` took 52 minutes.
+
+With power_switch in the macro and the controller on its gated clock and power-on reset, the conversion bench at commit bf4f3f8 (`signoff sim signoff/ondie_thermo.toml conversion -j 3`, with up to seven other runs on the machine) printed 873 (tt), 902 (ss_cold) and 840 (ff_hot) accepted points a cycle, 322 to 348 rejected, at 58 to 60 ms a point, and took 78 minutes of wall time for the three corners with their trim and model runs (219 minutes of CPU). The same figures as the CI run at 7042542 came out of it, with data-ready at 312.0 µs. A short copy of the deck at tt that stopped after 8 cycles (bias_core schematic, not committed) gave 694 points a cycle through the wake-up at 42 ms a point on a less loaded machine.
+
+| Bench | Corner | CPU time | Budget | Source |
+|---|---|---|---|---|
+| powerdown, whole IP with the controller's gates on transistors | tt, ss_cold, ff_hot | 2.7 to 3.5 min (three runs at once) | 2 min | `signoff sim ... powerdown --corner tt,ss_cold,ff_hot -j 3` at 99eeaed |
+| frontend, with power_switch and the isolation | tt | 347 s, with seven other runs on the machine | 2 min | `signoff sim ... frontend --corner tt` at bf4f3f8 |
