@@ -22,8 +22,10 @@ OUT = ROOT / "build/crossings"
 DOC = ROOT / "doc/crossings.md"
 STDCELLS = spice.kit() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# powerdown is a command bench now (it synthesises the controller), which this
+# script cannot inline, so it is left out
 ALL = ["bias_startup", "bias_loop", "core", "ota1_loop", "ota1_cm_loop", "ota2_loop", "integ", "comparator", "drivers",
-       "frontend", "powerdown"]
+       "frontend"]
 SKEWED = ["drivers", "comparator"]
 
 
