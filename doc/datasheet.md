@@ -178,9 +178,9 @@ After the trim the model at ss_cold reads within −0.131 to +0.105 °C over tem
 
 ## Using the IP
 
-xschem/ondie_thermo_tb.sch places the macro symbol with the co-simulated controller (xschem/thermo_controller.sym), the eleven kit buffers, ramped supplies, a 250 kHz clock, rst_n, en, mode and the trim pins at code 29. Every bench pin is fed through 1 kΩ, and the clock, rst_n and en have 5 ns edges. Its code blocks load the kit's models, the netlists of the leaf cells from build/xschem, spice/ondie_thermo.sp and build/cosim/thermo_cosim.so, so it needs `make netlists cosim` first. `make netlists` also netlists the testbench into build/xschem/ondie_thermo_tb.spice, with the project's xschem/ folder added to the library path. Outside the Makefile, add that folder to XSCHEM_LIBRARY_PATH so that xschem finds both symbols.
+xschem/ondie_thermo_tb.sch places the macro symbol with the co-simulated controller (xschem/thermo_controller.sym) on the macro's clkc and por_n, the eleven kit buffers on VDDC, ramped supplies, a 250 kHz clock, rst_n, en, mode and the trim pins at code 29. Every bench pin is fed through 1 kΩ, and the clock, rst_n and en have 5 ns edges. Its code blocks load the kit's models, the netlists of the leaf cells from build/xschem, spice/ondie_thermo.sp and build/cosim/thermo_cosim.so, so it needs `make netlists cosim` first. `make netlists` also netlists the testbench into build/xschem/ondie_thermo_tb.spice, with the project's xschem/ folder added to the library path. Outside the Makefile, add that folder to XSCHEM_LIBRARY_PATH so that xschem finds both symbols.
 
-The testbench runs one fast conversion at tt and writes the result word and drdy with `eprint`. Its netlist loads and simulates in ngspice, which was checked with a run of the first 1 µs. A full run was not made. It uses the schematic of bias_core, not its layout.
+The testbench runs one fast conversion at tt and writes the result word and drdy with `eprint`. Its netlist loads and simulates in ngspice, which was checked with a run of the first 1 µs at commit 3f1a06c. A full run was not made. It uses the schematic of bias_core, not its layout.
 
 ## Known limits
 
