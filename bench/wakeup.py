@@ -40,7 +40,7 @@ DRIVER_OUTPUTS = ["pwr", "pwr_b", "rst", "rst_b", "p1", "p1_b", "p1d", "p1d_b", 
                   "vbe", "vbe_b", "chp", "chp_b", *(f"sl{k}" for k in range(6)), *(f"sl{k}_b" for k in range(6)),
                   *(f"tr{k}" for k in range(6)), *(f"tr{k}_b" for k in range(6))]
 
-PROBES = ["VDDD", "VDDC", "en", "clkc", "por_n", "iso", *RESET_VALUES]
+PROBES = ["VDDD", "VDDC", "en", "clkc", "por_n", "iso", "xswitch.vddc_ok", *RESET_VALUES]
 
 
 def corner():
@@ -60,6 +60,16 @@ def controller(folder):
     return path, sum(counts.values()), gates.flip_flops(counts)
 
 
+def marks():
+    """PWL corners every nanosecond through the supply ramps and the VDDC ramp, and
+    around every clock edge."""
+    dense = [(0, 100e-9), (ENABLE - 5e-9, ENABLE + 300e-9)]
+    edges = [CLOCK_START + n * PERIOD / 2 for n in range(round(2 * (STOP - CLOCK_START) / PERIOD) + 1)]
+    dense += [(edge - 3e-9, edge + 20e-9) for edge in edges]
+    times = sorted({round(start + k * 1e-9, 12) for start, stop in dense for k in range(round((stop - start) / 1e-9) + 1)})
+    return " ".join(f"{time:.12e} {index % 2}" for index, time in enumerate(times))
+
+
 def deck(where, controller_netlist):
     vddd = float(where["vddd"])
     edge = 5e-9
@@ -75,6 +85,10 @@ def deck(where, controller_netlist):
         f".include {controller_netlist}",
         "",
         "* supplies ramp from zero under uic, so no operating point is needed",
+        "* Steps across the supply and VDDC ramps and the clock edges stopped the run with a",
+        "* time step too small, so vmark forces a time point every nanosecond through them.",
+        f"vmark mark 0 pwl({marks()})",
+        "rmark mark 0 1meg",
         "* power_switch has its own VDDD source, for its leakage",
         f"vdda VDDA 0 pwl(0 0 20n {where['vdd']})",
         f"vddd VDDD 0 pwl(0 0 20n {vddd})",
@@ -153,6 +167,14 @@ def crossing(time, values, level, after, rising=True):
     return None
 
 
+def level_at(time, values, moment):
+    index = next(index for index, now in enumerate(time) if now >= moment)
+    if index == 0:
+        return values[0]
+    share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
 def main():
     where = corner()
     folder = Path(where["dir"]) / "wakeup"
@@ -161,7 +183,7 @@ def main():
     print(f"controller_cells = {cells}")
     print(f"controller_flip_flops = {flip_flops}")
 
-    log = spice.run(deck(where, netlist.resolve()), folder, "wakeup", minutes=25)
+    log = spice.run(deck(where, netlist.resolve()), folder, "wakeup", minutes=40)
     report(folder, log)
 
 
@@ -176,9 +198,10 @@ def report(folder, log):
         raise SystemExit("wakeup: en never rose")
     ramp = crossing(time, wave["VDDC"], [0.9 * value for value in vddd], enable)
     vddc_half = crossing(time, wave["VDDC"], half_vddd, enable)
+    detect = crossing(time, wave["xswitch.vddc_ok"], half_vddd, enable)
     por = crossing(time, wave["por_n"], half_vddd, enable)
     pwr_on = crossing(time, wave["pwr_on"], half_vddd, enable)
-    missing = [name for name, value in (("VDDC at 90 %", ramp), ("VDDC at 50 %", vddc_half), ("por_n", por),
+    missing = [name for name, value in (("VDDC at 90 %", ramp), ("VDDC at 50 %", vddc_half), ("vddc_ok", detect), ("por_n", por),
                                         ("pwr_on", pwr_on)) if value is None]
     if missing:
         raise SystemExit(f"wakeup: no rising edge of {', '.join(missing)} after en")
@@ -199,6 +222,8 @@ def report(folder, log):
 
     print(f"vddc_ramp_ns = {(ramp - enable) * 1e9:.4g}")
     print(f"vddc_droop_pct = {droop:.4g}")
+    print(f"detect_pct = {100 * level_at(time, wave['VDDC'], detect) / level_at(time, vddd, detect):.4g}")
+    print(f"vddc_por_pct = {100 * level_at(time, wave['VDDC'], por) / level_at(time, vddd, por):.4g}")
     print(f"por_us = {(por - enable) * 1e6:.4g}")
     print(f"pwr_on_us = {(pwr_on - enable) * 1e6:.4g}")
     print(f"pwr_on_edge = {pwr_on_edge}")
