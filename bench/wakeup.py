@@ -183,7 +183,7 @@ def main():
     print(f"controller_cells = {cells}")
     print(f"controller_flip_flops = {flip_flops}")
 
-    log = spice.run(deck(where, netlist.resolve()), folder, "wakeup", minutes=40)
+    log = spice.run(deck(where, netlist.resolve()), folder, "wakeup", minutes=55)
     report(folder, log)
 
 
