@@ -31,7 +31,7 @@ C {lab_pin.sym} 520 -1230 0 1 {name=l9 lab=VDDD}
 C {lab_pin.sym} 480 -1200 0 0 {name=l10 lab=en_b}
 C {lab_pin.sym} 520 -1170 0 1 {name=l11 lab=VDDC}
 C {lab_pin.sym} 520 -1200 0 1 {name=l12 lab=VDDD}
-T {about 700 Ohm at ss cold, 3.2 nA off at ff hot} 610 -1210 0 0 0.2 0.2 {}
+T {about 700 Ohm at ss cold, 3.3 nA off at ff hot} 610 -1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -1100 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -1130 0 1 {name=l13 lab=VDDC}
 C {lab_pin.sym} 480 -1100 0 0 {name=l14 lab=en_b}
