@@ -32,13 +32,13 @@ C {lab_pin.sym} 480 -1200 0 0 {name=l10 lab=en_b}
 C {lab_pin.sym} 520 -1170 0 1 {name=l11 lab=VDDC}
 C {lab_pin.sym} 520 -1200 0 1 {name=l12 lab=VDDD}
 T {about 700 Ohm at ss cold, 3.3 nA off at ff hot} 610 -1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -1100 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -1100 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -1130 0 1 {name=l13 lab=VDDC}
 C {lab_pin.sym} 480 -1100 0 0 {name=l14 lab=en_b}
 C {lab_pin.sym} 520 -1070 0 1 {name=l15 lab=VSSD}
 C {lab_pin.sym} 520 -1100 0 1 {name=l16 lab=VSSD}
-T {empties the decap well within a cycle} 610 -1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -1000 0 0 {name=C1 model=cap_cmim w=90e-6 l=90e-6 m=1 spiceprefix=X}
+T {empties the decap within a cycle} 610 -1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -1000 0 0 {name=C1 model=cap_cmim w=150e-6 l=150e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -1030 0 1 {name=l17 lab=VDDC}
 C {lab_pin.sym} 500 -970 0 1 {name=l18 lab=VSSD}
 T {holds VDDC within 5 % at the clock edges} 610 -1010 0 0 0.2 0.2 {}
