@@ -14,21 +14,20 @@ PERIOD = 4e-6
 CLOCK_START = 2e-6
 # en rises 1.3 us into the clock's high half, off every edge, after two cycles low
 ENABLE = CLOCK_START + 2 * PERIOD + 1.3e-6
-CYCLES_AFTER_ENABLE = 8
+# por_n at the first edge, pwr_on at the second, then two cycles of the wake-up count
+CYCLES_AFTER_ENABLE = 4
 STOP = ENABLE + CYCLES_AFTER_ENABLE * PERIOD
 # two whole clock periods with en low
 LEAKAGE_WINDOW = (CLOCK_START, CLOCK_START + 2 * PERIOD)
 TRIM_CODE = 29
+# time the kit buffers on VDDC get to follow it up
+SETTLE = 50e-9
 
 # Controller outputs at the macro's inputs, with their reset values
 RESET_VALUES = {"pwr_on": 0, "run": 0, "int_rst": 1, "sel_vbe": 0, "unit0": 1, "unit1": 0, "unit2": 0,
                 "unit3": 0, "unit4": 0, "unit5": 0, "chop": 0}
 UNITS = [f"unit{k}" for k in range(6)]
 TRIMS = [f"trim{k}" for k in range(6)]
-
-# switch_drivers takes iso right after trim5 once its isolation is in; until then set
-# this to False and the controller's outputs reach the level shifters unisolated
-ISOLATED = False
 
 # next-stage gate loads of the drivers' outputs, as in the analog blocks
 LOADS = {"pwr": "200f", "pwr_b": "200f", "rst": "200f", "rst_b": "200f",
@@ -40,7 +39,10 @@ DRIVER_OUTPUTS = ["pwr", "pwr_b", "rst", "rst_b", "p1", "p1_b", "p1d", "p1d_b", 
                   "vbe", "vbe_b", "chp", "chp_b", *(f"sl{k}" for k in range(6)), *(f"sl{k}_b" for k in range(6)),
                   *(f"tr{k}" for k in range(6)), *(f"tr{k}_b" for k in range(6))]
 
-PROBES = ["VDDD", "VDDC", "en", "clkc", "por_n", "iso", "xswitch.vddc_ok", *RESET_VALUES]
+# switch_drivers outputs that iso must hold at their power-down values, VDDA level
+HELD = {"pwr": 0, "rst": 1, "p1": 0, "p2": 0, "strb": 0, "vbe": 0, "chp": 0}
+
+PROBES = ["VDDD", "VDDA", "VDDC", "en", "clkc", "por_n", "iso", "xswitch.vddc_ok", *RESET_VALUES, *HELD]
 
 
 def corner():
@@ -74,7 +76,7 @@ def deck(where, controller_netlist):
     vddd = float(where["vddd"])
     edge = 5e-9
     driver_pins = ["VDDA", "0", "VDDD", "0", "clkc", "run", "pwr_on", "int_rst", "sel_vbe", *UNITS, "chop", *TRIMS,
-                   *(["iso"] if ISOLATED else []), *DRIVER_OUTPUTS]
+                   "iso", *DRIVER_OUTPUTS]
     controller_pins = ["clkc", "rst_n", "por_n", "mode", "comp", *(f"q_{name}" for name in ("pwr_on", "run", "int_rst", "sel_vbe")),
                        *(f"q_unit{k}" for k in range(5, -1, -1)), "q_chop", *(f"result{k}" for k in range(16, -1, -1)), "drdy"]
     lines = [
@@ -197,11 +199,10 @@ def report(folder, log):
     if enable is None:
         raise SystemExit("wakeup: en never rose")
     ramp = crossing(time, wave["VDDC"], [0.9 * value for value in vddd], enable)
-    vddc_half = crossing(time, wave["VDDC"], half_vddd, enable)
     detect = crossing(time, wave["xswitch.vddc_ok"], half_vddd, enable)
     por = crossing(time, wave["por_n"], half_vddd, enable)
     pwr_on = crossing(time, wave["pwr_on"], half_vddd, enable)
-    missing = [name for name, value in (("VDDC at 90 %", ramp), ("VDDC at 50 %", vddc_half), ("vddc_ok", detect), ("por_n", por),
+    missing = [name for name, value in (("VDDC at 90 %", ramp), ("vddc_ok", detect), ("por_n", por),
                                         ("pwr_on", pwr_on)) if value is None]
     if missing:
         raise SystemExit(f"wakeup: no rising edge of {', '.join(missing)} after en")
@@ -209,12 +210,21 @@ def report(folder, log):
     running = [index for index, moment in enumerate(time) if moment >= por]
     droop = max(100 * (vddd[index] - wave["VDDC"][index]) / vddd[index] for index in running)
 
-    window = [index for index, moment in enumerate(time) if vddc_half <= moment <= por]
+    # The controller's outputs follow VDDC up with the kit buffers' delay, and iso holds
+    # the macro meanwhile, so they must reach their reset values once VDDC is up and
+    # stay there until iso lifts. The drivers' outputs must hold from en on.
+    settled = [index for index, moment in enumerate(time) if ramp + SETTLE <= moment <= por]
+    held = [index for index, moment in enumerate(time) if enable <= moment <= por]
     wrong = 0
     for name, value in RESET_VALUES.items():
-        off = [time[index] for index in window if (wave[name][index] > 0.5 * wave["VDDC"][index]) != bool(value)]
+        off = [time[index] for index in settled if (wave[name][index] > 0.5 * wave["VDDC"][index]) != bool(value)]
         if off:
-            print(f"* {name} leaves its reset value {value} at {off[0] * 1e6:.4f} us")
+            print(f"* {name} off its reset value {value} at {off[0] * 1e6:.4f} us")
+            wrong += 1
+    for name, value in HELD.items():
+        off = [time[index] for index in held if (wave[name][index] > 0.5 * wave["VDDA"][index]) != bool(value)]
+        if off:
+            print(f"* {name} off its power-down value {value} at {off[0] * 1e6:.4f} us")
             wrong += 1
 
     edges = [CLOCK_START + n * PERIOD for n in range(round(STOP / PERIOD) + 1)]

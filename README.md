@@ -1,11 +1,12 @@
 # ondie-thermo
 
-ondie-thermo is a duty-cycled BJT temperature sensor IP for IHP SG13G2 transceivers. Two npn13G2 transistors give VBE and ΔVBE, and a second-order switched-capacitor charge-balancing modulator turns them into a bitstream of density μ = α·ΔVBE/(VBE + α·ΔVBE), which a sinc² decimator turns into a result D. The reading is T = A·D/OSR² + B. A pin selects fast mode (OSR 32, about 316 µs from enable to data-ready) or accurate mode (OSR 256, about 2.1 ms). The sensor is powered only while it converts. The target is ±2.0 °C after one trim at 27 °C over −40 to 125 °C.
+ondie-thermo is a duty-cycled BJT temperature sensor IP for IHP SG13G2 transceivers. Two npn13G2 transistors give VBE and ΔVBE, and a second-order switched-capacitor charge-balancing modulator turns them into a bitstream of density μ = α·ΔVBE/(VBE + α·ΔVBE), which a sinc² decimator turns into a result D. The reading is T = A·D/OSR² + B. A pin selects fast mode (OSR 32, about 312 µs from enable to data-ready) or accurate mode (OSR 256, about 2.1 ms). The whole IP, controller included, is powered only while en is high, so between readings it draws leakage alone. The target is ±2.0 °C after one trim at 27 °C over −40 to 125 °C.
 
-The analog blocks run from VDDA (3.0 to 3.6 V) on sg13_hv devices, the controller from VDDD (1.08 to 1.32 V) in sg13g2_stdcell, and the bench supplies a 250 kHz clock with one modulator sample a cycle.
+The analog blocks run from VDDA (3.0 to 3.6 V) on sg13_hv devices. The controller is sg13g2_stdcell logic on VDDC, which power_switch takes from VDDD (1.08 to 1.32 V) while en is high. The bench supplies a 250 kHz clock with one modulator sample a cycle.
 
 ```
-  clk, en, mode ──► controller ──► switch_drivers ──► φ1, φ2, strobe, selects (VDDA level)
+  en, clk ──► power_switch ──► VDDC, clkc, por_n, iso
+  rst_n, mode ──► controller ──► switch_drivers ──► φ1, φ2, strobe, selects (VDDA level)
                       ▲    │ result[16:0], drdy                 │
                       │    ▼                                     ▼
   ptat_bias ──Iu──► bjt_core ──VBE, ΔVBE──► integrator1 ──► integrator2 ──► comparator
