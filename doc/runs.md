@@ -65,3 +65,4 @@ With power_switch in the macro and the controller on its gated clock and power-o
 |---|---|---|---|---|
 | powerdown, whole IP with the controller's gates on transistors | tt, ss_cold, ff_hot | 2.7 to 3.5 min (three runs at once) | 2 min | `signoff sim ... powerdown --corner tt,ss_cold,ff_hot -j 3` at 99eeaed |
 | frontend, with power_switch and the isolation | tt | 347 s, with seven other runs on the machine | 2 min | `signoff sim ... frontend --corner tt` at bf4f3f8 |
+| wakeup, power_switch, switch_drivers and the controller's gates on transistors | tt, ss_cold, ff_hot | 946 to 1045 s, 4,904 to 5,036 accepted points | 2 min | `signoff sim ... wakeup -j 3` at 3000344 |

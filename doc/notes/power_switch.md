@@ -82,23 +82,25 @@ The supplies ramp in 20 ns from zero, en stays low for two clock cycles with the
 | por_us | en rising to por_n rising |
 | pwr_on_us, pwr_on_edge | en rising to pwr_on rising at the switch_drivers input, and which rising clock edge after en that was |
 | reset_wrong | controller outputs at the switch_drivers inputs off their reset value (against half of VDDC) from 50 ns after VDDC is within 10 % of VDDD until por_n rises, plus switch_drivers outputs (pwr, rst, p1, p2, strb, vbe, chp) off their power-down value (against half of VDDA) from en rising until por_n rises. The controller's outputs follow VDDC up through the kit buffers with a delay, and iso holds the macro meanwhile |
-| ipd_na | VDDD current of power_switch alone, averaged over two clock periods with en low and the clock running (2 to 10 µs) |
+| ipd_na | VDDD current of power_switch alone, averaged over two clock periods with en low and the clock running (2 to 10 µs). A figure near zero can come out slightly negative from the integration |
 
 Reset values: pwr_on 0, run 0, int_rst 1, sel_vbe 0, unit0 1, unit1 to unit5 0, chop 0.
 
 ## Results
 
-The figures are from `signoff sim signoff/ondie_thermo.toml wakeup -j 3` at commit WAKECOMMIT, on the schematics.
+The figures are from `signoff sim signoff/ondie_thermo.toml wakeup -j 3` at commit 3000344, on the schematics.
 
 | Corner | vddc_ramp_ns | vddc_droop_pct | detect_pct | vddc_por_pct | por_us | pwr_on_us | reset_wrong | ipd_na | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-WAKEROWS
+| tt | 89.1 | 1.87 | 98.5 | 98.7 | 2.707 | 6.704 | 0 | 0.009 | 996 s |
+| ss_cold | 204 | 1.17 | 99.3 | 99.5 | 2.713 | 6.706 | 0 | −0.002 | 1045 s |
+| ff_hot | 55.2 | 4.54 | 98.1 | 96.5 | 2.705 | 6.702 | 0 | 5.37 | 946 s |
 
 The droop is measured over the por_n edge, the pwr_on edge and two edges of the wake-up count. The conversion's own edges, where the decimator's 17-bit accumulator also toggles at the falling edge, are not run with the controller on transistors, so the droop there is not measured.
 
 ## Leakage
 
-With en low and the clock running, power_switch draws WAKELEAK from VDDD at ff_hot (`ipd_na` above, the header's 3.3 nA included). The powerdown bench counts it with the rest of the IP (doc/notes/powerdown.md).
+With en low and the clock running, power_switch draws 5.37 nA from VDDD at ff_hot (`ipd_na` above, the header's 3.3 nA included). The powerdown bench counts it with the rest of the IP (doc/notes/powerdown.md).
 
 ## Failures met
 
