@@ -18,7 +18,7 @@ The chopped PTAT bias is what sets this design apart. Its npn13G2 pair is biased
 
 ## Results
 
-The table is `spec/table.md` of one `.ci/run` on a clean clone of commit 7042542, with an empty HOME, which took 52 minutes. Both configurations ended SIGNOFF PASS: bias_core (DRC clean, LVS match, its offset row met on the extracted core, its layout fault caught) and ondie_thermo (every row met, its three planted faults caught). "Met on the schematic" marks every row that simulates a schematic block: bias_core is its extracted layout in every bench, and the other blocks are schematics with estimated wire loads. The accurate-mode rows come from the real-number model, parameterised from transistor runs at the same corner. What stays open is listed in `signoff/pending`, and CI prints it.
+The table is `spec/table.md` of one `.ci/run` on a clean clone of commit f940530, with an empty HOME, which took about 80 minutes. Both configurations ended SIGNOFF PASS: bias_core (DRC clean, LVS match, its offset row met on the extracted core, its layout fault caught) and ondie_thermo (every row met, its three planted faults caught). "Met on the schematic" marks every row that simulates a schematic block: bias_core is its extracted layout in every bench, and the other blocks are schematics with estimated wire loads. The accurate-mode rows come from the real-number model, parameterised from transistor runs at the same corner. The power-down rows count the whole IP, with the controller's gate-level netlist on the kit's standard-cell transistors. What stays open is listed in `signoff/pending`, and CI prints it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -30,40 +30,45 @@ The table is `spec/table.md` of one `.ci/run` on a clean clone of commit 7042542
 | First-integrator OTA differential phase margin with its real loads | at least 55 | 97.996 | deg | ss_cold | 97.996 | 99.332 | met on the schematic |
 | First-integrator common-mode feedback loop phase margin | at least 45 | 97.394 | deg | ff_hot | 97.394 | 98.054 | met on the schematic |
 | Second-integrator OTA phase margin with its real loads | at least 45 | 86.367 | deg | ff_hot | 86.367 | 86.792 | met on the schematic |
-| Fast mode (OSR 32), from enable to data-ready | at most 400 | 316 | us | tt | 316 | 316 | met on the schematic |
+| Fast mode (OSR 32), from enable to data-ready | at most 400 | 312 | us | ss_cold | 312 | 312 | met on the schematic |
 | Fast-mode reading minus die temperature at 27 C, nominal trim code (transistors) | at least -2.5, at most 2.5 | -0.6526 | C | tt | -0.6526 | -0.6526 | met on the schematic |
 | Fast-mode reading minus die temperature, with the trim code found at 27 C for that process (transistors) | at least -3.5, at most 3.5 | 0.7345 | C | ff_hot | -0.6526 | 0.7345 | met on the schematic |
 | Model fast-mode reading minus the transistors' reading, same corner, temperature and trim code | at least -1.5, at most 1.5 | -1.4834 | C | ff_hot | -1.4834 | 0.7417 | met on the schematic |
 | Analog supply current during conversion, typical, 3.3 V | at most 80 | 54.976 | uA | tt | 54.976 | 54.976 | met on the schematic |
-| Largest npn13G2 collector-emitter voltage over wake-up, conversion and power-down, fast corner, 3.6 V | at most 1.5 | 0.6309 | V | ff_hot | 0.6309 | 0.6309 | met on the schematic |
-| Power-down current, fast corner, 125 C, 3.6 V | at most 200 | 29.399 | nA | ff_hot | 29.399 | 29.399 | met on the schematic |
-| Power-down current, stretch target | at most 50 | 29.399 | nA | ff_hot | 29.399 | 29.399 | met on the schematic (stretch) |
+| Largest npn13G2 collector-emitter voltage over wake-up, conversion and power-down, fast corner, 3.6 V | at most 1.5 | 0.6294 | V | ff_hot | 0.6294 | 0.6294 | met on the schematic |
+| Power-down current of the whole IP (analog macro and controller, all of VDDA and VDDD, the controller on the kit's standard-cell transistors), en low, clock running, fast corner, 125 C, 3.6 V | at most 200 | 36.443 | nA | ff_hot | 36.443 | 36.443 | met on the schematic |
+| Power-down current of the whole IP, stretch target | at most 50 | 36.443 | nA | ff_hot | 36.443 | 36.443 | met on the schematic (stretch) |
 | Self-checking controller bench and Icarus reset test: failures and unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Controller setup and hold slack at the slow and fast library corners, 5% derate | at least 0 | 0.1221 | ns | tt | 0.1221 | 0.1221 | met |
+| Controller setup and hold slack at the slow and fast library corners, 5% derate | at least 0 | 0.1858 | ns | tt | 0.1858 | 0.1858 | met |
 | Controller routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Bias start-up from enable until the two-phase average current is within 1% of final, the design's own target | at most 30 | 17.56 | us | ff_hot | 17.2 | 17.56 | met on the schematic |
 | Largest distance of the bias current from its settled value at the first phi1 sampling edge after a chop toggle, in percent of the step the toggle makes, pair mismatched 5:4 | at most 1 | 0.5089 | % | ss_cold | 0.47267 | 0.5089 | met on the schematic |
 | bjt_core dVBE averaged over one DEM rotation minus the same QL and QR at the ideal 1:5, 3 sigma about the mean, a third of the spread budget (doc/notes/bjt_core.md) | at least -80, at most 80 | -1.9548 | uV | tt, 3sigma of 30 samples | -1.9548 | -0.031869 | met on the schematic |
 | Integrator1 residual offset after unity-gain sampling, referred to the OTA input, for the real-number model; no limit of its own (doc/notes/integrator1.md) | no limit | -0.073249 | mV | tt, 3sigma of 30 samples | -0.073249 | 0.053073 | measured on the schematic (stretch) |
-| Every level shifter toggles and the phases keep a non-overlap gap of at least 1 ns, VDDA 3.0 and 3.6 V against VDDD 1.08 and 1.32 V | at least 1 | 2.7492 | ns | ss_cold vdd=3.6 vddd=1.32 | 2.7492 | 5.2925 | met on the schematic |
+| Every level shifter toggles and the phases keep a non-overlap gap of at least 1 ns, VDDA 3.0 and 3.6 V against VDDD 1.08 and 1.32 V | at least 1 | 2.7613 | ns | ss_cold vdd=3.6 vddd=1.08 | 2.7613 | 5.3981 | met on the schematic |
 | Level-shifted outputs of the switch drivers that fail to toggle, VDDA 3.0 and 3.6 V against VDDD 1.08 and 1.32 V | at most 0 | 0 |  | tt vdd=3.0 vddd=1.08 | 0 | 0 | met on the schematic |
 | Phase, strobe and select edges out of order, missing or doubled, and latched selects off their expected or power-down values, VDDA 3.0 and 3.6 V against VDDD 1.08 and 1.32 V | at most 0 | 0 |  | tt vdd=3.0 vddd=1.08 | 0 | 0 | met on the schematic |
+| Switch-driver outputs and run latch off their power-down values, or phases and strobe moving, while iso is low with the controller's outputs at the opposite of every reset value and with them unpowered, VDDA 3.0 and 3.6 V against VDDD 1.08 and 1.32 V | at most 0 | 0 |  | tt vdd=3.0 vddd=1.08 | 0 | 0 | met on the schematic |
+| pwr, rst and the run latch off their reset values with VDDA up and VDDD absent | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong comparator decisions over 31 strobes of 2 us at plus and minus 1 mV and 100 mV in every order, common mode 1.2 V, the sum reset 3 ns after the strobe rises | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Comparator input offset, 3 sigma about the mean, below the 58 mV that may cost one count in fast mode (doc/notes/comparator.md) | at least -58, at most 58 | -11.878 | mV | tt, 3sigma of 30 samples | -11.878 | 10.69 | met on the schematic |
-| Smallest instantaneous current of QL over six modulator cycles as a share of its settled value | at least 0.1 | 0.29494 |  | ss_cold | 0.29494 | 0.62721 | met on the schematic |
-| Smallest instantaneous current of QR over six modulator cycles as a share of its settled value | at least 0.1 | 0.84157 |  | ss_cold | 0.84157 | 0.84614 | met on the schematic |
+| Largest dip of VDDC below VDDD over the running cycles after por_n, controller on transistors | at most 5 | 4.539 | % | ff_hot | 1.168 | 4.539 | met on the schematic |
+| Controller outputs at the switch drivers' inputs off their reset value from 50 ns after VDDC is within 10 % of VDDD until por_n rises, and switch-driver outputs off their power-down value from en until por_n rises | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| From en rising to por_n rising, two clock cycles | at most 8 | 2.713 | us | ss_cold | 2.705 | 2.713 | met on the schematic |
+| Smallest instantaneous current of QL over six modulator cycles as a share of its settled value | at least 0.1 | 0.29508 |  | ss_cold | 0.29508 | 0.62686 | met on the schematic |
+| Smallest instantaneous current of QR over six modulator cycles as a share of its settled value | at least 0.1 | 0.83917 |  | ss_cold | 0.83917 | 0.84937 | met on the schematic |
 
 The conversion bench of that run printed these figures. bias_core is extracted and the other blocks are schematics, and every npn13G2 of this run is simulated without self-heating, which lowers the core's ΔVBE by about 0.1 % (doc/notes/stall.md). The trim codes at ss_cold and ff_hot come from the model's accurate reading at 27 °C.
 
 | Figure | Limit | tt (code 29) | ss_cold (code 19) | ff_hot (code 38) |
 |---|---|---|---|---|
-| ready_us, enable to data-ready | ≤ 400 µs | 316.0 | 316.0 | 316.0 |
+| ready_us, enable to data-ready | ≤ 400 µs | 312.0 | 312.0 | 312.0 |
 | result D, transistors and model | | 411, 412 | 321, 321 | 545, 543 |
 | error_c, reading minus die temperature | ±2.5 °C at tt, ±3.5 °C | −0.653 | −0.405 | +0.735 |
 | agree_c, model minus transistors | ±1.5 °C | +0.742 | 0.000 | −1.483 |
 | idd_ua, VDDA during the window | ≤ 80 µA at tt | 54.98 | 38.21 | 81.79 |
-| vce_max_v | ≤ 1.5 V at ff_hot | 0.735 | 0.810 | 0.631 |
-| CPU of the transient | 20 min target | 36 min | 39 min | 35 min |
+| vce_max_v | ≤ 1.5 V at ff_hot | 0.734 | 0.810 | 0.629 |
+| CPU of the transient | 20 min target | 58 min | 61 min | 57 min |
 
 ## Use
 
