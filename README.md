@@ -18,7 +18,7 @@ The chopped PTAT bias is what sets this design apart. Its npn13G2 pair is biased
 
 ## Results
 
-The table is `spec/table.md` of one `.ci/run` on a clean clone of commit f940530, with an empty HOME, which took about 80 minutes. Both configurations ended SIGNOFF PASS: bias_core (DRC clean, LVS match, its offset row met on the extracted core, its layout fault caught) and ondie_thermo (every row met, its three planted faults caught). "Met on the schematic" marks every row that simulates a schematic block: bias_core is its extracted layout in every bench, and the other blocks are schematics with estimated wire loads. The accurate-mode rows come from the real-number model, parameterised from transistor runs at the same corner. The power-down rows count the whole IP, with the controller's gate-level netlist on the kit's standard-cell transistors. What stays open is listed in `signoff/pending`, and CI prints it.
+The table is `spec/table.md` of one `.ci/run` on a clean clone of commit f940530, with an empty HOME, which took 82 minutes. Both configurations ended SIGNOFF PASS: bias_core (DRC clean, LVS match, its offset row met on the extracted core, its layout fault caught) and ondie_thermo (every row met, its three planted faults caught). "Met on the schematic" marks every row that simulates a schematic block: bias_core is its extracted layout in every bench, and the other blocks are schematics with estimated wire loads. The accurate-mode rows come from the real-number model, parameterised from transistor runs at the same corner. The power-down rows count the whole IP, with the controller's gate-level netlist on the kit's standard-cell transistors. What stays open is listed in `signoff/pending`, and CI prints it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
